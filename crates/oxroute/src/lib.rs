@@ -1,1 +1,11 @@
+//! In-cell grid maze router for the oxcade standard cells.
+//!
+//! The grid has two layers, li1 and met1, joined by mcon vias. Nets are
+//! routed one at a time; see [`route`].
+
 pub mod case;
+mod grid;
+mod route;
+
+pub use grid::{landing_nodes, via_keepout, Grid, Layer, Node, Obstacle};
+pub use route::{route, Connection, NetRequest, RouteError, RoutedNet};

@@ -1,0 +1,188 @@
+use std::collections::BTreeMap;
+use std::fmt;
+use std::path::{Path, PathBuf};
+
+use toml::Value;
+
+use crate::geom::Direction;
+
+#[derive(Clone, Debug, PartialEq)]
+pub enum CellKind {
+    Logic,
+    Tap,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct PinSpec {
+    pub name: String,
+    pub column: i64,
+    pub first_track: i64,
+    pub last_track: i64,
+    pub direction: Direction,
+}
+
+/// A cell's generator source: what the CDL does not say about the layout.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Source {
+    pub file: PathBuf,
+    pub cell: String,
+    pub kind: CellKind,
+    pub function: String,
+    pub columns: Option<i64>,
+    pub pins: Vec<PinSpec>,
+    pub n_row: Option<Vec<String>>,
+    pub p_row: Option<Vec<String>>,
+    pub poly_contacts: BTreeMap<String, i64>,
+    pub route: Option<Vec<String>>,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct SourceError {
+    pub file: PathBuf,
+    pub key: String,
+    pub message: String,
+}
+
+impl fmt::Display for SourceError {
+    fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
+        write!(f, "{}: {}: {}", self.file.display(), self.key, self.message)
+    }
+}
+
+impl std::error::Error for SourceError {}
+
+const KEYS: &[&str] = &["cell", "kind", "function", "columns", "pins", "rows", "poly_contacts", "route", "sizing"];
+
+pub fn read(path: &Path) -> Result<Source, SourceError> {
+    let fail = |key: &str, message: String| SourceError { file: path.to_path_buf(), key: key.into(), message };
+    let text = std::fs::read_to_string(path).map_err(|e| fail("(file)", format!("cannot read: {e}")))?;
+    let root: toml::Table = text.parse().map_err(|e| fail("(file)", format!("not valid TOML: {e}")))?;
+    parse(path, &root)
+}
+
+fn whole(value: &Value) -> Option<i64> {
+    value.as_integer().filter(|x| *x >= 0)
+}
+
+fn names(value: &Value) -> Option<Vec<String>> {
+    value.as_array()?.iter().map(|item| item.as_str().map(str::to_string)).collect()
+}
+
+pub fn parse(path: &Path, root: &toml::Table) -> Result<Source, SourceError> {
+    let fail = |key: &str, message: &str| SourceError { file: path.to_path_buf(), key: key.into(), message: message.into() };
+
+    for key in root.keys() {
+        if !KEYS.contains(&key.as_str()) {
+            return Err(fail(key, "unknown key"));
+        }
+    }
+    let cell = root.get("cell").and_then(Value::as_str).ok_or_else(|| fail("cell", "missing or not a string"))?;
+    let kind = match root.get("kind").map(|v| v.as_str()) {
+        None | Some(Some("logic")) => CellKind::Logic,
+        Some(Some("tap")) => CellKind::Tap,
+        _ => return Err(fail("kind", "must be \"logic\" or \"tap\"")),
+    };
+    let function = match root.get("function") {
+        None => String::new(),
+        Some(value) => value.as_str().ok_or_else(|| fail("function", "must be a string"))?.to_string(),
+    };
+    let columns = match root.get("columns") {
+        None => None,
+        Some(value) => Some(whole(value).filter(|x| *x > 0).ok_or_else(|| fail("columns", "must be a whole number"))?),
+    };
+
+    let mut pins = Vec::new();
+    if let Some(table) = root.get("pins") {
+        let table = table.as_table().ok_or_else(|| fail("pins", "must be a table"))?;
+        for (name, spec) in table {
+            let key = format!("pins.{name}");
+            let spec = spec.as_table().ok_or_else(|| fail(&key, "must be a table"))?;
+            let column = spec
+                .get("column")
+                .and_then(whole)
+                .ok_or_else(|| fail(&format!("{key}.column"), "missing or not a whole number"))?;
+            let tracks: Vec<i64> = spec
+                .get("tracks")
+                .and_then(Value::as_array)
+                .map(|list| list.iter().filter_map(whole).collect())
+                .unwrap_or_default();
+            if tracks.len() != 2 || tracks[0] > tracks[1] {
+                return Err(fail(&format!("{key}.tracks"), "must be [first, last] with first <= last"));
+            }
+            let direction = match spec.get("direction").and_then(Value::as_str) {
+                Some("input") => Direction::Input,
+                Some("output") => Direction::Output,
+                Some("inout") => Direction::Inout,
+                _ => return Err(fail(&format!("{key}.direction"), "must be input, output or inout")),
+            };
+            pins.push(PinSpec { name: name.clone(), column, first_track: tracks[0], last_track: tracks[1], direction });
+        }
+    }
+
+    let (mut n_row, mut p_row) = (None, None);
+    if let Some(rows) = root.get("rows") {
+        let rows = rows.as_table().ok_or_else(|| fail("rows", "must be a table"))?;
+        for (name, list) in rows {
+            let key = format!("rows.{name}");
+            let list = names(list).ok_or_else(|| fail(&key, "must be a list of device names"))?;
+            match name.as_str() {
+                "n" => n_row = Some(list),
+                "p" => p_row = Some(list),
+                _ => return Err(fail(&key, "rows are n and p")),
+            }
+        }
+    }
+
+    let mut poly_contacts = BTreeMap::new();
+    if let Some(table) = root.get("poly_contacts") {
+        let table = table.as_table().ok_or_else(|| fail("poly_contacts", "must be a table"))?;
+        for (net, column) in table {
+            let column = whole(column).ok_or_else(|| fail(&format!("poly_contacts.{net}"), "must be a column number"))?;
+            poly_contacts.insert(net.clone(), column);
+        }
+    }
+
+    let route = match root.get("route") {
+        None => None,
+        Some(value) => Some(names(value).ok_or_else(|| fail("route", "must be a list of net names"))?),
+    };
+
+    Ok(Source {
+        file: path.to_path_buf(),
+        cell: cell.to_string(),
+        kind,
+        function,
+        columns,
+        pins,
+        n_row,
+        p_row,
+        poly_contacts,
+        route,
+    })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn source(text: &str) -> Result<Source, SourceError> {
+        parse(Path::new("case.toml"), &text.parse().unwrap())
+    }
+
+    #[test]
+    fn reads_pins() {
+        let text = "cell = \"inv\"\n[pins.A]\ncolumn = 0\ntracks = [5, 9]\ndirection = \"input\"\n";
+        let parsed = source(text).unwrap();
+        assert_eq!(parsed.pins[0].first_track, 5);
+        assert_eq!(parsed.kind, CellKind::Logic);
+    }
+
+    #[test]
+    fn names_garbled_keys() {
+        assert_eq!(source("kind = \"logic\"\n").unwrap_err().key, "cell");
+        assert_eq!(source("cell = \"x\"\ncolumn = 3\n").unwrap_err().key, "column");
+        let backwards = "cell = \"inv\"\n[pins.A]\ncolumn = 0\ntracks = [9, 5]\ndirection = \"input\"\n";
+        assert_eq!(source(backwards).unwrap_err().key, "pins.A.tracks");
+        assert_eq!(source("cell = \"x\"\nkind = \"flop\"\n").unwrap_err().key, "kind");
+    }
+}

@@ -1,0 +1,351 @@
+//! The template and kit rule values of one rule file, in nanometres.
+
+use std::collections::BTreeMap;
+use std::fmt;
+use std::path::{Path, PathBuf};
+
+use toml::Value;
+
+/// Kits the rule file may name. Everything else is refused by name.
+pub const KNOWN_KITS: &[&str] = &["sky130"];
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct RulesError {
+    pub file: PathBuf,
+    pub key: String,
+    pub message: String,
+}
+
+impl fmt::Display for RulesError {
+    fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
+        write!(f, "{}: {}: {}", self.file.display(), self.key, self.message)
+    }
+}
+
+impl std::error::Error for RulesError {}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Template {
+    pub height: i64,
+    pub tracks: i64,
+    pub track_pitch: i64,
+    pub first_track: i64,
+    pub site: String,
+    pub site_width: i64,
+    pub column_pitch: i64,
+    pub first_column: i64,
+    pub rail_width: i64,
+    pub well_edge: i64,
+    pub nwell_overhang: i64,
+    pub li1_rail_tracks: Vec<i64>,
+    pub met1_off_tracks: Vec<i64>,
+    pub poly_track: i64,
+    pub power: String,
+    pub ground: String,
+    pub nwell_pin: String,
+    pub substrate_pin: String,
+}
+
+impl Template {
+    pub fn track_y(&self, track: i64) -> i64 {
+        self.first_track + self.track_pitch * track
+    }
+
+    pub fn column_x(&self, column: i64) -> i64 {
+        self.first_column + self.column_pitch * column
+    }
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Devices {
+    pub nmos: String,
+    pub pmos: String,
+    pub length: i64,
+    pub min_width: i64,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Rules {
+    pub file: PathBuf,
+    pub kit: String,
+    pub name: String,
+    pub template: Template,
+    pub devices: Devices,
+    layers: BTreeMap<String, (i16, i16)>,
+    magic: BTreeMap<String, String>,
+    values: BTreeMap<String, i64>,
+}
+
+/// Lengths are held in nm. The kit's grid is 5 nm, so a value off that grid is refused.
+pub fn to_nm(um: f64) -> Option<i64> {
+    let nm = (um * 1000.0).round();
+    if !um.is_finite() || (um * 1000.0 - nm).abs() > 1e-6 || nm as i64 % 5 != 0 {
+        return None;
+    }
+    Some(nm as i64)
+}
+
+struct Reader<'a> {
+    file: &'a Path,
+    root: &'a Value,
+}
+
+impl<'a> Reader<'a> {
+    fn error(&self, key: &str, message: impl Into<String>) -> RulesError {
+        RulesError { file: self.file.to_path_buf(), key: key.to_string(), message: message.into() }
+    }
+
+    fn get(&self, key: &str) -> Result<&'a Value, RulesError> {
+        let mut node = self.root;
+        for part in key.split('.') {
+            node = node.get(part).ok_or_else(|| self.error(key, "missing"))?;
+        }
+        Ok(node)
+    }
+
+    fn string(&self, key: &str) -> Result<String, RulesError> {
+        self.get(key)?
+            .as_str()
+            .map(str::to_string)
+            .ok_or_else(|| self.error(key, "must be a string"))
+    }
+
+    fn number(&self, key: &str, value: &Value) -> Result<f64, RulesError> {
+        match value {
+            Value::Float(x) => Ok(*x),
+            Value::Integer(x) => Ok(*x as f64),
+            _ => Err(self.error(key, "must be a number")),
+        }
+    }
+
+    fn length(&self, key: &str) -> Result<i64, RulesError> {
+        let value = self.number(key, self.get(key)?)?;
+        self.checked_length(key, value)
+    }
+
+    fn checked_length(&self, key: &str, value: f64) -> Result<i64, RulesError> {
+        if value <= 0.0 {
+            return Err(self.error(key, format!("must be positive, found {value}")));
+        }
+        to_nm(value).ok_or_else(|| self.error(key, format!("{value} um is off the 5 nm grid")))
+    }
+
+    fn count(&self, key: &str) -> Result<i64, RulesError> {
+        match self.get(key)? {
+            Value::Integer(x) if *x >= 0 => Ok(*x),
+            _ => Err(self.error(key, "must be a whole number of zero or more")),
+        }
+    }
+
+    fn counts(&self, key: &str) -> Result<Vec<i64>, RulesError> {
+        let list = self.get(key)?.as_array().ok_or_else(|| self.error(key, "must be a list"))?;
+        list.iter()
+            .map(|item| match item {
+                Value::Integer(x) if *x >= 0 => Ok(*x),
+                _ => Err(self.error(key, "must hold whole numbers")),
+            })
+            .collect()
+    }
+
+    fn table(&self, key: &str) -> Result<&'a toml::map::Map<String, Value>, RulesError> {
+        self.get(key)?.as_table().ok_or_else(|| self.error(key, "must be a table"))
+    }
+}
+
+impl Rules {
+    pub fn load(path: &Path) -> Result<Rules, RulesError> {
+        let fail = |message: String| RulesError {
+            file: path.to_path_buf(),
+            key: "(file)".into(),
+            message,
+        };
+        let text = std::fs::read_to_string(path).map_err(|e| fail(format!("cannot read: {e}")))?;
+        let root: Value = text.parse().map_err(|e| fail(format!("not valid TOML: {e}")))?;
+        Rules::from_value(path, &root)
+    }
+
+    fn from_value(path: &Path, root: &Value) -> Result<Rules, RulesError> {
+        let reader = Reader { file: path, root };
+
+        let kit = reader.string("kit")?;
+        if !KNOWN_KITS.contains(&kit.as_str()) {
+            return Err(reader.error("kit", format!("unknown kit '{kit}', this generator draws for sky130 only")));
+        }
+
+        let template = Template {
+            height: reader.length("template.height")?,
+            tracks: reader.count("template.tracks")?,
+            track_pitch: reader.length("template.track_pitch")?,
+            first_track: reader.length("template.first_track")?,
+            site: reader.string("template.site")?,
+            site_width: reader.length("template.site_width")?,
+            column_pitch: reader.length("template.column_pitch")?,
+            first_column: reader.length("template.first_column")?,
+            rail_width: reader.length("template.rail_width")?,
+            well_edge: reader.length("template.well_edge")?,
+            nwell_overhang: reader.length("template.nwell_overhang")?,
+            li1_rail_tracks: reader.counts("template.li1_rail_tracks")?,
+            met1_off_tracks: reader.counts("template.met1_off_tracks")?,
+            poly_track: reader.count("template.poly_track")?,
+            power: reader.string("template.power")?,
+            ground: reader.string("template.ground")?,
+            nwell_pin: reader.string("template.nwell_pin")?,
+            substrate_pin: reader.string("template.substrate_pin")?,
+        };
+        let last = template.first_track + template.track_pitch * (template.tracks - 1);
+        if template.tracks < 2 || last >= template.height {
+            return Err(reader.error("template.tracks", "the tracks do not fit in the cell height"));
+        }
+        for (key, list) in [
+            ("template.li1_rail_tracks", &template.li1_rail_tracks),
+            ("template.met1_off_tracks", &template.met1_off_tracks),
+        ] {
+            if list.iter().any(|track| *track >= template.tracks) {
+                return Err(reader.error(key, "names a track past the last one"));
+            }
+        }
+        if template.poly_track >= template.tracks {
+            return Err(reader.error("template.poly_track", "past the last track"));
+        }
+
+        let devices = Devices {
+            nmos: reader.string("devices.nmos")?,
+            pmos: reader.string("devices.pmos")?,
+            length: reader.length("devices.length")?,
+            min_width: reader.length("devices.min_width")?,
+        };
+
+        let mut layers = BTreeMap::new();
+        for (name, value) in reader.table("layers")? {
+            let key = format!("layers.{name}");
+            let pair = value.as_array().filter(|pair| pair.len() == 2);
+            let numbers: Option<Vec<i16>> = pair.map(|pair| {
+                pair.iter().filter_map(|x| x.as_integer()).filter_map(|x| i16::try_from(x).ok()).collect()
+            });
+            match numbers {
+                Some(numbers) if numbers.len() == 2 => {
+                    layers.insert(name.clone(), (numbers[0], numbers[1]));
+                }
+                _ => return Err(reader.error(&key, "must be [layer, datatype]")),
+            }
+        }
+
+        let mut magic = BTreeMap::new();
+        for (name, value) in reader.table("magic")? {
+            let text = value.as_str().ok_or_else(|| reader.error(&format!("magic.{name}"), "must be a string"))?;
+            magic.insert(name.clone(), text.to_string());
+        }
+
+        let mut values = BTreeMap::new();
+        for (name, value) in reader.table("rules")? {
+            let key = format!("rules.{name}");
+            let number = reader.number(&key, value)?;
+            // areas are kept in nm^2 / 1000 so that they stay whole numbers
+            let nm = if name.ends_with(".6") && (name.starts_with("li") || name.starts_with("m1")) {
+                if number <= 0.0 {
+                    return Err(reader.error(&key, "must be positive"));
+                }
+                (number * 1e6).round() as i64
+            } else {
+                reader.checked_length(&key, number)?
+            };
+            values.insert(name.clone(), nm);
+        }
+
+        Ok(Rules {
+            file: path.to_path_buf(),
+            kit,
+            name: reader.string("name")?,
+            template,
+            devices,
+            layers,
+            magic,
+            values,
+        })
+    }
+
+    fn missing(&self, key: String) -> RulesError {
+        RulesError { file: self.file.clone(), key, message: "missing, and the generator needs it".into() }
+    }
+
+    /// A kit rule value in nm (areas in nm^2).
+    pub fn rule(&self, name: &str) -> Result<i64, RulesError> {
+        self.values.get(name).copied().ok_or_else(|| self.missing(format!("rules.{name}")))
+    }
+
+    pub fn layer(&self, name: &str) -> Result<(i16, i16), RulesError> {
+        self.layers.get(name).copied().ok_or_else(|| self.missing(format!("layers.{name}")))
+    }
+
+    pub fn magic(&self, name: &str) -> Result<&str, RulesError> {
+        self.magic.get(name).map(String::as_str).ok_or_else(|| self.missing(format!("magic.{name}")))
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn sample() -> String {
+        let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("../../rules/sky130_ox16.toml");
+        std::fs::read_to_string(path).unwrap()
+    }
+
+    fn parse(text: &str) -> Result<Rules, RulesError> {
+        let root: Value = text.parse().unwrap();
+        Rules::from_value(Path::new("case.toml"), &root)
+    }
+
+    #[test]
+    fn loads_the_template() {
+        let rules = parse(&sample()).unwrap();
+        assert_eq!(rules.template.height, 5440);
+        assert_eq!(rules.template.track_y(15), 5270);
+        assert_eq!(rules.template.column_x(2), 1150);
+        assert_eq!(rules.rule("li.3").unwrap(), 170);
+        assert_eq!(rules.rule("m1.6").unwrap(), 83000);
+        assert_eq!(rules.layer("met1").unwrap(), (68, 20));
+        assert_eq!(rules.magic("ngate").unwrap(), "nfetlvt");
+    }
+
+    #[test]
+    fn refuses_another_kit() {
+        let text = sample().replace("kit = \"sky130\"", "kit = \"nokit\"");
+        let error = parse(&text).unwrap_err();
+        assert_eq!(error.key, "kit");
+        assert!(error.message.contains("nokit"));
+    }
+
+    #[test]
+    fn names_a_missing_key() {
+        let text = sample().replace("rail_width = 0.96\n", "");
+        assert_eq!(parse(&text).unwrap_err().key, "template.rail_width");
+        let rules = parse(&sample()).unwrap();
+        assert_eq!(rules.rule("m9.9").unwrap_err().key, "rules.m9.9");
+    }
+
+    #[test]
+    fn names_a_garbled_key() {
+        let text = sample().replace("\"li.1\" = 0.17", "\"li.1\" = \"wide\"");
+        assert_eq!(parse(&text).unwrap_err().key, "rules.li.1");
+        let text = sample().replace("met1 = [68, 20]", "met1 = [68]");
+        assert_eq!(parse(&text).unwrap_err().key, "layers.met1");
+        let text = sample().replace("height = 5.44", "height = 5.443");
+        assert_eq!(parse(&text).unwrap_err().key, "template.height");
+        let text = sample().replace("poly_track = 7", "poly_track = 16");
+        assert_eq!(parse(&text).unwrap_err().key, "template.poly_track");
+    }
+
+    #[test]
+    fn grid_limits() {
+        assert_eq!(to_nm(0.17), Some(170));
+        assert_eq!(to_nm(0.175), Some(175));
+        assert_eq!(to_nm(0.172), None);
+    }
+
+    #[test]
+    fn unreadable_file() {
+        let error = Rules::load(Path::new("no/such/rules.toml")).unwrap_err();
+        assert!(error.message.contains("cannot read"));
+    }
+}

@@ -1,0 +1,3 @@
+<< ndiff >>
+rect 40 40 200 140
+<< end >>
