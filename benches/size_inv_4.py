@@ -31,7 +31,7 @@ MARGIN = 0.05
 MAX_PROCESSES = 4
 CELLS_PER_DECK = 8
 PROBES_PER_ROUND = 15
-MAX_PASSES = 4
+MAX_PASSES = 6
 
 KIT_CELL = "sky130_fd_sc_hd__inv_4"
 MODEL_LIB = "sky130A/libs.tech/combined/sky130.lib.spice"
@@ -250,6 +250,8 @@ def search(bench, say):
         if found == (wn, wp):
             break
         wn, wp = found
+    else:
+        say(f"no fixed point after {MAX_PASSES} passes, keeping the last widths")
 
     reached = {"n": n_bracket.reachable, "p": p_bracket.reachable}
     return wn, wp, (fall_target, rise_target), reached
@@ -283,7 +285,8 @@ def main(argv=None):
     parser.add_argument("--run-dir", type=Path, default=REPO / "build" / "size" / "inv_4")
     parser.add_argument("--ngspice", default="ngspice", help="ngspice executable")
     args = parser.parse_args(argv)
-    if args.search == (args.wn is not None or args.wp is not None) or (args.wn is None) != (args.wp is None):
+    given = (args.wn is not None) + (args.wp is not None)
+    if (args.search and given) or (not args.search and given != 2):
         parser.error("give either --wn and --wp, or --search")
 
     def say(message):

@@ -3,6 +3,7 @@
 import importlib.util
 import math
 import os
+import re
 import shutil
 import stat
 import subprocess
@@ -34,6 +35,19 @@ SUP Y VPWR VPWR A up
 """
 
 
+def test_input_ramp_slew():
+    cell = size_inv_4.Cell("any", "{a} {y} {vdd} {gnd} {vdd} {gnd} any")
+    deck = size_inv_4.deck_text("ramp", "", [cell])
+    points = re.search(r"PWL\(([^)]*)\)", deck).group(1).split()
+    times = [float(value.rstrip("p")) * 1e-12 for value in points[0::2]]
+    levels = [float(value) for value in points[1::2]]
+
+    # second point to third is the rising edge, fourth to fifth the falling one
+    assert levels == [0, 0, size_inv_4.VDD, size_inv_4.VDD, 0]
+    assert 0.6 * (times[2] - times[1]) == pytest.approx(50e-12, rel=1e-4, abs=0)
+    assert 0.6 * (times[4] - times[3]) == pytest.approx(50e-12, rel=1e-4, abs=0)
+
+
 @pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed")
 def test_measurement_matches_rc(tmp_path):
     bench = size_inv_4.Bench(tmp_path, SWITCHED_RC)
@@ -51,7 +65,7 @@ def test_measurement_matches_rc(tmp_path):
         "cin": INPUT_CAP,
     }
     for name, value in expected.items():
-        assert figures[name] == pytest.approx(value, rel=0.01), name
+        assert figures[name] == pytest.approx(value, rel=0.01, abs=0), name
 
 
 @pytest.mark.parametrize("output", [

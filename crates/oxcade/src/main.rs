@@ -9,7 +9,8 @@ const USAGE: &str = "usage:
   oxcade route CASE      route a symbolic case file and print the routes as JSON
 options:
   --root DIR             project folder (default: the current one)
-  --rules FILE           rule file (default: rules/sky130_ox16.toml under the root)";
+  --rules FILE           rule file (default: rules/sky130_ox16.toml under the root)
+  --out DIR              where the views go (default: build under the root)";
 
 struct Views {
     gds: gds21::GdsLibrary,
@@ -45,8 +46,7 @@ fn put_text(path: &Path, text: &str) -> Result<(), String> {
     put(path, |temporary| std::fs::write(temporary, text).map_err(|e| format!("{}: {e}", temporary.display())))
 }
 
-fn gen(root: &Path, rules: &Rules, cells: &[String]) -> Result<(), String> {
-    let build_dir = root.join("build");
+fn gen(root: &Path, build_dir: &Path, rules: &Rules, cells: &[String]) -> Result<(), String> {
     let site = lef::site(&rules.template.site, rules.template.site_width, rules.template.height, "oxcade gen")?;
     let mut failures = Vec::new();
     for name in cells {
@@ -73,12 +73,14 @@ fn gen(root: &Path, rules: &Rules, cells: &[String]) -> Result<(), String> {
 fn run(args: &[String]) -> Result<(), String> {
     let mut root = PathBuf::from(".");
     let mut rules_file: Option<PathBuf> = None;
+    let mut out: Option<PathBuf> = None;
     let mut words = Vec::new();
     let mut iter = args.iter();
     while let Some(arg) = iter.next() {
         match arg.as_str() {
             "--root" => root = PathBuf::from(iter.next().ok_or("--root needs a folder")?),
             "--rules" => rules_file = Some(PathBuf::from(iter.next().ok_or("--rules needs a file")?)),
+            "--out" => out = Some(PathBuf::from(iter.next().ok_or("--out needs a folder")?)),
             "-h" | "--help" | "help" => {
                 println!("{USAGE}");
                 return Ok(());
@@ -94,7 +96,8 @@ fn run(args: &[String]) -> Result<(), String> {
             }
             let rules_path = rules_file.unwrap_or_else(|| root.join("rules").join("sky130_ox16.toml"));
             let rules = Rules::load(&rules_path).map_err(|e| e.to_string())?;
-            gen(&root, &rules, rest)
+            let build_dir = out.unwrap_or_else(|| root.join("build"));
+            gen(&root, &build_dir, &rules, rest)
         }
         Some((command, rest)) if command == "route" => {
             let [case] = rest else { return Err(format!("route needs one case file\n{USAGE}")) };

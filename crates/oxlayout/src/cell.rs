@@ -672,6 +672,12 @@ fn logic(builder: &mut Builder, source: &Source, subckt: &Subckt, command: &str)
         }
         let nodes: Vec<Node> = (pin.first_track..=pin.last_track).map(|t| li1_node(pin.column, t)).collect();
         for node in &nodes {
+            if let Some(oxroute::Obstacle::TakenBy(other)) = grid.obstacle(*node, &pin.name) {
+                return Err(builder.net_error(
+                    &pin.name,
+                    format!("the pin at column {} track {} overlaps net {other}", node.col, node.track),
+                ));
+            }
             grid.own(*node, &pin.name);
         }
         pin_nodes.insert(pin.name.clone(), nodes);

@@ -1,0 +1,42 @@
+# oxcade: build the library's views and test them
+CARGO ?= cargo
+PYTHON ?= python3
+CELLS := ox_tap ox_inv_4
+OXCADE := target/release/oxcade
+ROUTE_CASE := target/release/examples/route_case
+RUST_SOURCES := Cargo.toml Cargo.lock $(shell find crates -name '*.rs' -o -name Cargo.toml)
+CELL_SOURCES := rules/sky130_ox16.toml $(foreach c,$(CELLS),cells/$(c)/$(c).cdl cells/$(c)/$(c).toml)
+
+.PHONY: all gen test rust-test python-test signoff views clean
+
+all: gen
+
+$(OXCADE) $(ROUTE_CASE): $(RUST_SOURCES)
+	$(CARGO) build --release --locked -p oxcade -p oxroute --bins --examples
+	@touch $(OXCADE) $(ROUTE_CASE)
+
+build/.views: $(OXCADE) $(CELL_SOURCES)
+	$(OXCADE) gen $(CELLS)
+	@touch $@
+
+gen: build/.views
+
+# copy freshly built LEF views over the committed ones, after a deliberate change
+views: build/.views
+	cp build/lef/ox16site.lef cells/ox16site.lef
+	$(foreach c,$(CELLS),cp build/lef/$(c).lef cells/$(c)/$(c).lef;)
+
+rust-test:
+	$(CARGO) test --release --locked --workspace
+
+python-test: build/.views $(ROUTE_CASE)
+	OXROUTE_CASE_CMD=$(ROUTE_CASE) $(PYTHON) -m pytest -q tests/python
+
+signoff: build/.views
+	signoff run signoff/oxcade.toml; status=$$?; \
+	echo "signoff/pending:"; grep -v '^#' signoff/pending | grep -v '^$$'; exit $$status
+
+test: rust-test python-test signoff
+
+clean:
+	rm -rf build target

@@ -1,0 +1,12 @@
+cell = "pin_on_rail"
+function = "Y = !A"
+
+[pins.A]
+column = 0
+tracks = [5, 9]
+direction = "input"
+
+[pins.Y]
+column = 2
+tracks = [4, 15]
+direction = "output"
