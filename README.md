@@ -1,0 +1,77 @@
+# oxcade
+
+oxcade is a small high-drive standard-cell library for SKY130, built on differential cascode
+voltage switch logic (DCVSL) for fast decode and shift paths. Every cell is generated from its
+schematic by our Rust generator on a 16-track template (5.44 um high, site `ox16site` of
+0.46 um), and is judged by the sign-off command `signoff`.
+
+```
+make          # build the generator and every cell's layout views
+make test     # Rust tests, Python tests, then signoff run signoff/oxcade.toml, and the open items
+```
+
+## Sign-off
+
+The project needs `signoff`, the machine's sign-off command, on the PATH. `make test` runs
+`signoff run signoff/oxcade.toml` whole. Only SIGNOFF PASS on its last line means signed off.
+SIGNOFF OPEN means that everything that failed is on the open list `signoff/pending`, which
+`make test` prints after the run. The list also names every cell, bench and fault of the library
+that is not built yet, so it empties only when the library is complete, and no release is cut
+before then.
+
+## Cells
+
+| cell | function | size (um) | state |
+|---|---|---|---|
+| ox_inv_4 | Y = !A | 2.30 x 5.44 | drawn: drc, abutment, lvs, pex, lef, original and rebuilt pass |
+| ox_tap | ties the n-well to VPWR and the substrate to VGND | 0.46 x 5.44 | drawn: the same checks pass |
+
+Every logic cell has the pins VPWR, VGND, VPB (n-well) and VNB (substrate). ox_tap has only VPWR
+and VGND, because its wells are tied inside. The cells still to come are listed under `plan:`
+in `signoff/pending`.
+
+ox_inv_4 was sized from a first schematic run of `benches/size_inv_4.py --search` (tt, 20 fF
+load, 50 ps input slew), which picked the narrowest fingers that beat sky130_fd_sc_hd__inv_4 by
+5 percent in both delays. The sizing netlist carries the junction areas that the generator draws
+and 0.5 fF of wire on A and Y.
+
+| cell (schematic, tt) | n fingers | p fingers | tphl (ps) | tplh (ps) | fall slew (ps) | rise slew (ps) | C(A) (fF) |
+|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__inv_4 | 4 x 0.65 | 4 x 1.00 (hvt) | 40.40 | 69.81 | 26.80 | 58.52 | 8.23 |
+| ox_inv_4 | 2 x 1.02 (lvt) | 2 x 1.47 | 38.30 | 66.18 | 29.47 | 62.09 | 6.84 |
+
+## Layout generator
+
+The rule file `rules/sky130_ox16.toml` holds the template, the layer numbers and Magic types, and
+every kit rule value that the generator uses, under the kit's rule names. Each cell's folder
+`cells/<cell>/` holds its schematic (`.cdl`), its generator source (`.toml`: pins, row order,
+function) and its committed LEF.
+
+`oxcade gen <cell>` reads the CDL, chains the devices of each row on shared diffusion, puts the
+contacts on the pin columns (x = 0.23 + 0.46 k) and the gates between them, joins each gate net
+with a poly bar on track 7, and routes the remaining nets with the maze router on li1 and met1.
+It writes `build/gds/<cell>.gds` (gds21), `build/mag/<cell>.mag` and `build/lef/<cell>.lef`
+(lef21). A missing or garbled input, a device the template cannot hold and a net that cannot be
+routed are errors that name the cell (and the net), and no view of that cell is written.
+`make views` copies rebuilt LEF files over the committed ones after a deliberate change.
+
+| crate | job |
+|---|---|
+| oxrules | reads the rule file and fails on a missing or garbled key, or on a kit other than sky130 |
+| oxlayout | CDL reader, placement, geometry and the GDS, Magic and LEF writers |
+| oxroute | Lee maze router with an A* bound on the li1 and met1 grid |
+| oxcade | the command line |
+
+## Tests
+
+| test | what it shows |
+|---|---|
+| `cargo test` | rule file, CDL and source readers, chaining, the router, and the generator's errors on `tests/cases/gen` |
+| `tests/python/test_router.py` | every router case in `tests/cases/router` against a networkx breadth-first search on the same blocked grid |
+| `tests/python/test_mag.py` | Magic reads each `.mag` and writes GDS, and the KLayout XOR with our GDS is empty on diff, tap, poly, licon, li1, mcon, met1 and nwell |
+| `tests/python/test_size_inv_4.py` | the sizing bench against a hand calculation on an ideal-switch stand-in |
+
+## CI
+
+`.ci/run` takes the Rust toolchains from root's rustup folder with a fresh cargo home, makes a
+Python venv with pytest, networkx and klayout, and runs `make` and `make test`.
