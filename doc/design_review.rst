@@ -1,9 +1,9 @@
 Design review findings
 ======================
 
-The plan was reviewed once before design work, and a second reading of the plan and the
-specification added one more case. This table keeps each finding with what we did about it and
-which test or run covers it now. "Not covered yet" means the part is still on ``signoff/pending``.
+The findings below come from the design review of the plan, made before any design work, and
+from a second reading of the plan and the specification, which added one case. This table keeps
+each finding with what we did about it and which test or run covers it now. "Not covered yet" means the part is still on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1

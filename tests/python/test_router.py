@@ -1,12 +1,4 @@
-"""Checks the oxroute maze router against an independent networkx model.
-
-Every case in tests/cases/router is routed by the crate's `route_case`
-example (or by the command prefix in OXROUTE_CASE_CMD). A case with
-`expect_error` must fail with a message naming its cell and net. For every
-other case the routing grid is rebuilt here from the case file alone, and
-each reported connection must be a valid path as short as a breadth-first
-search finds from the net's tree so far to the connected terminal.
-"""
+"""The oxroute router against a networkx model of the same grid."""
 
 import json
 import os
