@@ -65,6 +65,14 @@ fn library_cells_generate() {
 }
 
 #[test]
+fn narrow_and_mixed_fingers_generate() {
+    for cell in ["min_width", "mixed_widths"] {
+        let outcome = case(cell);
+        assert!(outcome.ok, "{cell}: {}", outcome.stderr);
+    }
+}
+
+#[test]
 fn a_missing_cdl_fails() {
     fails("missing_cdl", &["missing_cdl.cdl", "cannot read"]);
 }

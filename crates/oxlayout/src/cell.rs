@@ -173,8 +173,11 @@ fn chain_in_order(order: &[&Transistor], first_start_source: bool) -> Vec<Strip>
             .map(|_| Finger { device: device.name.clone(), gate: device.gate.clone(), width: device.finger_width })
             .collect();
         let last = strips.last().and_then(|strip| strip.nets.last()).cloned();
+        let same_width = strips.last().and_then(|strip| strip.fingers.last()).map(|f| f.width) == Some(device.finger_width);
         match last {
-            Some(net) if net == device.source || net == device.drain => {
+            // fingers of unequal width are not chained: the narrower gate's poly would pass
+            // within poly.4 of the wider diffusion on its way to the poly bar
+            Some(net) if same_width && (net == device.source || net == device.drain) => {
                 let nets = oriented(device, &net);
                 let strip = strips.last_mut().unwrap();
                 strip.nets.extend(nets.into_iter().skip(1));
@@ -398,6 +401,11 @@ fn tap(builder: &mut Builder, subckt: &Subckt, command: &str) -> Result<Layout, 
     })
 }
 
+/// A straight wire between two node centres, either way round.
+fn wire(a: (i64, i64), b: (i64, i64), half: i64) -> Rect {
+    Rect::new(a.0.min(b.0) - half, a.1.min(b.1) - half, a.0.max(b.0) + half, a.1.max(b.1) + half)
+}
+
 fn li1_node(column: i64, track: i64) -> Node {
     Node { layer: Layer::Li1, col: column as i32, track: track as i32 }
 }
@@ -484,11 +492,33 @@ fn logic(builder: &mut Builder, source: &Source, subckt: &Subckt, command: &str)
     for (row, strips) in [(Row::N, &n_strips), (Row::P, &p_strips)] {
         let cell_name = builder.cell.clone();
         for strip in strips.iter() {
+            // A finger sits against the middle of the cell. One too narrow to take a contact on a
+            // track there moves out until a track's contact fits.
+            let margin = half_cut + diff_end_enclosure;
+            let fits = |low: i64, high: i64| {
+                (0..template.tracks).any(|t| template.track_y(t) - margin >= low && template.track_y(t) + margin <= high)
+            };
             let span = |finger: &Finger| -> Result<(i64, i64), GenError> {
-                let (low, high) = match row {
+                let (mut low, mut high) = match row {
                     Row::N => (n_top - finger.width, n_top),
                     Row::P => (p_bottom, p_bottom + finger.width),
                 };
+                if !fits(low, high) {
+                    match row {
+                        Row::N => {
+                            if let Some(t) = (0..template.tracks).rev().find(|t| template.track_y(*t) + margin <= n_top) {
+                                high = template.track_y(t) + margin;
+                                low = high - finger.width;
+                            }
+                        }
+                        Row::P => {
+                            if let Some(t) = (0..template.tracks).find(|t| template.track_y(*t) - margin >= p_bottom) {
+                                low = template.track_y(t) - margin;
+                                high = low + finger.width;
+                            }
+                        }
+                    }
+                }
                 if low < n_floor && row == Row::N || high > p_ceiling && row == Row::P {
                     let room = if row == Row::N { n_top - n_floor } else { p_ceiling - p_bottom };
                     return Err(GenError {
@@ -748,10 +778,9 @@ fn logic(builder: &mut Builder, source: &Source, subckt: &Subckt, command: &str)
                     builder.add(Kind::Mcon, Rect::centred(ax, ay, half_cut, half_cut), Some(&net.name));
                     builder.add(Kind::Met1, Rect::centred(ax, ay, landing_x, landing_y), Some(&net.name));
                     builder.add(Kind::Li1, Rect::centred(ax, ay, half_li, half_li), Some(&net.name));
-                } else if a.layer == Layer::Li1 {
-                    builder.add(Kind::Li1, Rect::new(ax - half_li, ay - half_li, bx + half_li, by + half_li), Some(&net.name));
                 } else {
-                    builder.add(Kind::Met1, Rect::new(ax - half_m1, ay - half_m1, bx + half_m1, by + half_m1), Some(&net.name));
+                    let (kind, half) = if a.layer == Layer::Li1 { (Kind::Li1, half_li) } else { (Kind::Met1, half_m1) };
+                    builder.add(kind, wire((ax, ay), (bx, by), half), Some(&net.name));
                 }
             }
         }
@@ -893,6 +922,27 @@ mod tests {
         let strips = chain(&[&a, &b]);
         assert_eq!(strips.len(), 2);
         assert_eq!(strips[1].first_column, strips[0].first_column + 3);
+    }
+
+    #[test]
+    fn wires_cover_both_ends_either_way() {
+        let expected = Rect::new(1540, 2140, 2140, 2280);
+        assert_eq!(wire((1610, 2210), (2070, 2210), 70), expected);
+        assert_eq!(wire((2070, 2210), (1610, 2210), 70), expected);
+        let upward = Rect::new(145, 425, 315, 935);
+        assert_eq!(wire((230, 510), (230, 850), 85), upward);
+        assert_eq!(wire((230, 850), (230, 510), 85), upward);
+    }
+
+    #[test]
+    fn unequal_fingers_are_not_chained() {
+        let mut wide = transistor("MA", "Y", "A", "VGND", 1);
+        let mut narrow = transistor("MB", "Z", "B", "VGND", 1);
+        narrow.finger_width = 420;
+        assert_eq!(chain(&[&wide, &narrow]).len(), 2);
+        assert_eq!(chain(&[&narrow, &wide]).len(), 2);
+        wide.finger_width = 420;
+        assert_eq!(chain(&[&wide, &narrow]).len(), 1);
     }
 
     #[test]
