@@ -22,28 +22,51 @@ PULL_DOWN = 3e3
 PULL_UP = 6e3
 INPUT_CAP = 4e-15
 
-# Ideal switches toggle exactly when A crosses VDD/2, which is where the delays
-# start, so Y is a plain RC step response into the bench's load.
-SWITCHED_RC = f"""\
-.subckt switched_rc A Y VPWR VGND VPB VNB
+OUTPUT_TO_GROUND = 2e-15
+OUTPUT_TO_SUPPLY = 3e-15
+OFF_DOWN = 1.8e6
+OFF_UP = 0.9e6
+
+
+def switched_rc(name, extra="", off_down=1e12, off_up=1e12):
+    """Ideal switches that toggle exactly when A crosses 0.9 V (VDD/2 at tt)."""
+    return f"""\
+.subckt {name} A Y VPWR VGND VPB VNB
 CA A VGND {INPUT_CAP * 1e15:g}f
-SDOWN Y VGND A VGND down
-SUP Y VPWR VPWR A up
-.model down sw vt=0.9 vh=0 ron={PULL_DOWN:g} roff=1e12
-.model up sw vt=0.9 vh=0 ron={PULL_UP:g} roff=1e12
+SDOWN Y VGND A VGND down_{name}
+SUP Y VPWR VPWR A up_{name}
+{extra}.model down_{name} sw vt=0.9 vh=0 ron={PULL_DOWN:g} roff={off_down:g}
+.model up_{name} sw vt=0.9 vh=0 ron={PULL_UP:g} roff={off_up:g}
 .ends
 """
 
 
-def test_input_ramp_slew():
-    cell = size_inv_4.Cell("any", "{a} {y} {vdd} {gnd} {vdd} {gnd} any")
-    deck = size_inv_4.deck_text("ramp", "", [cell])
+# The delays start where the switches toggle, so Y is a plain RC step
+# response into the bench's load.
+SWITCHED_RC = switched_rc("switched_rc")
+
+
+def stand_in(name):
+    return size_inv_4.Cell(name, "{a} {y} {vdd} {gnd} {vdd} {gnd} " + name)
+
+
+def fake_pdk(root):
+    for name in (size_inv_4.MODEL_LIB, size_inv_4.KIT_NETLIST):
+        (root / name).parent.mkdir(parents=True, exist_ok=True)
+        (root / name).write_text("")
+    return root
+
+
+@pytest.mark.parametrize("corner", sorted(size_inv_4.CORNERS))
+def test_input_ramp_slew(corner):
+    vdd = size_inv_4.CORNERS[corner].vdd
+    deck = size_inv_4.deck_text("ramp", "", [stand_in("any")], size_inv_4.CORNERS[corner])
     points = re.search(r"PWL\(([^)]*)\)", deck).group(1).split()
     times = [float(value.rstrip("p")) * 1e-12 for value in points[0::2]]
     levels = [float(value) for value in points[1::2]]
 
     # second point to third is the rising edge, fourth to fifth the falling one
-    assert levels == [0, 0, size_inv_4.VDD, size_inv_4.VDD, 0]
+    assert levels == [0, 0, vdd, vdd, 0]
     assert 0.6 * (times[2] - times[1]) == pytest.approx(50e-12, rel=1e-4, abs=0)
     assert 0.6 * (times[4] - times[3]) == pytest.approx(50e-12, rel=1e-4, abs=0)
 
@@ -51,8 +74,7 @@ def test_input_ramp_slew():
 @pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed")
 def test_measurement_matches_rc(tmp_path):
     bench = size_inv_4.Bench(tmp_path, SWITCHED_RC)
-    cell = size_inv_4.Cell("rc", "{a} {y} {vdd} {gnd} {vdd} {gnd} switched_rc")
-    figures = bench.measure([cell])["rc"]
+    figures = bench.measure([stand_in("switched_rc")])["switched_rc"]
 
     # 50 percent after ln 2 time constants, 80 to 20 percent in ln 4
     fall_tau = PULL_DOWN * size_inv_4.LOAD
@@ -68,22 +90,91 @@ def test_measurement_matches_rc(tmp_path):
         assert figures[name] == pytest.approx(value, rel=0.01, abs=0), name
 
 
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed")
+def test_energy_matches_hand_calculation(tmp_path):
+    charged = switched_rc(
+        "charged",
+        extra=f"CG Y VGND {OUTPUT_TO_GROUND * 1e15:g}f\nCP Y VPWR {OUTPUT_TO_SUPPLY * 1e15:g}f\n",
+    )
+    leaky = switched_rc("leaky", off_down=OFF_DOWN, off_up=OFF_UP)
+    bench = size_inv_4.Bench(tmp_path, charged + leaky)
+    figures = bench.measure([stand_in("charged"), stand_in("leaky")])
+    vdd = size_inv_4.CORNERS["tt"].vdd
+
+    # The supply delivers the charge for CG and the load while Y rises and the
+    # charge for CP while Y falls. Only the load's own CL*VDD^2 is taken off, so
+    # exactly (CG + CP)*VDD^2 is left per cycle.
+    expected = (OUTPUT_TO_GROUND + OUTPUT_TO_SUPPLY) * vdd ** 2 * 1e15
+    assert figures["charged"]["energy_fj"] == pytest.approx(expected, rel=0.02, abs=0)
+
+    # A low leaves the pull-down open and A high the pull-up.
+    leak_low = vdd / (OFF_DOWN + PULL_UP)
+    leak_high = vdd / (OFF_UP + PULL_DOWN)
+    leaky_figures = figures["leaky"]
+    assert leaky_figures["leak_low_na"] == pytest.approx(leak_low * 1e9, rel=1e-3, abs=0)
+    assert leaky_figures["leak_high_na"] == pytest.approx(leak_high * 1e9, rel=1e-3, abs=0)
+
+    # About 5.6 fJ leaks over the cycle and must not count as switching energy.
+    # The small negative rest comes from the leak paths, which trim the output
+    # swing and carry less than their static current for one RC after each edge.
+    swing_lost = PULL_UP / (OFF_DOWN + PULL_UP) + PULL_DOWN / (OFF_UP + PULL_DOWN)
+    lag = vdd * size_inv_4.LOAD * (leak_low * PULL_UP + leak_high * PULL_DOWN)
+    expected = -(size_inv_4.LOAD * vdd ** 2 * swing_lost + lag) * 1e15
+    assert leaky_figures["energy_fj"] == pytest.approx(expected, rel=0, abs=0.1)
+
+
+def test_corner_setup(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(fake_pdk(tmp_path)))
+    ss = size_inv_4.CORNERS["ss"]
+    header = size_inv_4.pdk_header(ss)
+    deck = size_inv_4.deck_text("ss", header, [stand_in("any")], ss)
+
+    assert re.search(r'^\.lib "[^"]+" ss$', deck, re.MULTILINE)
+    assert "\n.temp 100\n" in deck
+    assert "vs_any vdd_any 0 1.6\n" in deck
+    assert "val=0.8 rise=1" in deck
+
+
+@pytest.mark.parametrize("missing", size_inv_4.EXTRACTED_CELLS)
+def test_missing_extracted_netlist(tmp_path, missing):
+    folder = tmp_path / "extracted"
+    folder.mkdir()
+    for cell in size_inv_4.EXTRACTED_CELLS:
+        if cell != missing:
+            (folder / f"{cell}.spice").write_text(f".subckt {cell} A VGND VNB VPB VPWR Y\n.ends\n")
+
+    # ngspice is never reached, so a path that does not exist will do
+    environment = dict(os.environ, PDK_ROOT=str(fake_pdk(tmp_path / "pdk")))
+    done = subprocess.run(
+        [sys.executable, str(BENCH), "--extracted", str(folder), "--run-dir", str(tmp_path / "run"),
+         "--ngspice", str(tmp_path / "no-ngspice")],
+        capture_output=True, text=True, env=environment, timeout=60,
+    )
+    assert done.returncode != 0
+    assert f"missing extracted netlist {folder.resolve() / missing}.spice" in done.stderr
+    assert "Traceback" not in done.stderr
+    assert not (tmp_path / "run").exists()
+
+
+def test_unsettled_output_fails():
+    figures = {"tphl": 4e-11, "tplh": 7e-11, "fall": 3e-11, "rise": 6e-11, "charge": -1.5e-14,
+               "supply": -5e-14, "leaklow": -1e-11, "leakhigh": -1e-11, "endlow": 0.001, "endhigh": 1.5}
+    log = "".join(f"{name}_slow = {value:g}\n" for name, value in figures.items())
+    with pytest.raises(size_inv_4.BenchError, match="slow has not settled"):
+        size_inv_4.parse_log(log, [stand_in("slow")], Path("deck.log"), 0)
+
+
 @pytest.mark.parametrize("output", [
     "",
     "Circuit: garbled\n*** segmentation fault\n",
     "tphl_kit = 4.04e-11\ntplh_kit = failed\n",
 ])
 def test_missing_result_fails(tmp_path, output):
-    pdk = tmp_path / "pdk"
-    for name in (size_inv_4.MODEL_LIB, size_inv_4.KIT_NETLIST):
-        (pdk / name).parent.mkdir(parents=True, exist_ok=True)
-        (pdk / name).write_text("")
-
     fake = tmp_path / "ngspice"
     fake.write_text(f"#!/bin/sh\ncat <<'END'\n{output}END\n")
     fake.chmod(fake.stat().st_mode | stat.S_IXUSR)
 
-    environment = dict(os.environ, PDK_ROOT=str(pdk))
+    environment = dict(os.environ, PDK_ROOT=str(fake_pdk(tmp_path / "pdk")))
     done = subprocess.run(
         [sys.executable, str(BENCH), "--wn", "1.0", "--wp", "1.5",
          "--run-dir", str(tmp_path / "run"), "--ngspice", str(fake)],

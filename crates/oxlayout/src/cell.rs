@@ -440,6 +440,9 @@ fn logic(builder: &mut Builder, source: &Source, subckt: &Subckt, command: &str)
     let poly_end_enclosure = builder.rule("licon.8a")?;
     let li_extension = builder.rule("li.5")?;
     let half_li = builder.rule("li.1")? / 2;
+    // li1 over contacts is as wide as li.3 allows between neighbouring columns, to cut its
+    // resistance; pins and routed wires stay at the least width
+    let half_strip = (template.column_pitch - builder.rule("li.3")?) / 2;
     let npc_enclosure = builder.rule("licon.15")?;
     let npc_gap = builder.rule("npc.2")?;
     let diff_gap = builder.rule("difftap.3")?;
@@ -576,9 +579,9 @@ fn logic(builder: &mut Builder, source: &Source, subckt: &Subckt, command: &str)
                     builder.add(cut_kind, Rect::centred(x, template.track_y(*track), half_cut, half_cut), Some(net));
                 }
                 let mut li1 = Rect::new(
-                    x - half_li,
+                    x - half_strip,
                     template.track_y(*first) - half_cut - li_extension,
-                    x + half_li,
+                    x + half_strip,
                     template.track_y(*last) + half_cut + li_extension,
                 );
                 if row == Row::N && *net == template.ground {
@@ -910,9 +913,11 @@ mod tests {
         let a = transistor("MA", "P", "A", "Q", 1);
         let b = transistor("MB", "R", "B", "S", 1);
         let c = transistor("MC", "Q", "C", "R", 1);
-        let strips = chain(&[&a, &b, &c]);
-        assert_eq!(strips.len(), 1);
-        assert_eq!(strips[0].nets.len(), 4);
+        for order in [[&a, &b, &c], [&c, &b, &a]] {
+            let strips = chain(&order);
+            assert_eq!(strips.len(), 1);
+            assert_eq!(strips[0].nets.len(), 4);
+        }
     }
 
     #[test]

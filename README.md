@@ -75,3 +75,11 @@ routed are errors that name the cell (and the net), and no view of that cell is 
 
 `.ci/run` takes the Rust toolchains from root's rustup folder with a fresh cargo home, makes a
 Python venv with pytest, networkx and klayout, and runs `make` and `make test`.
+
+| run | cores | time |
+|---|---|---|
+| `.ci/run` on a fresh clone with an empty HOME, commit "README" | 8 | 106 s |
+| the same under `taskset -c 0,1`, commit "Tidy CI path setting and review wording" | 2 | 201 s |
+
+Most of the time goes to compiling the Rust workspace and its crates. `signoff run` takes about
+15 s of it.
