@@ -27,10 +27,10 @@ STOP = 2100e-12
 MAX_STEP = 0.5e-12
 SETTLED = 0.01
 
-# finger widths in um
+# finger widths in um; the upper limits are the n and p rows' heights in the template
 GRID = 0.01
-WN_LIMITS = (0.42, 1.50)
-WP_LIMITS = (0.42, 1.70)
+WN_LIMITS = (0.42, 2.04)
+WP_LIMITS = (0.42, 2.30)
 MARGIN = 0.05
 
 MAX_PROCESSES = 4

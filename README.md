@@ -30,15 +30,31 @@ Every logic cell has the pins VPWR, VGND, VPB (n-well) and VNB (substrate). ox_t
 and VGND, because its wells are tied inside. The cells still to come are listed under `plan:`
 in `signoff/pending`.
 
-ox_inv_4 was sized from a first schematic run of `benches/size_inv_4.py --search` (tt, 20 fF
-load, 50 ps input slew), which picked the narrowest fingers that beat sky130_fd_sc_hd__inv_4 by
-5 percent in both delays. The sizing netlist carries the junction areas that the generator draws
-and 0.5 fF of wire on A and Y.
+ox_inv_4 was first sized with `benches/size_inv_4.py --search` (tt, 20 fF load, 50 ps input
+slew), which picks the narrowest fingers that beat sky130_fd_sc_hd__inv_4 by 5 percent in both
+delays on the schematic: 2 x 1.02 um n and 2 x 1.47 um p. After extraction those widths gave
+output slews 17 to 21 percent slower than the kit cell's, so the fingers were widened until the
+extracted slews matched (runs of `--extracted build/extracted --corner tt` at 2.40/3.40,
+2.60/3.70, 2.90/3.70 and 3.00/3.90 um total). The cell is 5 sites wide at any of these widths.
+Its final delay target comes with characterisation.
 
-| cell (schematic, tt) | n fingers | p fingers | tphl (ps) | tplh (ps) | fall slew (ps) | rise slew (ps) | C(A) (fF) |
-|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__inv_4 | 4 x 0.65 | 4 x 1.00 (hvt) | 40.40 | 69.81 | 26.80 | 58.52 | 8.23 |
-| ox_inv_4 | 2 x 1.02 (lvt) | 2 x 1.47 | 38.30 | 66.18 | 29.47 | 62.09 | 6.84 |
+The table compares the two cells on the netlists that `signoff extract` writes, with
+`benches/size_inv_4.py --extracted build/extracted --corner tt` (and `--corner ss`). Energy is
+drawn from VPWR over one output rise and fall, less the 20 fF load's C VDD^2. Note that the kit
+cell is extracted with capacitance only, while ox_inv_4 carries its wiring and contact
+resistance too.
+
+| corner | cell | area (um^2) | tphl (ps) | tplh (ps) | fall (ps) | rise (ps) | C(A) (fF) | energy (fJ) | leakage A=0 / A=1 (nA) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | sky130_fd_sc_hd__inv_4 | 6.26 | 42.45 | 74.13 | 28.23 | 63.33 | 9.60 | 19.5 | 0.008 / 0.013 |
+| tt | ox_inv_4 (2 x 1.45 lvt, 2 x 1.85) | 12.51 | 36.71 | 66.96 | 28.04 | 59.47 | 9.35 | 17.3 | 0.020 / 0.715 |
+| ss | sky130_fd_sc_hd__inv_4 | 6.26 | 57.26 | 96.61 | 39.77 | 87.02 | 9.40 | 16.8 | 0.019 / 0.010 |
+| ss | ox_inv_4 | 12.51 | 47.94 | 80.27 | 33.70 | 74.29 | 9.20 | 14.7 | 0.109 / 3.83 |
+
+ox_inv_4 is 10 to 17 percent faster than the kit cell with equal or faster edges, less input
+capacitance and less energy, at twice the area of the 2.72 um kit row. With A high it leaks
+about 55 times as much, because its pull-up is the standard-threshold pfet_01v8 where the kit
+cell uses a high-threshold device.
 
 ## Layout generator
 
