@@ -262,6 +262,7 @@ fn row_devices<'t>(
 /// and the routed nets.
 pub fn generate(rules: &Rules, source: &Source, subckt: &Subckt, command: &str) -> Result<(Layout, Vec<RoutedNet>), GenError> {
     let mut builder = Builder { rules, cell: source.cell.clone(), shapes: Vec::new() };
+    crate::template::check(rules).map_err(|e| builder.error(e.to_string()))?;
     if subckt.name != source.cell {
         return Err(builder.error(format!("the CDL's subcircuit is {}", subckt.name)));
     }
@@ -652,8 +653,16 @@ fn logic(builder: &mut Builder, source: &Source, subckt: &Subckt, command: &str)
             builder.add(Kind::Npc, Rect::new(pair[0].x0, pair[0].y0, pair[1].x1, pair[1].y1), None);
         }
     }
+    let npc_to_contact = builder.rule("licon.4")?;
     for rect in &npcs {
         builder.add(Kind::Npc, *rect, None);
+        for shape in builder.shapes.iter().filter(|s| matches!(s.kind, Kind::Ndiffc | Kind::Pdiffc)) {
+            let dx = (shape.rect.x0 - rect.x1).max(rect.x0 - shape.rect.x1).max(0);
+            let dy = (shape.rect.y0 - rect.y1).max(rect.y0 - shape.rect.y1).max(0);
+            if dx * dx + dy * dy < npc_to_contact * npc_to_contact {
+                return Err(builder.error(format!("a poly contact's npc comes within licon.4 of the diffusion contact at {}", shape.rect)));
+            }
+        }
     }
 
     rails(builder, width, columns)?;

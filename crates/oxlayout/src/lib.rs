@@ -5,3 +5,4 @@ pub mod geom;
 pub mod lef;
 pub mod mag;
 pub mod source;
+pub mod template;

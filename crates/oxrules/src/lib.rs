@@ -240,7 +240,7 @@ impl Rules {
         for (name, value) in reader.table("rules")? {
             let key = format!("rules.{name}");
             let number = reader.number(&key, value)?;
-            // areas are kept in nm^2 / 1000 so that they stay whole numbers
+            // areas are kept in nm^2
             let nm = if name.ends_with(".6") && (name.starts_with("li") || name.starts_with("m1")) {
                 if number <= 0.0 {
                     return Err(reader.error(&key, "must be positive"));
