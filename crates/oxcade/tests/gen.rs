@@ -65,8 +65,8 @@ fn library_cells_generate() {
 }
 
 #[test]
-fn narrow_and_mixed_fingers_generate() {
-    for cell in ["min_width", "mixed_widths"] {
+fn narrow_mixed_and_multi_stage_cells_generate() {
+    for cell in ["min_width", "mixed_widths", "inv1", "inv3", "buf"] {
         let outcome = case(cell);
         assert!(outcome.ok, "{cell}: {}", outcome.stderr);
     }
@@ -110,4 +110,17 @@ fn a_rule_file_for_another_kit_fails() {
     assert!(!outcome.ok);
     assert!(outcome.stderr.contains("nokit"), "{}", outcome.stderr);
     no_views(&outcome, "ox_inv_4");
+}
+
+#[test]
+fn listed_misses_still_fail() {
+    let list = std::fs::read_to_string(project().join("tests/cases/gen/misses.txt")).unwrap();
+    for line in list.lines().filter(|l| !l.trim().is_empty() && !l.starts_with('#')) {
+        let (cell, reason) = line.split_once(char::is_whitespace).unwrap();
+        let outcome = case(cell);
+        assert!(!outcome.ok, "{cell} generates now: take it off tests/cases/gen/misses.txt");
+        assert!(outcome.stderr.contains(&format!("cell {cell}")), "{}", outcome.stderr);
+        no_views(&outcome, cell);
+        println!("listed miss: {cell}: {} ({})", outcome.stderr.trim(), reason.trim());
+    }
 }

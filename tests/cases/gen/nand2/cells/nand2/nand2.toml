@@ -1,0 +1,17 @@
+cell = "nand2"
+function = "Y = !(A & B)"
+
+[pins.A]
+column = 0
+tracks = [5, 9]
+direction = "input"
+
+[pins.B]
+column = 4
+tracks = [5, 9]
+direction = "input"
+
+[pins.Y]
+column = 2
+tracks = [3, 13]
+direction = "output"

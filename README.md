@@ -71,6 +71,13 @@ It writes `build/gds/<cell>.gds` (gds21), `build/mag/<cell>.mag` and `build/lef/
 routed are errors that name the cell (and the net), and no view of that cell is written.
 `make views` copies rebuilt LEF files over the committed ones after a deliberate change.
 
+Besides the library's cells, the generator was run on the cases `inv1` (one minimum-width finger
+each), `inv3` (three fingers), `buf` (a two-stage buffer with four-finger output devices),
+`min_width` and `mixed_widths`, and `signoff run --only drc,lvs,abutment,lef` passed on all of
+them in a scratch configuration. Each gate net is joined by one poly bar between the rows, so a
+stack of different gate nets (`nand2`) cannot be drawn yet, which is listed in
+`signoff/pending`.
+
 | crate | job |
 |---|---|
 | oxrules | reads the rule file and fails on a missing or garbled key, or on a kit other than sky130 |
@@ -82,7 +89,7 @@ routed are errors that name the cell (and the net), and no view of that cell is 
 
 | test | what it shows |
 |---|---|
-| `cargo test` | rule file, CDL and source readers, chaining, the router, and the generator's errors on `tests/cases/gen` |
+| `cargo test` | rule file, CDL and source readers, the template against the kit rule values, chaining, the router, and the generator on the cases in `tests/cases/gen`: cells that must generate, inputs that must fail, and the listed misses of `tests/cases/gen/misses.txt`, which are run and reported without failing the test |
 | `tests/python/test_router.py` | every router case in `tests/cases/router` against a networkx breadth-first search on the same blocked grid |
 | `tests/python/test_mag.py` | Magic reads each `.mag` and writes GDS, and the KLayout XOR with our GDS is empty on diff, tap, poly, licon, li1, mcon, met1 and nwell |
 | `tests/python/test_size_inv_4.py` | the sizing bench against a hand calculation on an ideal-switch stand-in |
@@ -94,7 +101,7 @@ Python venv with pytest, networkx and klayout, and runs `make` and `make test`.
 
 | run | cores | time |
 |---|---|---|
-| `.ci/run` on a fresh clone with an empty HOME, commit "README" | 8 | 106 s |
+| `.ci/run` on a fresh clone with an empty HOME, commit "Template checks against the kit rule values; npc to contact check" | 8 | 87 s |
 | the same under `taskset -c 0,1`, commit "Tidy CI path setting and review wording" | 2 | 201 s |
 
 Most of the time goes to compiling the Rust workspace and its crates. `signoff run` takes about
