@@ -34,7 +34,8 @@ python-test: build/.views $(ROUTE_CASE)
 
 signoff: build/.views
 	signoff run signoff/oxcade.toml; status=$$?; \
-	echo "signoff/pending:"; grep -v '^#' signoff/pending | grep -v '^$$'; exit $$status
+	echo "signoff/pending:"; grep -v '^#' signoff/pending | grep -v '^$$'; \
+	echo "listed misses of the generator cases:"; grep -v '^#' tests/cases/gen/misses.txt; exit $$status
 
 test: rust-test python-test signoff
 

@@ -209,7 +209,7 @@ fn permutations(count: usize) -> Vec<Vec<usize>> {
     let mut out = Vec::new();
     for rest in permutations(count - 1) {
         for position in 0..=rest.len() {
-            let mut order: Vec<usize> = rest.iter().map(|i| i + 0).collect();
+            let mut order = rest.clone();
             order.insert(position, count - 1);
             out.push(order);
         }
