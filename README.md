@@ -101,7 +101,7 @@ Python venv with pytest, networkx and klayout, and runs `make` and `make test`.
 
 | run | cores | time |
 |---|---|---|
-| `.ci/run` on a fresh clone with an empty HOME, commit "Generator cases for inverters, a buffer and a listed miss (nand2); README" | 8 | 93 s |
+| `.ci/run` on a fresh clone with an empty HOME, commit "Print the generator's listed misses with the open items; tidy permutations" | 8 | 82 s |
 | the same under `taskset -c 0,1`, commit "Tidy CI path setting and review wording" | 2 | 201 s |
 
 Most of the time goes to compiling the Rust workspace and its crates. `signoff run` takes about
