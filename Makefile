@@ -3,7 +3,6 @@ CARGO ?= cargo
 PYTHON ?= python3
 CELLS := ox_tap ox_inv_4
 OXCADE := target/release/oxcade
-ROUTE_CASE := target/release/examples/route_case
 RUST_SOURCES := Cargo.toml Cargo.lock $(shell find crates -name '*.rs' -o -name Cargo.toml)
 CELL_SOURCES := rules/sky130_ox16.toml $(foreach c,$(CELLS),cells/$(c)/$(c).cdl cells/$(c)/$(c).toml)
 
@@ -11,9 +10,9 @@ CELL_SOURCES := rules/sky130_ox16.toml $(foreach c,$(CELLS),cells/$(c)/$(c).cdl 
 
 all: gen
 
-$(OXCADE) $(ROUTE_CASE): $(RUST_SOURCES)
-	$(CARGO) build --release --locked -p oxcade -p oxroute --bins --examples
-	@touch $(OXCADE) $(ROUTE_CASE)
+$(OXCADE): $(RUST_SOURCES)
+	$(CARGO) build --release --locked -p oxcade
+	@touch $(OXCADE)
 
 build/.views: $(OXCADE) $(CELL_SOURCES)
 	$(OXCADE) gen $(CELLS)
@@ -29,8 +28,8 @@ views: build/.views
 rust-test:
 	$(CARGO) test --release --locked --workspace
 
-python-test: build/.views $(ROUTE_CASE)
-	OXROUTE_CASE_CMD=$(ROUTE_CASE) $(PYTHON) -m pytest -q tests/python
+python-test: build/.views
+	OXROUTE_CASE_CMD="$(OXCADE) route" $(PYTHON) -m pytest -q tests/python
 
 signoff: build/.views
 	signoff run signoff/oxcade.toml; status=$$?; \

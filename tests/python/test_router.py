@@ -23,7 +23,7 @@ def router_command():
     prefix = os.environ.get("OXROUTE_CASE_CMD")
     if prefix:
         return shlex.split(prefix)
-    return ["cargo", "run", "-q", "-p", "oxroute", "--example", "route_case", "--"]
+    return ["cargo", "run", "-q", "-p", "oxcade", "--", "route"]
 
 
 @lru_cache(maxsize=None)

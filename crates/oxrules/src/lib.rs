@@ -240,16 +240,17 @@ impl Rules {
         for (name, value) in reader.table("rules")? {
             let key = format!("rules.{name}");
             let number = reader.number(&key, value)?;
-            // areas are kept in nm^2
-            let nm = if name.ends_with(".6") && (name.starts_with("li") || name.starts_with("m1")) {
-                if number <= 0.0 {
-                    return Err(reader.error(&key, "must be positive"));
-                }
-                (number * 1e6).round() as i64
-            } else {
-                reader.checked_length(&key, number)?
-            };
-            values.insert(name.clone(), nm);
+            values.insert(name.clone(), reader.checked_length(&key, number)?);
+        }
+        for (name, value) in reader.table("areas")? {
+            let key = format!("areas.{name}");
+            let number = reader.number(&key, value)?;
+            if number <= 0.0 || !number.is_finite() {
+                return Err(reader.error(&key, "must be a positive area in um^2"));
+            }
+            if values.insert(name.clone(), (number * 1e6).round() as i64).is_some() {
+                return Err(reader.error(&key, "is given as a length too"));
+            }
         }
 
         Ok(Rules {
@@ -268,7 +269,7 @@ impl Rules {
         RulesError { file: self.file.clone(), key, message: "missing, and the generator needs it".into() }
     }
 
-    /// A kit rule value in nm (areas in nm^2).
+    /// A kit rule value in nm, or in nm^2 for the rules under [areas].
     pub fn rule(&self, name: &str) -> Result<i64, RulesError> {
         self.values.get(name).copied().ok_or_else(|| self.missing(format!("rules.{name}")))
     }
@@ -328,6 +329,10 @@ mod tests {
     fn names_a_garbled_key() {
         let text = sample().replace("\"li.1\" = 0.17", "\"li.1\" = \"wide\"");
         assert_eq!(parse(&text).unwrap_err().key, "rules.li.1");
+        let text = sample().replace("\"m1.6\" = 0.083", "\"m1.6\" = -0.083");
+        assert_eq!(parse(&text).unwrap_err().key, "areas.m1.6");
+        let text = sample().replace("[areas]", "[areas]\n\"li.1\" = 0.1");
+        assert_eq!(parse(&text).unwrap_err().key, "areas.li.1");
         let text = sample().replace("met1 = [68, 20]", "met1 = [68]");
         assert_eq!(parse(&text).unwrap_err().key, "layers.met1");
         let text = sample().replace("height = 5.44", "height = 5.443");
