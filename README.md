@@ -101,7 +101,7 @@ Python venv with pytest, networkx and klayout, and runs `make` and `make test`.
 
 | run | cores | time |
 |---|---|---|
-| `.ci/run` on a fresh clone with an empty HOME, commit "Print the generator's listed misses with the open items; tidy permutations" | 8 | 82 s |
+| `.ci/run` on a fresh clone with an empty HOME, commit "Route cases through oxcade route instead of a second binary; area rules in their own table" | 8 | 73 s |
 | the same under `taskset -c 0,1`, commit "Tidy CI path setting and review wording" | 2 | 201 s |
 
 Most of the time goes to compiling the Rust workspace and its crates. `signoff run` takes about
