@@ -1,0 +1,81 @@
+use crate::cdl::Subckt;
+
+use super::{Builder, GenError, Row};
+
+/// One transistor of the CDL in the template's units.
+#[derive(Clone, Debug)]
+pub(crate) struct Transistor {
+    pub name: String,
+    pub row: Row,
+    pub drain: String,
+    pub gate: String,
+    pub source: String,
+    pub fingers: i64,
+    pub finger_width: i64,
+}
+
+/// Device widths in the CDL are in um, as in the kit's netlists; a value under 1e-3 is taken as metres.
+fn length_nm(value: f64) -> Option<i64> {
+    let um = if value.abs() < 1e-3 { value * 1e6 } else { value };
+    oxrules::to_nm(um)
+}
+
+pub(crate) fn transistors(builder: &Builder, subckt: &Subckt) -> Result<Vec<Transistor>, GenError> {
+    let rules = builder.rules;
+    let template = &rules.template;
+    let mut out = Vec::new();
+    for device in &subckt.devices {
+        let fail = |message: String| builder.error(format!("device {} (line {}): {message}", device.name, device.line));
+        let row = if device.model == rules.devices.nmos {
+            Row::N
+        } else if device.model == rules.devices.pmos {
+            Row::P
+        } else {
+            return Err(fail(format!(
+                "model {} cannot be held by the template, which draws {} and {}",
+                device.model, rules.devices.nmos, rules.devices.pmos
+            )));
+        };
+        let body = if row == Row::N { &template.substrate_pin } else { &template.nwell_pin };
+        if &device.body != body {
+            return Err(fail(format!("body is {}, but the template ties it to {body}", device.body)));
+        }
+        let param = |key: &str| device.params.get(key).copied();
+        let length = param("l").and_then(length_nm).ok_or_else(|| fail("has no usable l".into()))?;
+        if length != rules.devices.length {
+            return Err(fail(format!("l is {} um, the template draws only {} um", length as f64 / 1000.0, rules.devices.length as f64 / 1000.0)));
+        }
+        if let Some(m) = param("m").or(param("mult")) {
+            if m != 1.0 {
+                return Err(fail("has a multiplier; give fingers with nf instead".into()));
+            }
+        }
+        let fingers = match param("nf") {
+            None => 1,
+            Some(nf) if nf >= 1.0 && nf.fract() == 0.0 => nf as i64,
+            Some(nf) => return Err(fail(format!("nf = {nf} is not a whole number of fingers"))),
+        };
+        let width = param("w").and_then(length_nm).ok_or_else(|| fail("has no usable w".into()))?;
+        if width % fingers != 0 || (width / fingers) % 5 != 0 {
+            return Err(fail(format!("w = {} um does not split into {fingers} fingers on the 5 nm grid", width as f64 / 1000.0)));
+        }
+        let finger_width = width / fingers;
+        if finger_width < rules.devices.min_width {
+            return Err(fail(format!(
+                "finger width {} um is under the {} um that has a model",
+                finger_width as f64 / 1000.0,
+                rules.devices.min_width as f64 / 1000.0
+            )));
+        }
+        out.push(Transistor {
+            name: device.name.clone(),
+            row,
+            drain: device.drain.clone(),
+            gate: device.gate.clone(),
+            source: device.source.clone(),
+            fingers,
+            finger_width,
+        });
+    }
+    Ok(out)
+}

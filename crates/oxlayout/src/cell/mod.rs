@@ -1,0 +1,110 @@
+//! Row cells and the tap, from CDL and generator source
+
+use std::fmt;
+
+use oxroute::RoutedNet;
+use oxrules::Rules;
+
+use crate::cdl::Subckt;
+use crate::geom::{Kind, Layout, Rect, Shape};
+use crate::source::{CellKind, Source};
+
+mod abstraction;
+mod chain;
+mod devices;
+mod diffusion;
+mod frame;
+mod poly;
+mod rows;
+mod tap;
+mod wiring;
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct GenError {
+    pub cell: String,
+    pub net: Option<String>,
+    pub message: String,
+}
+
+impl fmt::Display for GenError {
+    fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
+        match &self.net {
+            Some(net) => write!(f, "cell {}: net {}: {}", self.cell, net, self.message),
+            None => write!(f, "cell {}: {}", self.cell, self.message),
+        }
+    }
+}
+
+impl std::error::Error for GenError {}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord, Hash)]
+pub(crate) enum Row {
+    N,
+    P,
+}
+
+pub(crate) struct Builder<'a> {
+    pub rules: &'a Rules,
+    pub cell: String,
+    pub shapes: Vec<Shape>,
+}
+
+impl<'a> Builder<'a> {
+    pub fn error(&self, message: impl Into<String>) -> GenError {
+        GenError { cell: self.cell.clone(), net: None, message: message.into() }
+    }
+
+    pub fn net_error(&self, net: &str, message: impl Into<String>) -> GenError {
+        GenError { cell: self.cell.clone(), net: Some(net.to_string()), message: message.into() }
+    }
+
+    pub fn rule(&self, name: &str) -> Result<i64, GenError> {
+        self.rules.rule(name).map_err(|e| self.error(e.to_string()))
+    }
+
+    pub fn add(&mut self, kind: Kind, rect: Rect, net: Option<&str>) {
+        self.shapes.push(Shape { kind, rect, net: net.map(str::to_string) });
+    }
+}
+
+/// Builds a row cell from its CDL and generator source, routes it, and returns its layout
+/// and the routed nets.
+pub fn generate(rules: &Rules, source: &Source, subckt: &Subckt, command: &str) -> Result<(Layout, Vec<RoutedNet>), GenError> {
+    let mut builder = Builder { rules, cell: source.cell.clone(), shapes: Vec::new() };
+    crate::template::check(rules).map_err(|e| builder.error(e.to_string()))?;
+    if subckt.name != source.cell {
+        return Err(builder.error(format!("the CDL's subcircuit is {}", subckt.name)));
+    }
+    match source.kind {
+        CellKind::Tap => tap::draw(&mut builder, subckt, command).map(|layout| (layout, Vec::new())),
+        CellKind::Logic => logic(&mut builder, source, subckt, command),
+    }
+}
+
+fn logic(builder: &mut Builder, source: &Source, subckt: &Subckt, command: &str) -> Result<(Layout, Vec<RoutedNet>), GenError> {
+    let template = builder.rules.template.clone();
+    let devices = devices::transistors(builder, subckt)?;
+    if devices.is_empty() {
+        return Err(builder.error("a logic cell needs devices"));
+    }
+    for port in [&template.power, &template.ground, &template.nwell_pin, &template.substrate_pin] {
+        if !subckt.ports.contains(port) {
+            return Err(builder.error(format!("the CDL has no port {port}")));
+        }
+    }
+
+    let limits = rows::RowLimits::new(builder)?;
+    let placement = chain::place(builder, source, &devices)?;
+    let columns = placement.columns;
+    let width = columns * template.site_width;
+
+    let drawn = diffusion::draw(builder, &limits, &placement)?;
+    let contacts = poly::draw(builder, source, &limits, &drawn.gates, columns)?;
+
+    frame::rails(builder, width, columns)?;
+    frame::wells(builder, width, !placement.n_strips.is_empty());
+
+    let routed = wiring::route(builder, source, subckt, &drawn.contacts, &contacts, columns)?;
+    let layout = abstraction::finish(builder, source, subckt, width, command)?;
+    Ok((layout, routed))
+}

@@ -1,0 +1,103 @@
+use crate::geom::Rect;
+
+use super::{Builder, GenError, Row};
+
+/// Rule values that place diffusion, gates and contacts, and the room each row has.
+#[derive(Clone, Debug)]
+pub(crate) struct RowLimits {
+    pub half_cut: i64,
+    pub diff_end_enclosure: i64,
+    pub endcap: i64,
+    pub poly_gap: i64,
+    pub li_extension: i64,
+    pub half_li: i64,
+    /// li1 over diffusion contacts, as wide as li.3 allows between neighbouring columns
+    pub half_strip: i64,
+    pub npc_enclosure: i64,
+    pub npc_gap: i64,
+    pub half_gate: i64,
+    /// diffusion beyond a contact column's centre
+    pub overhang: i64,
+    pub poly_y: i64,
+    pub pad: Rect,
+    pub n_top: i64,
+    pub p_bottom: i64,
+    pub n_floor: i64,
+    pub p_ceiling: i64,
+}
+
+impl RowLimits {
+    pub fn new(builder: &Builder) -> Result<RowLimits, GenError> {
+        let rules = builder.rules;
+        let template = &rules.template;
+        let cut = builder.rule("licon.1")?;
+        let half_cut = cut / 2;
+        let diff_enclosure = builder.rule("licon.5a")?;
+        let diff_end_enclosure = builder.rule("licon.5c")?;
+        let endcap = builder.rule("poly.8")?;
+        let poly_gap = builder.rule("poly.2")?;
+        let poly_to_diff = builder.rule("poly.4")?;
+        let contact_to_gate = builder.rule("licon.11")?;
+        let poly_enclosure = builder.rule("licon.8")?;
+        let poly_end_enclosure = builder.rule("licon.8a")?;
+        let li_extension = builder.rule("li.5")?;
+        let half_li = builder.rule("li.1")? / 2;
+        // li1 over contacts is as wide as li.3 allows between neighbouring columns, to cut its
+        // resistance; pins and routed wires stay at the least width
+        let half_strip = (template.column_pitch - builder.rule("li.3")?) / 2;
+        let npc_enclosure = builder.rule("licon.15")?;
+        let npc_gap = builder.rule("npc.2")?;
+        let diff_gap = builder.rule("difftap.3")?;
+        let half_gate = rules.devices.length / 2;
+        let pitch = template.column_pitch;
+
+        // row limits
+        let poly_y = template.track_y(template.poly_track);
+        let pad = Rect::centred(0, poly_y, half_cut + poly_enclosure, half_cut + poly_end_enclosure);
+        let n_top = (poly_y - half_cut - builder.rule("licon.14")?)
+            .min(template.well_edge - builder.rule("difftap.9")?)
+            .min(pad.y0 - poly_to_diff);
+        let p_bottom = (poly_y + half_cut + builder.rule("licon.9")? + builder.rule("psd.5a")?)
+            .max(template.well_edge + builder.rule("difftap.8")?)
+            .max(pad.y1 + poly_to_diff);
+        let edge_poly = (poly_gap + 9) / 10 * 5;
+        let n_floor = edge_poly + endcap;
+        let p_ceiling = template.height - edge_poly - endcap;
+
+        // the outer contact columns keep half the diffusion spacing from the cell's sides
+        let overhang = half_cut + diff_enclosure;
+        if template.column_x(1) - overhang < (diff_gap + 1) / 2 {
+            return Err(builder.error("column 1 leaves too little room for diffusion at the cell side"));
+        }
+        if pitch / 2 - half_gate - half_cut < contact_to_gate {
+            return Err(builder.error("the column pitch leaves no room between contact and gate"));
+        }
+        Ok(RowLimits {
+            half_cut,
+            diff_end_enclosure,
+            endcap,
+            poly_gap,
+            li_extension,
+            half_li,
+            half_strip,
+            npc_enclosure,
+            npc_gap,
+            half_gate,
+            overhang,
+            poly_y,
+            pad,
+            n_top,
+            p_bottom,
+            n_floor,
+            p_ceiling,
+        })
+    }
+
+    /// The room a row gives its fingers, from the rail side to the middle of the cell.
+    pub fn room(&self, row: Row) -> i64 {
+        match row {
+            Row::N => self.n_top - self.n_floor,
+            Row::P => self.p_ceiling - self.p_bottom,
+        }
+    }
+}

@@ -1,0 +1,192 @@
+use std::collections::BTreeMap;
+
+use oxroute::{Grid, Layer, NetRequest, Node, RoutedNet};
+
+use crate::cdl::Subckt;
+use crate::geom::{Kind, Rect};
+use crate::source::Source;
+
+use super::diffusion::ContactColumn;
+use super::poly::PolyContact;
+use super::{Builder, GenError};
+
+/// A node just past the end of a contact column, from which a wire can leave it.
+struct StripEnd {
+    net: String,
+    node: Node,
+    li1: Rect,
+}
+
+/// A straight wire between two node centres, either way round.
+pub(crate) fn wire(a: (i64, i64), b: (i64, i64), half: i64) -> Rect {
+    Rect::new(a.0.min(b.0) - half, a.1.min(b.1) - half, a.0.max(b.0) + half, a.1.max(b.1) + half)
+}
+
+pub(crate) fn li1_node(column: i64, track: i64) -> Node {
+    Node { layer: Layer::Li1, col: column as i32, track: track as i32 }
+}
+
+pub(crate) fn met1_node(column: i64, track: i64) -> Node {
+    Node { layer: Layer::Met1, col: column as i32, track: track as i32 }
+}
+
+/// Sets up the routing grid with every contact, poly contact and pin, routes the nets and
+/// draws the wires.
+pub(crate) fn route(
+    builder: &mut Builder,
+    source: &Source,
+    subckt: &Subckt,
+    contact_columns: &[ContactColumn],
+    poly_contacts: &[PolyContact],
+    columns: i64,
+) -> Result<Vec<RoutedNet>, GenError> {
+    let template = builder.rules.template.clone();
+
+    // routing grid
+    let mut grid = Grid::new(columns as i32, template.tracks as i32, &template.met1_off_tracks.iter().map(|t| *t as i32).collect::<Vec<_>>());
+    let last_track = template.tracks - 1;
+    for column in 0..columns {
+        for track in &template.li1_rail_tracks {
+            let net = if *track * 2 < template.tracks { &template.ground } else { &template.power };
+            grid.own(li1_node(column, *track), net);
+        }
+    }
+    let mut strip_ends: Vec<StripEnd> = Vec::new();
+    let mut terminals: BTreeMap<String, Vec<Vec<Node>>> = BTreeMap::new();
+    for contact in contact_columns {
+        let low = if contact.li1.y0 < 0 { 0 } else { contact.first_track };
+        let high = if contact.li1.y1 > template.height { last_track } else { contact.last_track };
+        let nodes: Vec<Node> = (low..=high).map(|t| li1_node(contact.column, t)).collect();
+        for node in &nodes {
+            grid.own(*node, &contact.net);
+        }
+        for track in contact.first_track..=contact.last_track {
+            grid.block(met1_node(contact.column, track));
+        }
+        for end in [low - 1, high + 1] {
+            if end > 0 && end < last_track {
+                let node = li1_node(contact.column, end);
+                grid.own(node, &contact.net);
+                strip_ends.push(StripEnd { net: contact.net.clone(), node, li1: contact.li1 });
+            }
+        }
+        terminals.entry(contact.net.clone()).or_default().push(nodes);
+    }
+    for contact in poly_contacts {
+        let node = li1_node(contact.column, template.poly_track);
+        grid.own(node, &contact.net);
+        grid.block(met1_node(contact.column, template.poly_track));
+        terminals.entry(contact.net.clone()).or_default().push(vec![node]);
+    }
+    let mut pin_nodes: BTreeMap<String, Vec<Node>> = BTreeMap::new();
+    for pin in &source.pins {
+        if !subckt.ports.contains(&pin.name) {
+            return Err(builder.net_error(&pin.name, "the generator source names a pin that the CDL lacks"));
+        }
+        if !terminals.contains_key(&pin.name) {
+            return Err(builder.net_error(&pin.name, "the pin reaches no device"));
+        }
+        let nodes: Vec<Node> = (pin.first_track..=pin.last_track).map(|t| li1_node(pin.column, t)).collect();
+        for node in &nodes {
+            if let Some(oxroute::Obstacle::TakenBy(other)) = grid.obstacle(*node, &pin.name) {
+                return Err(builder.net_error(
+                    &pin.name,
+                    format!("the pin at column {} track {} overlaps net {other}", node.col, node.track),
+                ));
+            }
+            grid.own(*node, &pin.name);
+        }
+        pin_nodes.insert(pin.name.clone(), nodes);
+    }
+    for port in &subckt.ports {
+        let supply = [&template.power, &template.ground, &template.nwell_pin, &template.substrate_pin].contains(&port);
+        if !supply && !pin_nodes.contains_key(port) {
+            return Err(builder.net_error(port, "the generator source gives this port no pin"));
+        }
+    }
+
+    // nets in order: the source's list, else the CDL's ports, then internal nets
+    let mut order: Vec<String> = source.route.clone().unwrap_or_default();
+    for net in subckt.ports.iter().chain(terminals.keys()) {
+        if !order.contains(net) {
+            order.push(net.clone());
+        }
+    }
+    let mut requests = Vec::new();
+    for net in &order {
+        let mut list: Vec<Vec<Node>> = Vec::new();
+        if let Some(nodes) = pin_nodes.get(net) {
+            list.push(nodes.clone());
+        }
+        let supply = net == &template.power || net == &template.ground;
+        let mut pieces = terminals.get(net).cloned().unwrap_or_default();
+        if supply {
+            let rail_track = if net == &template.ground { 0 } else { last_track };
+            pieces.retain(|nodes| !nodes.iter().any(|n| n.track as i64 == rail_track));
+            if pieces.is_empty() {
+                continue;
+            }
+            list.push((0..columns).map(|c| li1_node(c, rail_track)).collect());
+        }
+        list.extend(pieces);
+        if list.len() >= 2 {
+            requests.push(NetRequest { name: net.clone(), terminals: list });
+        }
+    }
+    let routed = oxroute::route(&mut grid, &builder.cell, &requests).map_err(|e| GenError {
+        cell: e.cell.clone(),
+        net: Some(e.net.clone()),
+        message: e.message.clone(),
+    })?;
+
+    // routed wires
+    let half_cut = builder.rule("licon.1")? / 2;
+    let half_li = builder.rule("li.1")? / 2;
+    let half_m1 = builder.rule("m1.1")? / 2;
+    let landing_x = half_cut + builder.rule("m1.5")?;
+    let landing_y = half_cut + builder.rule("m1.4")?;
+    let centre = |node: &Node| (template.column_x(node.col as i64), template.track_y(node.track as i64));
+    for net in &routed {
+        for connection in &net.connections {
+            for node in &connection.path {
+                if node.layer == Layer::Li1 {
+                    let (x, y) = centre(node);
+                    builder.add(Kind::Li1, Rect::centred(x, y, half_li, half_li), Some(&net.name));
+                    for end in &strip_ends {
+                        if end.net == net.name && end.node == *node {
+                            builder.add(Kind::Li1, Rect::new(x - half_li, y.min(end.li1.y0), x + half_li, y.max(end.li1.y1)), Some(&net.name));
+                        }
+                    }
+                }
+            }
+            for pair in connection.path.windows(2) {
+                let (a, b) = (&pair[0], &pair[1]);
+                let ((ax, ay), (bx, by)) = (centre(a), centre(b));
+                if a.layer != b.layer {
+                    builder.add(Kind::Mcon, Rect::centred(ax, ay, half_cut, half_cut), Some(&net.name));
+                    builder.add(Kind::Met1, Rect::centred(ax, ay, landing_x, landing_y), Some(&net.name));
+                    builder.add(Kind::Li1, Rect::centred(ax, ay, half_li, half_li), Some(&net.name));
+                } else {
+                    let (kind, half) = if a.layer == Layer::Li1 { (Kind::Li1, half_li) } else { (Kind::Met1, half_m1) };
+                    builder.add(kind, wire((ax, ay), (bx, by), half), Some(&net.name));
+                }
+            }
+        }
+    }
+    Ok(routed)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn wires_cover_both_ends_either_way() {
+        let expected = Rect::new(1540, 2140, 2140, 2280);
+        assert_eq!(wire((1610, 2210), (2070, 2210), 70), expected);
+        assert_eq!(wire((2070, 2210), (1610, 2210), 70), expected);
+        let upward = Rect::new(145, 425, 315, 935);
+        assert_eq!(wire((230, 510), (230, 850), 85), upward);
+        assert_eq!(wire((230, 850), (230, 510), 85), upward);
+    }
+}
