@@ -19,6 +19,8 @@ pub struct PinSpec {
     pub first_track: i64,
     pub last_track: i64,
     pub direction: Direction,
+    /// no column or tracks given: the generator puts the pin on one of the net's contacts
+    pub placed: bool,
 }
 
 /// A cell's generator source: what the CDL does not say about the layout.
@@ -97,17 +99,22 @@ pub fn parse(path: &Path, root: &toml::Table) -> Result<Source, SourceError> {
         for (name, spec) in table {
             let key = format!("pins.{name}");
             let spec = spec.as_table().ok_or_else(|| fail(&key, "must be a table"))?;
-            let column = spec
-                .get("column")
-                .and_then(whole)
-                .ok_or_else(|| fail(&format!("{key}.column"), "missing or not a whole number"))?;
-            let tracks: Vec<i64> = spec
-                .get("tracks")
-                .and_then(Value::as_array)
-                .map(|list| list.iter().filter_map(whole).collect())
-                .unwrap_or_default();
-            if tracks.len() != 2 || tracks[0] > tracks[1] {
-                return Err(fail(&format!("{key}.tracks"), "must be [first, last] with first <= last"));
+            let column = match spec.get("column") {
+                None => None,
+                Some(value) => Some(whole(value).ok_or_else(|| fail(&format!("{key}.column"), "must be a whole number"))?),
+            };
+            let tracks = match spec.get("tracks") {
+                None => None,
+                Some(value) => {
+                    let tracks: Vec<i64> = value.as_array().map(|list| list.iter().filter_map(whole).collect()).unwrap_or_default();
+                    if tracks.len() != 2 || tracks[0] > tracks[1] {
+                        return Err(fail(&format!("{key}.tracks"), "must be [first, last] with first <= last"));
+                    }
+                    Some((tracks[0], tracks[1]))
+                }
+            };
+            if column.is_some() != tracks.is_some() {
+                return Err(fail(&key, "give both column and tracks, or neither to let the generator place the pin"));
             }
             let direction = match spec.get("direction").and_then(Value::as_str) {
                 Some("input") => Direction::Input,
@@ -115,7 +122,15 @@ pub fn parse(path: &Path, root: &toml::Table) -> Result<Source, SourceError> {
                 Some("inout") => Direction::Inout,
                 _ => return Err(fail(&format!("{key}.direction"), "must be input, output or inout")),
             };
-            pins.push(PinSpec { name: name.clone(), column, first_track: tracks[0], last_track: tracks[1], direction });
+            let (first_track, last_track) = tracks.unwrap_or((0, 0));
+            pins.push(PinSpec {
+                name: name.clone(),
+                column: column.unwrap_or(0),
+                first_track,
+                last_track,
+                direction,
+                placed: column.is_none(),
+            });
         }
     }
 
@@ -184,5 +199,15 @@ mod tests {
         let backwards = "cell = \"inv\"\n[pins.A]\ncolumn = 0\ntracks = [9, 5]\ndirection = \"input\"\n";
         assert_eq!(source(backwards).unwrap_err().key, "pins.A.tracks");
         assert_eq!(source("cell = \"x\"\nkind = \"flop\"\n").unwrap_err().key, "kind");
+        let half = "cell = \"inv\"\n[pins.A]\ncolumn = 0\ndirection = \"input\"\n";
+        assert_eq!(source(half).unwrap_err().key, "pins.A");
+        let garbled = "cell = \"inv\"\n[pins.A]\ncolumn = \"left\"\ntracks = [5, 9]\ndirection = \"input\"\n";
+        assert_eq!(source(garbled).unwrap_err().key, "pins.A.column");
+    }
+
+    #[test]
+    fn a_pin_without_a_place_is_left_to_the_generator() {
+        let parsed = source("cell = \"inv\"\n[pins.A]\ndirection = \"input\"\n").unwrap();
+        assert!(parsed.pins[0].placed);
     }
 }

@@ -1,24 +1,56 @@
+use std::collections::{BTreeMap, BTreeSet};
+
 use crate::source::Source;
 
 use super::devices::Transistor;
 use super::{Builder, GenError, Row};
 
-#[derive(Clone, Debug)]
+/// The most devices one row may hold. Past it the placement search would grow without a
+/// useful bound, so the cell is refused.
+pub(crate) const ROW_DEVICE_LIMIT: usize = 32;
+
+/// Row placements tried in order of width before the cell is given up.
+pub(crate) const PLACEMENT_TRIES: usize = 24;
+
+#[derive(Clone, Debug, PartialEq)]
 pub(crate) struct Finger {
     pub device: String,
     pub gate: String,
     pub width: i64,
 }
 
-/// Devices chained on one piece of diffusion, a net on every contact column.
-#[derive(Clone, Debug)]
+/// Devices chained on one piece of diffusion, a net on every column between fingers.
+#[derive(Clone, Debug, PartialEq)]
 pub(crate) struct Strip {
     pub first_column: i64,
     pub nets: Vec<String>,
     pub fingers: Vec<Finger>,
+    /// whether the column of each net takes a contact; a node inside a series stack that
+    /// nothing else reaches does not
+    pub contacted: Vec<bool>,
 }
 
-/// Both rows chained and the cell's width in columns.
+impl Strip {
+    fn new(nets: Vec<String>, fingers: Vec<Finger>) -> Strip {
+        let contacted = vec![true; nets.len()];
+        Strip { first_column: 0, nets, fingers, contacted }
+    }
+
+    fn reversed(&self) -> Strip {
+        let mut nets = self.nets.clone();
+        nets.reverse();
+        let mut fingers = self.fingers.clone();
+        fingers.reverse();
+        Strip::new(nets, fingers)
+    }
+
+    /// Columns from the first contact column to the last.
+    fn span(&self) -> i64 {
+        self.fingers.len() as i64 + 1
+    }
+}
+
+/// Both rows chained and placed, and the cell's width in columns.
 #[derive(Clone, Debug)]
 pub(crate) struct Placement {
     pub n_strips: Vec<Strip>,
@@ -26,9 +58,46 @@ pub(crate) struct Placement {
     pub columns: i64,
 }
 
+/// A gate's place: the column left of it and its net.
+#[derive(Clone, Debug, PartialEq, Eq, PartialOrd, Ord)]
+pub(crate) struct GatePlace {
+    pub row: Row,
+    pub column: i64,
+    pub net: String,
+}
+
 impl Placement {
     pub fn rows(&self) -> [(Row, &Vec<Strip>); 2] {
         [(Row::N, &self.n_strips), (Row::P, &self.p_strips)]
+    }
+
+    pub fn gates(&self) -> Vec<GatePlace> {
+        let mut out = Vec::new();
+        for (row, strips) in self.rows() {
+            for strip in strips {
+                for (index, finger) in strip.fingers.iter().enumerate() {
+                    out.push(GatePlace { row, column: strip.first_column + index as i64, net: finger.gate.clone() });
+                }
+            }
+        }
+        out
+    }
+
+    /// Gates above each other in the two rows: of one net, which share a contact, and of
+    /// different nets, which keep each other's contacts out of the middle of the cell.
+    pub fn stacked(&self) -> (usize, usize) {
+        let gates = self.gates();
+        let p: BTreeMap<i64, &str> = gates.iter().filter(|g| g.row == Row::P).map(|g| (g.column, g.net.as_str())).collect();
+        let mut same = 0;
+        let mut different = 0;
+        for gate in gates.iter().filter(|g| g.row == Row::N) {
+            match p.get(&gate.column) {
+                Some(net) if *net == gate.net => same += 1,
+                Some(_) => different += 1,
+                None => {}
+            }
+        }
+        (same, different)
     }
 }
 
@@ -38,75 +107,195 @@ fn oriented(device: &Transistor, start: &str) -> Vec<String> {
     (0..=device.fingers).map(|i| if i % 2 == 0 { start.to_string() } else { other.clone() }).collect()
 }
 
+fn fingers_of(device: &Transistor) -> Vec<Finger> {
+    (0..device.fingers)
+        .map(|_| Finger { device: device.name.clone(), gate: device.gate.clone(), width: device.finger_width })
+        .collect()
+}
+
+/// Chains devices in the order given, joining each to the strip before it where they share
+/// a net and have fingers of one width.
 fn chain_in_order(order: &[&Transistor], first_start_source: bool) -> Vec<Strip> {
     let mut strips: Vec<Strip> = Vec::new();
-    let mut next_column = 1;
     for (index, device) in order.iter().enumerate() {
-        let fingers: Vec<Finger> = (0..device.fingers)
-            .map(|_| Finger { device: device.name.clone(), gate: device.gate.clone(), width: device.finger_width })
-            .collect();
+        let fingers = fingers_of(device);
         let last = strips.last().and_then(|strip| strip.nets.last()).cloned();
         let same_width = strips.last().and_then(|strip| strip.fingers.last()).map(|f| f.width) == Some(device.finger_width);
         match last {
-            // fingers of unequal width are not chained: the narrower gate's poly would pass
-            // within poly.4 of the wider diffusion on its way to the poly bar
+            // fingers of unequal width are not chained: the narrower gate's end cap would pass
+            // within poly.4 of the wider diffusion
             Some(net) if same_width && (net == device.source || net == device.drain) => {
                 let nets = oriented(device, &net);
                 let strip = strips.last_mut().unwrap();
                 strip.nets.extend(nets.into_iter().skip(1));
+                strip.contacted = vec![true; strip.nets.len()];
                 strip.fingers.extend(fingers);
-                next_column += device.fingers;
             }
             _ => {
-                if !strips.is_empty() {
-                    next_column += 2;
-                }
                 let start = if index == 0 && !first_start_source { &device.drain } else { &device.source };
-                let nets = oriented(device, start);
-                strips.push(Strip { first_column: next_column, nets, fingers });
-                next_column += device.fingers;
+                strips.push(Strip::new(oriented(device, start), fingers));
             }
         }
     }
     strips
 }
 
-pub(crate) fn strip_columns(strips: &[Strip]) -> i64 {
-    strips.last().map(|strip| strip.first_column + strip.fingers.len() as i64 + 1).unwrap_or(1)
+/// One device as an edge of the diffusion graph. A device with an even number of fingers
+/// starts and ends on the same net, so it is a loop at that net.
+struct Edge {
+    device: usize,
+    ends: (usize, usize),
+    real: bool,
 }
 
-fn permutations(count: usize) -> Vec<Vec<usize>> {
-    if count == 0 {
-        return vec![vec![]];
-    }
-    let mut out = Vec::new();
-    for rest in permutations(count - 1) {
-        for position in 0..=rest.len() {
-            let mut order = rest.clone();
-            order.insert(position, count - 1);
-            out.push(order);
-        }
-    }
-    out.sort();
-    out
-}
-
-/// Chains a row's devices so that neighbours share diffusion where they can. Up to six
-/// devices every order is tried; the fewest breaks win, then the given order.
+/// Chains a row's devices into the fewest strips. Devices are edges between their source and
+/// drain nets, one graph for each finger width, and each connected part is covered by
+/// max(1, odd/2) trails: we pair all but two odd-degree nets with stand-in edges, take one
+/// Euler trail, and cut it at the stand-ins. This is linear in the number of devices.
 pub(crate) fn chain(devices: &[&Transistor]) -> Vec<Strip> {
-    let orders = if devices.len() <= 6 { permutations(devices.len()) } else { vec![(0..devices.len()).collect()] };
-    let mut best: Option<(usize, i64, Vec<Strip>)> = None;
-    for order in orders {
-        let ordered: Vec<&Transistor> = order.iter().map(|i| devices[*i]).collect();
-        for start_source in [true, false] {
-            let strips = chain_in_order(&ordered, start_source);
-            let score = (strips.len(), strip_columns(&strips));
-            if best.as_ref().map(|(count, columns, _)| score < (*count, *columns)).unwrap_or(true) {
-                best = Some((score.0, score.1, strips));
-            }
+    let mut widths: Vec<i64> = Vec::new();
+    for device in devices {
+        if !widths.contains(&device.finger_width) {
+            widths.push(device.finger_width);
         }
     }
-    best.map(|(_, _, strips)| strips).unwrap_or_default()
+    let mut strips = Vec::new();
+    for width in widths {
+        let group: Vec<&Transistor> = devices.iter().copied().filter(|d| d.finger_width == width).collect();
+        strips.extend(chain_group(&group));
+    }
+    strips
+}
+
+fn chain_group(devices: &[&Transistor]) -> Vec<Strip> {
+    // nets in order of first use
+    let mut nets: Vec<String> = Vec::new();
+    let index_of = |net: &str, nets: &mut Vec<String>| -> usize {
+        if let Some(i) = nets.iter().position(|n| n == net) {
+            i
+        } else {
+            nets.push(net.to_string());
+            nets.len() - 1
+        }
+    };
+    let mut use_count: BTreeMap<String, usize> = BTreeMap::new();
+    for device in devices {
+        *use_count.entry(device.source.clone()).or_default() += 1;
+        *use_count.entry(device.drain.clone()).or_default() += 1;
+    }
+    let mut edges: Vec<Edge> = Vec::new();
+    for (number, device) in devices.iter().enumerate() {
+        let source = index_of(&device.source, &mut nets);
+        let drain = index_of(&device.drain, &mut nets);
+        let ends = if device.fingers % 2 == 1 {
+            (source, drain)
+        } else if use_count[&device.drain] > use_count[&device.source] {
+            (drain, drain)
+        } else {
+            (source, source)
+        };
+        edges.push(Edge { device: number, ends, real: true });
+    }
+
+    // connected parts, in order of their first device
+    let mut part: Vec<usize> = (0..nets.len()).collect();
+    fn find(part: &mut Vec<usize>, i: usize) -> usize {
+        let mut root = i;
+        while part[root] != root {
+            root = part[root];
+        }
+        part[i] = root;
+        root
+    }
+    for edge in &edges {
+        let (a, b) = (find(&mut part, edge.ends.0), find(&mut part, edge.ends.1));
+        if a != b {
+            part[a.max(b)] = a.min(b);
+        }
+    }
+    let mut parts: Vec<usize> = Vec::new();
+    for edge in &edges {
+        let root = find(&mut part, edge.ends.0);
+        if !parts.contains(&root) {
+            parts.push(root);
+        }
+    }
+
+    let mut strips = Vec::new();
+    for root in parts {
+        let members: Vec<usize> = (0..edges.len()).filter(|e| find(&mut part, edges[*e].ends.0) == root).collect();
+        let mut degree = vec![0usize; nets.len()];
+        for e in &members {
+            degree[edges[*e].ends.0] += 1;
+            degree[edges[*e].ends.1] += 1;
+        }
+        let odd: Vec<usize> = (0..nets.len()).filter(|v| degree[*v] % 2 == 1 && find(&mut part, *v) == root).collect();
+        let mut local: Vec<Edge> = members.iter().map(|e| Edge { device: edges[*e].device, ends: edges[*e].ends, real: true }).collect();
+        for pair in odd.get(1..odd.len().saturating_sub(1)).unwrap_or(&[]).chunks(2) {
+            local.push(Edge { device: usize::MAX, ends: (pair[0], pair[1]), real: false });
+        }
+        let start = odd.first().copied().unwrap_or(edges[members[0]].ends.0);
+        let trail = euler_trail(&local, nets.len(), start);
+
+        // cut at the stand-in edges
+        let mut current: Option<(Vec<String>, Vec<Finger>)> = None;
+        for (edge_index, from) in trail {
+            let edge = &local[edge_index];
+            if !edge.real {
+                if let Some((strip_nets, fingers)) = current.take() {
+                    strips.push(Strip::new(strip_nets, fingers));
+                }
+                continue;
+            }
+            let device = devices[edge.device];
+            let net = &nets[from];
+            let (strip_nets, fingers) = current.get_or_insert_with(|| (vec![net.clone()], Vec::new()));
+            strip_nets.extend(oriented(device, net).into_iter().skip(1));
+            fingers.extend(fingers_of(device));
+        }
+        if let Some((strip_nets, fingers)) = current.take() {
+            strips.push(Strip::new(strip_nets, fingers));
+        }
+    }
+    strips
+}
+
+/// Hierholzer's walk: every edge once, as (edge, the net it is entered from).
+fn euler_trail(edges: &[Edge], vertices: usize, start: usize) -> Vec<(usize, usize)> {
+    let mut incident: Vec<Vec<usize>> = vec![Vec::new(); vertices];
+    for (i, edge) in edges.iter().enumerate() {
+        incident[edge.ends.0].push(i);
+        if edge.ends.1 != edge.ends.0 {
+            incident[edge.ends.1].push(i);
+        }
+    }
+    let mut used = vec![false; edges.len()];
+    let mut next = vec![0usize; vertices];
+    // stack of (vertex, edge that led here)
+    let mut stack: Vec<(usize, Option<usize>)> = vec![(start, None)];
+    let mut walked: Vec<(usize, Option<usize>)> = Vec::new();
+    while let Some(&(vertex, _)) = stack.last() {
+        while next[vertex] < incident[vertex].len() && used[incident[vertex][next[vertex]]] {
+            next[vertex] += 1;
+        }
+        if next[vertex] == incident[vertex].len() {
+            walked.push(stack.pop().unwrap());
+            continue;
+        }
+        let edge = incident[vertex][next[vertex]];
+        used[edge] = true;
+        let (a, b) = edges[edge].ends;
+        let other = if a == vertex { b } else { a };
+        stack.push((other, Some(edge)));
+    }
+    walked.reverse();
+    let mut out = Vec::new();
+    for pair in walked.windows(2) {
+        if let Some(edge) = pair[1].1 {
+            out.push((edge, pair[0].0));
+        }
+    }
+    out
 }
 
 fn row_devices<'t>(
@@ -116,6 +305,13 @@ fn row_devices<'t>(
     order: &Option<Vec<String>>,
 ) -> Result<Vec<&'t Transistor>, GenError> {
     let in_row: Vec<&Transistor> = all.iter().filter(|t| t.row == row).collect();
+    let name = if row == Row::N { "n" } else { "p" };
+    if in_row.len() > ROW_DEVICE_LIMIT {
+        return Err(builder.error(format!(
+            "the {name} row has {} devices, more than the {ROW_DEVICE_LIMIT} that the placer takes",
+            in_row.len()
+        )));
+    }
     let Some(order) = order else { return Ok(in_row) };
     let mut picked = Vec::new();
     for name in order {
@@ -131,23 +327,121 @@ fn row_devices<'t>(
     Ok(picked)
 }
 
-pub(crate) fn place(builder: &Builder, source: &Source, devices: &[Transistor]) -> Result<Placement, GenError> {
-    let template = &builder.rules.template;
-    let n_devices = row_devices(builder, devices, Row::N, &source.n_row)?;
-    let p_devices = row_devices(builder, devices, Row::P, &source.p_row)?;
-    let n_strips = chain(&n_devices);
-    let p_strips = chain(&p_devices);
-    let needed = strip_columns(&n_strips).max(strip_columns(&p_strips)) + 1;
-    let columns = source.columns.unwrap_or(needed);
-    if columns < needed {
-        return Err(builder.error(format!("columns = {columns}, but the devices need {needed}")));
+/// A row's strips: in the source's order where it gives one, else chained by the trail cover.
+fn row_strips(devices: &[&Transistor], given: bool) -> Vec<Strip> {
+    if !given {
+        return chain(devices);
     }
-    for pin in &source.pins {
-        if pin.column >= columns || pin.last_track >= template.tracks {
-            return Err(builder.error(format!("pin {} lies outside the cell", pin.name)));
+    let mut best: Option<Vec<Strip>> = None;
+    for start_source in [true, false] {
+        let strips = chain_in_order(devices, start_source);
+        if best.as_ref().map(|b| strips.len() < b.len()).unwrap_or(true) {
+            best = Some(strips);
         }
     }
-    Ok(Placement { n_strips, p_strips, columns })
+    best.unwrap_or_default()
+}
+
+fn length(strips: &[Strip]) -> i64 {
+    if strips.is_empty() {
+        return 0;
+    }
+    strips.iter().map(Strip::span).sum::<i64>() + strips.len() as i64 - 1
+}
+
+/// Puts the strips one after another from a first column, an empty column between strips.
+fn laid(strips: &[Strip], first: i64) -> Vec<Strip> {
+    let mut column = first;
+    let mut out = Vec::new();
+    for strip in strips {
+        let mut strip = strip.clone();
+        strip.first_column = column;
+        column += strip.span() + 1;
+        out.push(strip);
+    }
+    out
+}
+
+/// Leaves out the contact of a net inside a strip that nothing else reaches: no port, no
+/// gate and no other column.
+fn mark_contacts(placement: &mut Placement, ports: &[String], gate_nets: &BTreeSet<String>) {
+    let mut columns_of: BTreeMap<String, usize> = BTreeMap::new();
+    for (_, strips) in placement.rows() {
+        for strip in strips {
+            for net in &strip.nets {
+                *columns_of.entry(net.clone()).or_default() += 1;
+            }
+        }
+    }
+    for strips in [&mut placement.n_strips, &mut placement.p_strips] {
+        for strip in strips.iter_mut() {
+            let last = strip.nets.len() - 1;
+            for (index, net) in strip.nets.iter().enumerate() {
+                let inner = index > 0 && index < last;
+                let alone = columns_of[net] == 1 && !ports.contains(net) && !gate_nets.contains(net);
+                strip.contacted[index] = !(inner && alone);
+            }
+        }
+    }
+}
+
+/// Every placement worth trying, narrowest first: each row in both directions, and the p row
+/// shifted against the n row. Among equal widths, more gates of one net above each other win,
+/// because they share a poly contact.
+pub(crate) fn placements(builder: &Builder, source: &Source, devices: &[Transistor], ports: &[String]) -> Result<Vec<Placement>, GenError> {
+    let n_devices = row_devices(builder, devices, Row::N, &source.n_row)?;
+    let p_devices = row_devices(builder, devices, Row::P, &source.p_row)?;
+    let n_base = row_strips(&n_devices, source.n_row.is_some());
+    let p_base = row_strips(&p_devices, source.p_row.is_some());
+    let gate_nets: BTreeSet<String> = devices.iter().map(|d| d.gate.clone()).collect();
+    let pin_columns = source.pins.iter().filter(|p| !p.placed).map(|p| p.column + 1).max().unwrap_or(0);
+
+    let reverse = |strips: &Vec<Strip>| -> Vec<Strip> { strips.iter().rev().map(Strip::reversed).collect() };
+    let mut n_forms = vec![n_base.clone()];
+    if source.n_row.is_none() && reverse(&n_base) != n_base {
+        n_forms.push(reverse(&n_base));
+    }
+    let mut p_forms = vec![p_base.clone()];
+    if source.p_row.is_none() && reverse(&p_base) != p_base {
+        p_forms.push(reverse(&p_base));
+    }
+    let (n_length, p_length) = (length(&n_base), length(&p_base));
+
+    let mut scored: Vec<((i64, i64, i64, i64, usize), Placement)> = Vec::new();
+    let mut least = i64::MAX;
+    let mut variant = 0;
+    for n_form in &n_forms {
+        for p_form in &p_forms {
+            for shift in -p_length..=n_length {
+                let (n_first, p_first) = if shift >= 0 { (1, 1 + shift) } else { (1 - shift, 1) };
+                let n_strips = laid(n_form, n_first);
+                let p_strips = laid(p_form, p_first);
+                let last = [(n_first, n_length), (p_first, p_length)]
+                    .iter()
+                    .filter(|(_, len)| *len > 0)
+                    .map(|(first, len)| first + len - 1)
+                    .max()
+                    .unwrap_or(0);
+                let needed = (last + 2).max(pin_columns).max(3);
+                least = least.min(needed);
+                let columns = match source.columns {
+                    Some(given) if given < needed => continue,
+                    Some(given) => given,
+                    None => needed,
+                };
+                let mut placement = Placement { n_strips, p_strips, columns };
+                mark_contacts(&mut placement, ports, &gate_nets);
+                let (same, different) = placement.stacked();
+                scored.push(((needed, different as i64, -(same as i64), shift.abs(), variant), placement));
+                variant += 1;
+            }
+        }
+    }
+    if scored.is_empty() {
+        return Err(builder.error(format!("columns = {}, but the devices need {least}", source.columns.unwrap_or(0))));
+    }
+    scored.sort_by(|a, b| a.0.cmp(&b.0));
+    Ok(scored.into_iter().take(PLACEMENT_TRIES).map(|(_, placement)| placement).collect())
 }
 
 #[cfg(test)]
@@ -164,6 +458,10 @@ mod tests {
             fingers,
             finger_width: 1000,
         }
+    }
+
+    fn gates(strip: &Strip) -> Vec<&str> {
+        strip.fingers.iter().map(|f| f.gate.as_str()).collect()
     }
 
     #[test]
@@ -191,7 +489,7 @@ mod tests {
     fn breaks_where_nothing_is_shared() {
         let a = transistor("MA", "P", "A", "Q", 1);
         let b = transistor("MB", "R", "B", "S", 1);
-        let strips = chain(&[&a, &b]);
+        let strips = laid(&chain(&[&a, &b]), 1);
         assert_eq!(strips.len(), 2);
         assert_eq!(strips[1].first_column, strips[0].first_column + 3);
     }
@@ -213,5 +511,91 @@ mod tests {
         let strips = chain(&[&a]);
         assert_eq!(strips[0].nets, ["VGND", "Y", "VGND"]);
         assert_eq!(strips[0].fingers.len(), 2);
+    }
+
+    #[test]
+    fn a_stack_is_one_strip_in_series() {
+        let top = transistor("MA", "Y", "A", "M1", 1);
+        let middle = transistor("MB", "M1", "B", "M2", 1);
+        let bottom = transistor("MC", "M2", "C", "VGND", 1);
+        for order in [[&top, &middle, &bottom], [&bottom, &middle, &top], [&middle, &top, &bottom]] {
+            let strips = chain(&order);
+            assert_eq!(strips.len(), 1);
+            let ends = (strips[0].nets[0].as_str(), strips[0].nets[3].as_str());
+            assert!(ends == ("Y", "VGND") || ends == ("VGND", "Y"), "{:?}", strips[0].nets);
+            let mut order = gates(&strips[0]);
+            if ends.0 == "VGND" {
+                order.reverse();
+            }
+            assert_eq!(order, ["A", "B", "C"]);
+        }
+    }
+
+    #[test]
+    fn a_parallel_pair_shares_its_output() {
+        let a = transistor("MA", "Y", "A", "VPWR", 1);
+        let b = transistor("MB", "Y", "B", "VPWR", 1);
+        let strips = chain(&[&a, &b]);
+        assert_eq!(strips.len(), 1);
+        assert_eq!(strips[0].nets.len(), 3);
+        assert_eq!(strips[0].nets[0], strips[0].nets[2]);
+    }
+
+    #[test]
+    fn a_cross_coupled_pair_shares_the_supply() {
+        let left = transistor("ML", "R1", "R2", "VPWR", 1);
+        let right = transistor("MR", "R2", "R1", "VPWR", 1);
+        let strips = chain(&[&left, &right]);
+        assert_eq!(strips.len(), 1);
+        assert_eq!(strips[0].nets[1], "VPWR");
+        let mut order = gates(&strips[0]);
+        order.sort();
+        assert_eq!(order, ["R1", "R2"]);
+    }
+
+    #[test]
+    fn sixteen_devices_chain_into_the_fewest_strips() {
+        // a ladder of 16 series devices, listed in a scrambled order
+        let nets: Vec<String> = (0..=16).map(|i| format!("N{i}")).collect();
+        let mut devices: Vec<Transistor> =
+            (0..16).map(|i| transistor(&format!("M{i}"), &nets[i + 1], &format!("G{i}"), &nets[i], 1)).collect();
+        devices.swap(0, 9);
+        devices.swap(3, 14);
+        devices.swap(5, 11);
+        let refs: Vec<&Transistor> = devices.iter().collect();
+        let strips = chain(&refs);
+        assert_eq!(strips.len(), 1);
+        assert_eq!(strips[0].fingers.len(), 16);
+
+        // each side branch adds two odd nets, so one strip more
+        let mut branched = devices.clone();
+        branched.push(transistor("MX", "X", "GX", "N4", 1));
+        branched.push(transistor("MY", "Y", "GY", "N9", 1));
+        let refs: Vec<&Transistor> = branched.iter().collect();
+        assert_eq!(chain(&refs).len(), 3);
+    }
+
+    #[test]
+    fn every_device_is_placed_once() {
+        let devices = [
+            transistor("M1", "R1", "A", "NB", 1),
+            transistor("M2", "R1", "AN", "NBN", 1),
+            transistor("M3", "R2", "A", "NBN", 1),
+            transistor("M4", "R2", "AN", "NB", 1),
+            transistor("M5", "NB", "B", "VGND", 1),
+            transistor("M6", "NBN", "BN", "VGND", 1),
+            transistor("M7", "Q", "R1", "VGND", 2),
+            transistor("M8", "QN", "R2", "VGND", 2),
+        ];
+        let refs: Vec<&Transistor> = devices.iter().collect();
+        let strips = chain(&refs);
+        let mut placed: Vec<&str> = strips.iter().flat_map(|s| s.fingers.iter().map(|f| f.device.as_str())).collect();
+        placed.sort();
+        assert_eq!(placed, ["M1", "M2", "M3", "M4", "M5", "M6", "M7", "M7", "M8", "M8"]);
+        // the two-finger inverters are loops on VGND, so only NB and NBN are odd: one strip
+        assert_eq!(strips.len(), 1);
+        for strip in &strips {
+            assert_eq!(strip.nets.len(), strip.fingers.len() + 1);
+        }
     }
 }

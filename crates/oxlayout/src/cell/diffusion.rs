@@ -12,20 +12,27 @@ pub(crate) struct ContactColumn {
     pub first_track: i64,
     pub last_track: i64,
     pub li1: Rect,
+    /// a supply column's narrow li1 on to its rail, so that a gate contact fits beside it
+    pub rail: Option<Rect>,
 }
 
-/// One finger's gate: its centre and its poly with the end caps.
+/// One finger's gate: its centre, the column left of it, its channel and its poly with the
+/// end caps.
 #[derive(Clone, Debug)]
 pub(crate) struct Gate {
     pub row: Row,
     pub net: String,
     pub x: i64,
+    pub column: i64,
+    pub channel: Rect,
     pub poly: Rect,
 }
 
 pub(crate) struct Drawn {
     pub contacts: Vec<ContactColumn>,
     pub gates: Vec<Gate>,
+    pub diffusion: Vec<(Row, Rect)>,
+    pub cuts: Vec<Rect>,
 }
 
 /// A finger sits against the middle of the cell. One too narrow to take a contact on a track
@@ -75,6 +82,8 @@ pub(crate) fn draw(builder: &mut Builder, limits: &RowLimits, placement: &Placem
     let (half_cut, half_gate) = (limits.half_cut, limits.half_gate);
     let mut contacts: Vec<ContactColumn> = Vec::new();
     let mut gates: Vec<Gate> = Vec::new();
+    let mut diffusion = Vec::new();
+    let mut cuts = Vec::new();
     for (row, strips) in placement.rows() {
         for strip in strips.iter() {
             for (index, finger) in strip.fingers.iter().enumerate() {
@@ -87,13 +96,17 @@ pub(crate) fn draw(builder: &mut Builder, limits: &RowLimits, placement: &Placem
                     high,
                 );
                 builder.add(if row == Row::N { Kind::Ndiff } else { Kind::Pdiff }, diff, None);
+                diffusion.push((row, diff));
                 let x = template.column_x(column) + pitch / 2;
-                let gate = Rect::new(x - half_gate, low, x + half_gate, high);
-                builder.add(if row == Row::N { Kind::Ngate } else { Kind::Pgate }, gate, Some(&finger.gate));
+                let channel = Rect::new(x - half_gate, low, x + half_gate, high);
+                builder.add(if row == Row::N { Kind::Ngate } else { Kind::Pgate }, channel, Some(&finger.gate));
                 let poly = Rect::new(x - half_gate, low - limits.endcap, x + half_gate, high + limits.endcap);
-                gates.push(Gate { row, net: finger.gate.clone(), x, poly });
+                gates.push(Gate { row, net: finger.gate.clone(), x, column, channel, poly });
             }
             for (index, net) in strip.nets.iter().enumerate() {
+                if !strip.contacted[index] {
+                    continue;
+                }
                 let column = strip.first_column + index as i64;
                 let touching: Vec<&Finger> = [index.checked_sub(1), Some(index)]
                     .into_iter()
@@ -122,24 +135,30 @@ pub(crate) fn draw(builder: &mut Builder, limits: &RowLimits, placement: &Placem
                 let x = template.column_x(column);
                 let cut_kind = if row == Row::N { Kind::Ndiffc } else { Kind::Pdiffc };
                 for track in &tracks {
-                    builder.add(cut_kind, Rect::centred(x, template.track_y(*track), half_cut, half_cut), Some(net));
+                    let cut = Rect::centred(x, template.track_y(*track), half_cut, half_cut);
+                    builder.add(cut_kind, cut, Some(net));
+                    cuts.push(cut);
                 }
-                let mut li1 = Rect::new(
+                let li1 = Rect::new(
                     x - limits.half_strip,
                     template.track_y(*first) - half_cut - limits.li_extension,
                     x + limits.half_strip,
                     template.track_y(*last) + half_cut + limits.li_extension,
                 );
-                if row == Row::N && *net == template.ground {
-                    li1.y0 = -limits.half_li;
-                }
-                if row == Row::P && *net == template.power {
-                    li1.y1 = template.height + limits.half_li;
-                }
                 builder.add(Kind::Li1, li1, Some(net));
-                contacts.push(ContactColumn { net: net.clone(), column, first_track: *first, last_track: *last, li1 });
+                let rail = if row == Row::N && *net == template.ground {
+                    Some(Rect::new(x - limits.half_li, -limits.half_li, x + limits.half_li, li1.y0))
+                } else if row == Row::P && *net == template.power {
+                    Some(Rect::new(x - limits.half_li, li1.y1, x + limits.half_li, template.height + limits.half_li))
+                } else {
+                    None
+                };
+                if let Some(link) = rail {
+                    builder.add(Kind::Li1, link, Some(net));
+                }
+                contacts.push(ContactColumn { net: net.clone(), column, first_track: *first, last_track: *last, li1, rail });
             }
         }
     }
-    Ok(Drawn { contacts, gates })
+    Ok(Drawn { contacts, gates, diffusion, cuts })
 }

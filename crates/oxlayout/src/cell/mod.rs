@@ -92,19 +92,70 @@ fn logic(builder: &mut Builder, source: &Source, subckt: &Subckt, command: &str)
             return Err(builder.error(format!("the CDL has no port {port}")));
         }
     }
-
     let limits = rows::RowLimits::new(builder)?;
-    let placement = chain::place(builder, source, &devices)?;
+
+    // The placements come narrowest first, each tried with every variant of contact search
+    // and net order. The first that routes is kept; if none does, the best placement's
+    // error is the one reported.
+    let placements = chain::placements(builder, source, &devices, &subckt.ports)?;
+    let mut variants = Vec::new();
+    for prefer in [poly::Prefer::Middle, poly::Prefer::Outside] {
+        for pad in [poly::Pad::Column, poly::Pad::Gate] {
+            for order in [wiring::NetOrder::PortsFirst, wiring::NetOrder::InternalFirst] {
+                variants.push(Variant { prefer, pad, order });
+            }
+        }
+    }
+    let mut first_error = None;
+    for placement in &placements {
+        for variant in &variants {
+            let mut trial = Builder { rules: builder.rules, cell: builder.cell.clone(), shapes: Vec::new() };
+            match attempt(&mut trial, source, subckt, &limits, placement, variant, command) {
+                Ok(done) => return Ok(done),
+                Err(error) => {
+                    first_error.get_or_insert(error);
+                }
+            }
+        }
+    }
+    Err(first_error.unwrap_or_else(|| builder.error("no placement to try")))
+}
+
+/// How one placement is contacted and routed.
+struct Variant {
+    prefer: poly::Prefer,
+    pad: poly::Pad,
+    order: wiring::NetOrder,
+}
+
+fn attempt(
+    builder: &mut Builder,
+    source: &Source,
+    subckt: &Subckt,
+    limits: &rows::RowLimits,
+    placement: &chain::Placement,
+    variant: &Variant,
+    command: &str,
+) -> Result<(Layout, Vec<RoutedNet>), GenError> {
+    let template = builder.rules.template.clone();
     let columns = placement.columns;
     let width = columns * template.site_width;
+    for pin in source.pins.iter().filter(|pin| !pin.placed) {
+        if pin.column >= columns || pin.last_track >= template.tracks {
+            return Err(builder.error(format!("pin {} lies outside the cell", pin.name)));
+        }
+    }
 
-    let drawn = diffusion::draw(builder, &limits, &placement)?;
-    let contacts = poly::draw(builder, source, &limits, &drawn.gates, columns)?;
+    let drawn = diffusion::draw(builder, limits, placement)?;
+    let reserved = wiring::reserved(builder, source, &drawn.contacts, columns)?;
+    let contacts = poly::draw(builder, source, limits, &drawn, &reserved, columns, variant.prefer, variant.pad)?;
+
+    let source = &wiring::place_pins(builder, source, &drawn.contacts, &contacts)?;
 
     frame::rails(builder, width, columns)?;
     frame::wells(builder, width, !placement.n_strips.is_empty());
 
-    let routed = wiring::route(builder, source, subckt, &drawn.contacts, &contacts, columns)?;
+    let routed = wiring::route(builder, source, subckt, &drawn.contacts, &contacts, columns, variant.order)?;
     let layout = abstraction::finish(builder, source, subckt, width, command)?;
     Ok((layout, routed))
 }

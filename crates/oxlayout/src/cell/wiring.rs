@@ -3,7 +3,7 @@ use std::collections::BTreeMap;
 use oxroute::{Grid, Layer, NetRequest, Node, RoutedNet};
 
 use crate::cdl::Subckt;
-use crate::geom::{Kind, Rect};
+use crate::geom::{Direction, Kind, Rect};
 use crate::source::Source;
 
 use super::diffusion::ContactColumn;
@@ -15,6 +15,65 @@ struct StripEnd {
     net: String,
     node: Node,
     li1: Rect,
+}
+
+/// Grid nodes and li1 that belong to a net before routing: the rails, the contact columns
+/// with a node past each end, and the pins.
+pub(crate) struct Reserved {
+    pub nodes: BTreeMap<(i64, i64), String>,
+    pub li: Vec<(String, Rect)>,
+}
+
+/// li1 from a contact column to the node past its end, as wide as the column's own li1 so
+/// that a wire leaving the node sideways leaves no notch under li.3.
+fn end_reach(column: &Rect, y: i64, half_li: i64) -> Rect {
+    Rect::new(column.x0, (y - half_li).min(column.y0), column.x1, (y + half_li).max(column.y1))
+}
+
+/// The li1 nodes a contact column covers, and the nodes just past its ends.
+fn column_nodes(contact: &ContactColumn, height: i64, last_track: i64) -> (Vec<i64>, Vec<i64>) {
+    let reach = contact.rail.map(|rail| rail.union(&contact.li1)).unwrap_or(contact.li1);
+    let low = if reach.y0 < 0 { 0 } else { contact.first_track };
+    let high = if reach.y1 > height { last_track } else { contact.last_track };
+    let ends = [low - 1, high + 1].into_iter().filter(|end| *end > 0 && *end < last_track).collect();
+    ((low..=high).collect(), ends)
+}
+
+pub(crate) fn reserved(builder: &Builder, source: &Source, contact_columns: &[ContactColumn], columns: i64) -> Result<Reserved, GenError> {
+    let template = &builder.rules.template;
+    let half_li = builder.rule("li.1")? / 2;
+    let last_track = template.tracks - 1;
+    let width = columns * template.site_width;
+    let mut nodes: BTreeMap<(i64, i64), String> = BTreeMap::new();
+    let mut li = Vec::new();
+    for (net, track, y) in [(&template.ground, 0, 0), (&template.power, last_track, template.height)] {
+        for column in 0..columns {
+            nodes.insert((column, track), net.clone());
+        }
+        li.push((net.clone(), Rect::new(0, y - half_li, width, y + half_li)));
+    }
+    for contact in contact_columns {
+        let (covered, ends) = column_nodes(contact, template.height, last_track);
+        for track in covered.into_iter().chain(ends.iter().copied()) {
+            nodes.entry((contact.column, track)).or_insert_with(|| contact.net.clone());
+        }
+        li.push((contact.net.clone(), contact.li1));
+        if let Some(rail) = contact.rail {
+            li.push((contact.net.clone(), rail));
+        }
+        for end in ends {
+            li.push((contact.net.clone(), end_reach(&contact.li1, template.track_y(end), half_li)));
+        }
+    }
+    for pin in source.pins.iter().filter(|pin| !pin.placed) {
+        let x = template.column_x(pin.column);
+        for track in pin.first_track..=pin.last_track {
+            nodes.entry((pin.column, track)).or_insert_with(|| pin.name.clone());
+        }
+        let strip = Rect::new(x - half_li, template.track_y(pin.first_track) - half_li, x + half_li, template.track_y(pin.last_track) + half_li);
+        li.push((pin.name.clone(), strip));
+    }
+    Ok(Reserved { nodes, li })
 }
 
 /// A straight wire between two node centres, either way round.
@@ -30,6 +89,46 @@ pub(crate) fn met1_node(column: i64, track: i64) -> Node {
     Node { layer: Layer::Met1, col: column as i32, track: track as i32 }
 }
 
+/// Puts every pin that the source leaves to the generator on a contact of its net: an input
+/// on a gate contact, an output on a diffusion contact column, the one nearest the middle of
+/// the cell first.
+pub(crate) fn place_pins(
+    builder: &Builder,
+    source: &Source,
+    contact_columns: &[ContactColumn],
+    poly_contacts: &[PolyContact],
+) -> Result<Source, GenError> {
+    let middle = builder.rules.template.tracks / 2;
+    let mut placed = source.clone();
+    for pin in placed.pins.iter_mut().filter(|pin| pin.placed) {
+        let mut choices: Vec<((u8, i64, i64), (i64, i64, i64))> = Vec::new();
+        let gate_rank = u8::from(pin.direction == Direction::Output);
+        for contact in poly_contacts.iter().filter(|c| c.net == pin.name) {
+            let (column, track) = contact.nodes[0];
+            choices.push(((gate_rank, (track - middle).abs(), column), (column, track, track)));
+        }
+        for contact in contact_columns.iter().filter(|c| c.net == pin.name) {
+            let distance = (contact.first_track - middle).abs().min((contact.last_track - middle).abs());
+            choices.push(((1 - gate_rank, distance, contact.column), (contact.column, contact.first_track, contact.last_track)));
+        }
+        let Some((_, (column, first, last))) = choices.into_iter().min() else {
+            return Err(builder.net_error(&pin.name, "the pin reaches no device"));
+        };
+        pin.column = column;
+        pin.first_track = first;
+        pin.last_track = last;
+        pin.placed = false;
+    }
+    Ok(placed)
+}
+
+/// The order in which nets not named by the source are routed.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub(crate) enum NetOrder {
+    PortsFirst,
+    InternalFirst,
+}
+
 /// Sets up the routing grid with every contact, poly contact and pin, routes the nets and
 /// draws the wires.
 pub(crate) fn route(
@@ -39,6 +138,7 @@ pub(crate) fn route(
     contact_columns: &[ContactColumn],
     poly_contacts: &[PolyContact],
     columns: i64,
+    net_order: NetOrder,
 ) -> Result<Vec<RoutedNet>, GenError> {
     let template = builder.rules.template.clone();
 
@@ -54,29 +154,27 @@ pub(crate) fn route(
     let mut strip_ends: Vec<StripEnd> = Vec::new();
     let mut terminals: BTreeMap<String, Vec<Vec<Node>>> = BTreeMap::new();
     for contact in contact_columns {
-        let low = if contact.li1.y0 < 0 { 0 } else { contact.first_track };
-        let high = if contact.li1.y1 > template.height { last_track } else { contact.last_track };
-        let nodes: Vec<Node> = (low..=high).map(|t| li1_node(contact.column, t)).collect();
+        let (covered, ends) = column_nodes(contact, template.height, last_track);
+        let nodes: Vec<Node> = covered.iter().map(|t| li1_node(contact.column, *t)).collect();
         for node in &nodes {
             grid.own(*node, &contact.net);
         }
         for track in contact.first_track..=contact.last_track {
             grid.block(met1_node(contact.column, track));
         }
-        for end in [low - 1, high + 1] {
-            if end > 0 && end < last_track {
-                let node = li1_node(contact.column, end);
-                grid.own(node, &contact.net);
-                strip_ends.push(StripEnd { net: contact.net.clone(), node, li1: contact.li1 });
-            }
+        for end in ends {
+            let node = li1_node(contact.column, end);
+            grid.own(node, &contact.net);
+            strip_ends.push(StripEnd { net: contact.net.clone(), node, li1: contact.li1 });
         }
         terminals.entry(contact.net.clone()).or_default().push(nodes);
     }
     for contact in poly_contacts {
-        let node = li1_node(contact.column, template.poly_track);
-        grid.own(node, &contact.net);
-        grid.block(met1_node(contact.column, template.poly_track));
-        terminals.entry(contact.net.clone()).or_default().push(vec![node]);
+        let nodes: Vec<Node> = contact.nodes.iter().map(|(column, track)| li1_node(*column, *track)).collect();
+        for node in &nodes {
+            grid.own(*node, &contact.net);
+        }
+        terminals.entry(contact.net.clone()).or_default().push(nodes);
     }
     let mut pin_nodes: BTreeMap<String, Vec<Node>> = BTreeMap::new();
     for pin in &source.pins {
@@ -105,9 +203,14 @@ pub(crate) fn route(
         }
     }
 
-    // nets in order: the source's list, else the CDL's ports, then internal nets
+    // nets in order: the source's list, then the CDL's ports and internal nets, or the
+    // internal nets first
     let mut order: Vec<String> = source.route.clone().unwrap_or_default();
-    for net in subckt.ports.iter().chain(terminals.keys()) {
+    let rest: Vec<&String> = match net_order {
+        NetOrder::PortsFirst => subckt.ports.iter().chain(terminals.keys()).collect(),
+        NetOrder::InternalFirst => terminals.keys().filter(|n| !subckt.ports.contains(n)).chain(subckt.ports.iter()).collect(),
+    };
+    for net in rest {
         if !order.contains(net) {
             order.push(net.clone());
         }
@@ -154,7 +257,7 @@ pub(crate) fn route(
                     builder.add(Kind::Li1, Rect::centred(x, y, half_li, half_li), Some(&net.name));
                     for end in &strip_ends {
                         if end.net == net.name && end.node == *node {
-                            builder.add(Kind::Li1, Rect::new(x - half_li, y.min(end.li1.y0), x + half_li, y.max(end.li1.y1)), Some(&net.name));
+                            builder.add(Kind::Li1, end_reach(&end.li1, y, half_li), Some(&net.name));
                         }
                     }
                 }
