@@ -124,3 +124,24 @@ fn listed_misses_still_fail() {
         println!("listed miss: {cell}: {} ({})", outcome.stderr.trim(), reason.trim());
     }
 }
+
+fn rules_with_band(band: &str) -> PathBuf {
+    let text = std::fs::read_to_string(project().join("rules/sky130_ox16.toml")).unwrap();
+    assert!(text.contains("implant_band = 0.19\n"));
+    let path = std::env::temp_dir().join(format!("oxcade-band-{}-{band}.toml", std::process::id()));
+    std::fs::write(&path, text.replace("implant_band = 0.19\n", &format!("implant_band = {band}\n"))).unwrap();
+    path
+}
+
+#[test]
+fn the_tap_moves_in_until_the_widest_band_that_fits() {
+    // a 1.2 um band leaves the p tap on tracks 4 and 5 and the n tap on tracks 10 and 11
+    let outcome = run(&project(), "ox_tap", &rules_with_band("1.2"), "band-fits");
+    assert!(outcome.ok, "{}", outcome.stderr);
+
+    let outcome = run(&project(), "ox_tap", &rules_with_band("1.205"), "band-past");
+    assert!(!outcome.ok);
+    assert!(outcome.stderr.contains("cell ox_tap"), "{}", outcome.stderr);
+    assert!(outcome.stderr.contains("psd.5a"), "{}", outcome.stderr);
+    no_views(&outcome, "ox_tap");
+}

@@ -75,6 +75,13 @@ pub fn check(rules: &Rules) -> Result<(), TemplateError> {
     at_least("nwell.1", template.height - template.well_edge, get("nwell.1")?, "the n-well height")?;
     at_least("lvtn.2", template.site_width, get("lvtn.2")?, "the gap across a tap between threshold implants")?;
     at_least("difftap.1", cut, get("difftap.1")?, "the tap width")?;
+
+    // Where two taps meet at a corner across a rail, the bands of the two rows are all the
+    // implant there is, and they also set the gap between the taps' own implants.
+    let strip = 2 * template.implant_band;
+    at_least("nsd.1", strip, get("nsd.1")?, "the nsdm strip of two ground bands")?;
+    at_least("psd.1", strip, get("psd.1")?, "the psdm strip of two power bands")?;
+    at_least("lvtn.1a", strip, get("lvtn.1a")?, "the lvtn strip of two ground bands")?;
     at_least("npc.1", cut + 2 * get("licon.15")?, get("npc.1")?, "the npc width")?;
     Ok(())
 }
@@ -90,7 +97,12 @@ mod tests {
         assert!(text.contains(replace), "{replace}");
         let folder = std::env::temp_dir().join(format!("oxlayout-template-{}", std::process::id()));
         std::fs::create_dir_all(&folder).unwrap();
-        let file = folder.join(format!("{}.toml", replace.replace(['"', ' ', '='], "_")));
+        // one file per edit, because the tests run in parallel and share the folder
+        let name: String = format!("{replace}-{with}")
+            .chars()
+            .map(|c| if c.is_ascii_alphanumeric() || c == '.' || c == '-' { c } else { '_' })
+            .collect();
+        let file = folder.join(format!("{name}.toml"));
         std::fs::write(&file, text.replace(replace, with)).unwrap();
         Rules::load(&file).unwrap()
     }
@@ -111,6 +123,9 @@ mod tests {
             ("\"nwell.1\" = 0.84", "\"nwell.1\" = 2.725"),
             ("\"npc.1\" = 0.27", "\"npc.1\" = 0.375"),
             ("\"li.6\" = 0.0561", "\"li.6\" = 0.0562"),
+            ("\"nsd.1\" = 0.38", "\"nsd.1\" = 0.385"),
+            ("\"psd.1\" = 0.38", "\"psd.1\" = 0.385"),
+            ("\"lvtn.1a\" = 0.38", "\"lvtn.1a\" = 0.385"),
         ] {
             let error = check(&rules_with(line, past)).unwrap_err();
             let rule = line.split('"').nth(1).unwrap();
@@ -128,5 +143,19 @@ mod tests {
         ] {
             check(&rules_with(line, at)).unwrap();
         }
+    }
+
+    #[test]
+    fn implant_band_limits() {
+        let error = check(&rules_with("implant_band = 0.19", "implant_band = 0.185")).unwrap_err();
+        assert_eq!(error.rule, "nsd.1");
+        check(&rules_with("implant_band = 0.19", "implant_band = 0.25")).unwrap();
+
+        // the rule file's own band is exactly at the implant and lvtn widths
+        let rules = rules_with("implant_band = 0.19", "implant_band = 0.19");
+        for rule in ["nsd.1", "psd.1", "lvtn.1a"] {
+            assert_eq!(2 * rules.template.implant_band, rules.rule(rule).unwrap(), "{rule}");
+        }
+        check(&rules).unwrap();
     }
 }

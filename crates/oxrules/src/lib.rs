@@ -37,6 +37,7 @@ pub struct Template {
     pub rail_width: i64,
     pub well_edge: i64,
     pub nwell_overhang: i64,
+    pub implant_band: i64,
     pub li1_rail_tracks: Vec<i64>,
     pub met1_off_tracks: Vec<i64>,
     pub poly_track: i64,
@@ -184,6 +185,7 @@ impl Rules {
             rail_width: reader.length("template.rail_width")?,
             well_edge: reader.length("template.well_edge")?,
             nwell_overhang: reader.length("template.nwell_overhang")?,
+            implant_band: reader.length("template.implant_band")?,
             li1_rail_tracks: reader.counts("template.li1_rail_tracks")?,
             met1_off_tracks: reader.counts("template.met1_off_tracks")?,
             poly_track: reader.count("template.poly_track")?,
@@ -303,6 +305,7 @@ mod tests {
         assert_eq!(rules.template.height, 5440);
         assert_eq!(rules.template.track_y(15), 5270);
         assert_eq!(rules.template.column_x(2), 1150);
+        assert_eq!(rules.template.implant_band, 190);
         assert_eq!(rules.rule("li.3").unwrap(), 170);
         assert_eq!(rules.rule("m1.6").unwrap(), 83000);
         assert_eq!(rules.layer("met1").unwrap(), (68, 20));
@@ -321,6 +324,8 @@ mod tests {
     fn names_a_missing_key() {
         let text = sample().replace("rail_width = 0.96\n", "");
         assert_eq!(parse(&text).unwrap_err().key, "template.rail_width");
+        let text = sample().replace("implant_band = 0.19\n", "");
+        assert_eq!(parse(&text).unwrap_err().key, "template.implant_band");
         let rules = parse(&sample()).unwrap();
         assert_eq!(rules.rule("m9.9").unwrap_err().key, "rules.m9.9");
     }
@@ -337,6 +342,10 @@ mod tests {
         assert_eq!(parse(&text).unwrap_err().key, "layers.met1");
         let text = sample().replace("height = 5.44", "height = 5.443");
         assert_eq!(parse(&text).unwrap_err().key, "template.height");
+        for garbled in ["\"0.19\"", "-0.19", "0.192", "0"] {
+            let text = sample().replace("implant_band = 0.19", &format!("implant_band = {garbled}"));
+            assert_eq!(parse(&text).unwrap_err().key, "template.implant_band", "{garbled}");
+        }
         let text = sample().replace("poly_track = 7", "poly_track = 16");
         assert_eq!(parse(&text).unwrap_err().key, "template.poly_track");
     }

@@ -15,6 +15,7 @@ rail_width = 0.96
 well_edge = 2.72
 # the n-well reaches past the cell's sides, so that a tap at the end of a row is enclosed
 nwell_overhang = 0.19
+implant_band = 0.19
 # li1 tracks that touch the li1 rails, and met1 tracks that touch the met1 rails
 li1_rail_tracks = [0, 15]
 met1_off_tracks = [0, 1, 14, 15]

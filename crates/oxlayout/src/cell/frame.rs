@@ -24,13 +24,17 @@ pub(crate) fn rails(builder: &mut Builder, width: i64, columns: i64) -> Result<(
 pub(crate) fn wells(builder: &mut Builder, width: i64, lvtn: bool) {
     let template = &builder.rules.template;
     let (height, edge, overhang) = (template.height, template.well_edge, template.nwell_overhang);
+    let band = template.implant_band;
     builder.add(Kind::Nwell, Rect::new(-overhang, edge, width + overhang, height + overhang), None);
     builder.add(Kind::Pwell, Rect::new(0, 0, width, edge), None);
-    builder.add(Kind::Nsdm, Rect::new(0, 0, width, edge), None);
-    builder.add(Kind::Psdm, Rect::new(0, edge, width, height), None);
+
+    // implants run past the rails into the mirrored rows
+    builder.add(Kind::Nsdm, Rect::new(0, -band, width, edge), None);
+    builder.add(Kind::Psdm, Rect::new(0, edge, width, height + band), None);
     if lvtn {
-        builder.add(Kind::Lvtn, Rect::new(0, 0, width, edge), None);
+        builder.add(Kind::Lvtn, Rect::new(0, -band, width, edge), None);
     }
+
     builder.add(Kind::AreaSc, Rect::new(0, 0, width, height), None);
     builder.add(Kind::Boundary, Rect::new(0, 0, width, height), None);
 }

@@ -71,10 +71,34 @@ It writes `build/gds/<cell>.gds` (gds21), `build/mag/<cell>.mag` and `build/lef/
 routed are errors that name the cell (and the net), and no view of that cell is written.
 `make views` copies rebuilt LEF files over the committed ones after a deliberate change.
 
+Every cell carries implant bands along its rails, as the kit's cells do. nsdm, with lvtn where
+the cell has an n row, reaches 0.19 um (`implant_band`) below the bottom edge, and psdm reaches
+0.19 um above the top edge. Rows are mirrored, so each rail lies under a 0.38 um strip of one
+implant whatever cells meet there. Without the bands, a logic cell and ox_tap placed side by
+side in one row and swapped in the next left two nsdm (or psdm, or lvtn) shapes touching at a
+corner on the shared rail, which the kit's deck flags as nsdm.1, nsdm.2, lvtn.1a and lvtn.2.
+
+| ox_tap shape | y (um) |
+|---|---|
+| nsdm band | -0.19 to 0.19 |
+| p tap (contacts on tracks 2 and 3) | 0.645 to 1.395, in psdm from 0.19 to 2.34 |
+| n tap (contacts on tracks 12 and 13) | 4.045 to 4.795, in nsdm from 3.10 to 5.25 |
+| psdm band | 5.25 to 5.63 |
+
+The tap's bands are at least one implant width (0.38 um) tall, because over another tap they
+stand alone. Each tap starts next to its rail and is moved in by whole tracks until psd.5a or
+nsd.5a holds against the band. The tap's bottom band has no lvtn, as in the kit's tap cell.
+Where a logic cell faces the tap, that cell's band brings the lvtn, and where two taps meet
+diagonally the lvtn between them is the two bands, 0.38 um wide, which is exactly lvtn.1a. The
+template check holds twice the band against nsd.1, psd.1 and lvtn.1a for that reason.
+
 Besides the library's cells, the generator was run on the cases `inv1` (one minimum-width finger
 each), `inv3` (three fingers), `buf` (a two-stage buffer with four-finger output devices),
 `min_width` and `mixed_widths`, and `signoff run --only drc,lvs,abutment,lef` passed on all of
-them in a scratch configuration. Each gate net is joined by one poly bar between the rows, so a
+them in a scratch configuration. The abutment check's sample array does not place a tap at the
+swapped corner, so the bands were also checked with `signoff` drc on a scratch array of four
+mirrored rows, in which each of these cells meets ox_tap at that corner and on both sides of a
+column of stacked taps. Each gate net is joined by one poly bar between the rows, so a
 stack of different gate nets (`nand2`) cannot be drawn yet, which is listed in
 `signoff/pending`.
 
