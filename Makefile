@@ -2,11 +2,13 @@
 CARGO ?= cargo
 PYTHON ?= python3
 CELLS := ox_tap ox_inv_4
+# generator cases judged by signoff/gen_cases.toml
+GEN_CASES := nand2 nand3 nor2 inv_chain cross_pair dcvs_xor2 dnand3 inv1 inv3 buf min_width mixed_widths fits_row
 OXCADE := target/release/oxcade
 RUST_SOURCES := Cargo.toml Cargo.lock $(shell find crates -name '*.rs' -o -name Cargo.toml)
 CELL_SOURCES := rules/sky130_ox16.toml $(foreach c,$(CELLS),cells/$(c)/$(c).cdl cells/$(c)/$(c).toml)
 
-.PHONY: all gen test rust-test python-test signoff views clean
+.PHONY: all gen gen-cases test rust-test python-test signoff signoff-cases views clean
 
 all: gen
 
@@ -19,6 +21,12 @@ build/.views: $(OXCADE) $(CELL_SOURCES)
 	@touch $@
 
 gen: build/.views
+
+build/.gen_cases: $(OXCADE) rules/sky130_ox16.toml $(shell find tests/cases/gen -name '*.cdl' -o -name '*.toml')
+	$(foreach c,$(GEN_CASES),$(OXCADE) gen $(c) --root tests/cases/gen/$(c) --rules rules/sky130_ox16.toml --out build/gen_cases &&) true
+	@touch $@
+
+gen-cases: build/.gen_cases
 
 # copy freshly built LEF views over the committed ones, after a deliberate change
 views: build/.views
@@ -36,7 +44,10 @@ signoff: build/.views
 	echo "signoff/pending:"; grep -v '^#' signoff/pending | grep -v '^$$'; \
 	echo "listed misses of the generator cases:"; grep -v '^#' tests/cases/gen/misses.txt; exit $$status
 
-test: rust-test python-test signoff
+signoff-cases: build/.views build/.gen_cases
+	signoff run signoff/gen_cases.toml --only drc,lvs,abutment,lef
+
+test: rust-test python-test signoff-cases signoff
 
 clean:
 	rm -rf build target
