@@ -3,7 +3,8 @@ CARGO ?= cargo
 PYTHON ?= python3
 CELLS := ox_tap ox_inv_4
 # generator cases judged by signoff/gen_cases.toml
-GEN_CASES := nand2 nand3 nor2 inv_chain cross_pair dcvs_xor2 dnand3 inv1 inv3 buf min_width mixed_widths fits_row
+GEN_CASES := nand2 nand3 nor2 inv_chain cross_pair dcvs_xor2 dcvs_xor2_wide dcvs_mux2 dnand3 buf8_size \
+	inv1 inv3 buf min_width mixed_widths fits_row
 OXCADE := target/release/oxcade
 RUST_SOURCES := Cargo.toml Cargo.lock $(shell find crates -name '*.rs' -o -name Cargo.toml)
 CELL_SOURCES := rules/sky130_ox16.toml $(foreach c,$(CELLS),cells/$(c)/$(c).cdl cells/$(c)/$(c).toml)
@@ -22,8 +23,11 @@ build/.views: $(OXCADE) $(CELL_SOURCES)
 
 gen: build/.views
 
+# a case that fails to generate is reported here and then fails in signoff for want of a layout
 build/.gen_cases: $(OXCADE) rules/sky130_ox16.toml $(shell find tests/cases/gen -name '*.cdl' -o -name '*.toml')
-	$(foreach c,$(GEN_CASES),$(OXCADE) gen $(c) --root tests/cases/gen/$(c) --rules rules/sky130_ox16.toml --out build/gen_cases &&) true
+	@failed=""; for c in $(GEN_CASES); do \
+	    $(OXCADE) gen $$c --root tests/cases/gen/$$c --rules rules/sky130_ox16.toml --out build/gen_cases || failed="$$failed $$c"; \
+	done; if [ -n "$$failed" ]; then echo "generator cases that did not generate:$$failed"; fi
 	@touch $@
 
 gen-cases: build/.gen_cases
@@ -42,7 +46,7 @@ python-test: build/.views
 signoff: build/.views
 	signoff run signoff/oxcade.toml; status=$$?; \
 	echo "signoff/pending:"; grep -v '^#' signoff/pending | grep -v '^$$'; \
-	echo "listed misses of the generator cases:"; grep -v '^#' tests/cases/gen/misses.txt; exit $$status
+	echo "listed misses of the generator cases:"; grep -v '^#' tests/cases/gen/misses.txt || echo "  none"; exit $$status
 
 signoff-cases: build/.views build/.gen_cases
 	signoff run signoff/gen_cases.toml --only drc,lvs,abutment,lef

@@ -2,8 +2,10 @@ Design review findings
 ======================
 
 The findings below come from the design review of the plan, made before any design work, and
-from a second reading of the plan and the specification, which added one case. This table keeps
-each finding with what we did about it and which test or run covers it now. "Not covered yet" means the part is still on ``signoff/pending``.
+from a second reading of the plan and the specification, which added one case. Rows G1 to G4
+are cases that probes of the generator and a trial block found later. This table keeps each
+finding with what we did about it and which test or run covers it now. "Not covered yet" means
+the part is still on ``signoff/pending``, and the steps are those of the plan's order of work.
 
 .. list-table::
    :header-rows: 1
@@ -21,25 +23,25 @@ each finding with what we did about it and which test or run covers it now. "Not
      - The droop bench holds A, B and C low through precharge after an all-high evaluate, and
        the locked row bounds the lowest level of Y at 0.97 VDD.
      - Not covered yet: ox_dnand3pc_2, ``benches/dnand_droop.sp`` and the fault
-       ``no_precharge_device`` are pending (step 4).
+       ``no_precharge_device`` are pending (step 6).
    * - 2
      - Faults that patch only the CDL never reach the uncommitted GDS.
      - major
      - Each fault's ``build`` regenerates its own cell with ``oxcade gen``, and the generator
        routes the nets of the CDL, so the layout follows the patch.
-     - Not covered yet: no fault is listed before step 3. ``oxcade gen`` already draws every
+     - Not covered yet: no fault is listed before step 4. ``oxcade gen`` already draws every
        layout from the CDL (``crates/oxcade/tests/gen.rs``).
    * - 3
      - The hold bench finds no crossing, since the off current is a few pA.
      - major
      - The crossing measure goes in the bench's ``may_fail`` and the bench reports 2000 ns as a
        lower bound with the lowest level of Y.
-     - Not covered yet (step 4).
+     - Not covered yet (step 6).
    * - 4
      - One swing deck cannot serve rows per cell.
      - major
      - One deck per cell, ``benches/swing_<short>.sp``.
-     - Not covered yet: the rows are pending with their cells (steps 3, 4 and 6).
+     - Not covered yet: the rows are pending with their cells (steps 4, 6 and 8).
    * - 5
      - Pending rows for unbuilt parts turn CI red, because ``signoff`` fails a row under which
        nothing fails.
@@ -59,7 +61,7 @@ each finding with what we did about it and which test or run covers it now. "Not
      - The flow deletes spare cells, ties and buffers, and may swap CLK onto a data pin.
      - blocker
      - dont_touch in the platform and a list of cell types in the routed netlist.
-     - Not covered yet (step 5).
+     - Not covered yet (step 7).
    * - 8
      - A tap cell with VPB and VNB pins fails LVS, since Magic merges the tied nets.
      - major
@@ -80,25 +82,25 @@ each finding with what we did about it and which test or run covers it now. "Not
      - The CI budget only closes on 8 cores.
      - major
      - Faults rebuild only their own cell, and the CI time is recorded at every landing.
-     - The CI time in the README. The 2-core run is pending (``plan:ci:two_cores``).
+     - The CI times in the README, one of them under ``taskset -c 0,1``.
    * - 12
      - Junctions and wiring use most of the 15 percent delay tolerance.
      - minor
      - The sizing netlist carries the generator's junction areas and 0.5 fF on every net.
      - Partly: ``benches/size_inv_4.py`` sizes ox_inv_4 with both. The delay rows are pending
-       (step 2).
+       (step 5).
    * - 13
      - The decode NAND fails its logic check without a precharge statement.
      - major
      - ``precharge = "!CLK"`` in the cell's configuration.
-     - Not covered yet (step 4).
+     - Not covered yet (step 6).
    * - 14
      - A tap distance equal to the 15 um rule breaks latch-up, because taps are placed 2 d
        apart.
      - major
      - d is the largest whole number of sites that keeps every diffusion within the rule,
        counting the tap's width, tested against a hand calculation.
-     - Not covered yet (``plan:test:tap_distance``, step 5).
+     - Not covered yet (``plan:test:tap_distance``, step 7).
    * - R2.1
      - The decode NAND is modelled as a static gate. When an address bit falls after CLK rises,
        Y has already discharged and cannot rise again until CLK falls, so two word lines are
@@ -109,4 +111,48 @@ each finding with what we did about it and which test or run covers it now. "Not
        falls, and its Liberty must carry data setup to CLK rise, hold to CLK fall and the
        least CLK-low width, with no arc from a falling data pin to a rising Y.
      - Not covered yet: ``plan:cell:ox_dnand3pc_2`` and ``plan:bench:dnand_late_address``
-       (step 4).
+       (step 6).
+   * - G1
+     - nand2, nor2, a two-inverter chain of equal widths and a buffer the size of buf_8 fail
+       with "its poly bar crosses a gate of net ...", because every gate net had one bar on
+       track 7 with its contact left of the first gate. Moving the second net's contact by
+       hand with ``[poly_contacts]`` made all four pass drc, lvs, abutment and lef.
+     - major
+     - Every gate gets its own poly contact, found by a bounded search over the tracks between
+       and beside the rows, with neighbouring contacts kept clear of poly.2, licon and li1
+       rules. Neighbouring fingers of one net and gates of one net above each other still
+       share a bar.
+     - The generator cases nand2, nand3, nor2, inv_chain and buf8_size in
+       ``signoff/gen_cases.toml`` (drc, lvs, abutment, lef in ``make test``), and
+       ``crates/oxcade/tests/gen.rs``.
+   * - G2
+     - A cross-coupled pfet pair with nfet pull-downs and a DCVSL xor2 cannot be drawn at all,
+       because both rows started at column 1 and two different gate nets always shared the
+       first gate column.
+     - major
+     - The rows are chained and placed apart. The p row may be shifted against the n row and
+       either row reversed, and the narrowest placement that contacts and routes is kept.
+     - The cases cross_pair, dcvs_xor2 (least widths), dcvs_xor2_wide (the design probe's
+       widths), dcvs_mux2 and dnand3 in ``signoff/gen_cases.toml``, and the chaining tests of
+       a stack, a parallel pair, a cross-coupled pair and a row at and past the device bound.
+   * - G3
+     - ox_tap judged together with six inverter-class cells fails abutment on lvtn.1a, lvtn.2,
+       nsdm.1, nsdm.2, psdm.1 and psdm.2, where two ox_tap instances in neighbouring mirrored
+       rows meet a logic cell corner to corner at a rail. A trial block of 192 ox_inv_4 with
+       ox_tap, placed at 81 percent by OpenROAD, showed the same four kinds of error at four
+       such corners in the kit's KLayout deck.
+     - major
+     - Every cell and ox_tap carry implant bands 0.19 um past their rails (nsdm with lvtn at
+       VGND, psdm at VPWR), so that every rail lies under one implant. ox_tap's taps moved in
+       by one track each to keep psd.5a and nsd.5a.
+     - ``signoff/gen_cases.toml`` abutment, whose array reaches the corner: with the bands
+       taken out of a copy it failed all six rules, and with them it passes. The library's own
+       run passes abutment too. The trial block itself is not rebuilt until the block is
+       (``oxcade:routed``, step 7).
+   * - G4
+     - OpenROAD's LEF reader stops on ``CLASS CORE;`` in ``cells/ox16site.lef`` (LEFPARS-1) and
+       discards the site, while ``signoff``'s own reader accepts it.
+     - major
+     - The LEF writer puts a space before every semicolon that lef21 glues to its statement.
+     - ``tests/python/test_lef_openroad.py`` reads every committed LEF with OpenROAD and fails
+       on any line from its LEF parser other than the read notices.

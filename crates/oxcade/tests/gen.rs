@@ -66,9 +66,23 @@ fn library_cells_generate() {
 
 #[test]
 fn narrow_mixed_and_multi_stage_cells_generate() {
-    for cell in ["min_width", "mixed_widths", "inv1", "inv3", "buf"] {
+    for cell in ["min_width", "mixed_widths", "inv1", "inv3", "buf", "buf8_size"] {
         let outcome = case(cell);
         assert!(outcome.ok, "{cell}: {}", outcome.stderr);
+    }
+}
+
+#[test]
+fn stacks_cross_coupled_pairs_and_dcvsl_trees_generate() {
+    for cell in ["nand2", "nand3", "nor2", "inv_chain", "cross_pair", "dcvs_xor2", "dcvs_xor2_wide", "dcvs_mux2", "dnand3"] {
+        let outcome = case(cell);
+        assert!(outcome.ok, "{cell}: {}", outcome.stderr);
+        let lef = std::fs::read_to_string(outcome.out.join("lef").join(format!("{cell}.lef"))).unwrap();
+        let source = std::fs::read_to_string(project().join("tests/cases/gen").join(cell).join("cells").join(cell).join(format!("{cell}.cdl"))).unwrap();
+        let ports = source.lines().find(|l| l.starts_with(".SUBCKT")).unwrap().split_whitespace().skip(2).collect::<Vec<_>>();
+        for port in ports {
+            assert!(lef.contains(&format!("PIN {port}\n")), "{cell}: no pin {port}");
+        }
     }
 }
 

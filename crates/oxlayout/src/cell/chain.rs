@@ -575,6 +575,67 @@ mod tests {
         assert_eq!(chain(&refs).len(), 3);
     }
 
+    fn ladder(count: usize) -> Vec<Transistor> {
+        (0..count).map(|i| transistor(&format!("M{i}"), &format!("N{}", i + 1), &format!("G{i}"), &format!("N{i}"), 1)).collect()
+    }
+
+    fn place_row(devices: &[Transistor]) -> Result<Vec<Placement>, GenError> {
+        let path = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("../../rules/sky130_ox16.toml");
+        let rules = oxrules::Rules::load(&path).unwrap();
+        let builder = Builder { rules: &rules, cell: "ladder".into(), shapes: Vec::new() };
+        let source = Source {
+            file: "ladder.toml".into(),
+            cell: "ladder".into(),
+            kind: crate::source::CellKind::Logic,
+            function: String::new(),
+            columns: None,
+            pins: Vec::new(),
+            n_row: None,
+            p_row: None,
+            poly_contacts: BTreeMap::new(),
+            route: None,
+        };
+        placements(&builder, &source, devices, &[])
+    }
+
+    #[test]
+    fn a_row_at_the_bound_is_placed_and_one_more_is_refused() {
+        let placements = place_row(&ladder(ROW_DEVICE_LIMIT)).unwrap();
+        assert_eq!(placements[0].n_strips.len(), 1);
+        assert_eq!(placements[0].n_strips[0].fingers.len(), ROW_DEVICE_LIMIT);
+
+        let error = place_row(&ladder(ROW_DEVICE_LIMIT + 1)).unwrap_err();
+        assert_eq!(error.cell, "ladder");
+        assert!(error.message.contains(&format!("{} devices", ROW_DEVICE_LIMIT + 1)), "{}", error.message);
+        assert!(error.message.contains(&format!("the {ROW_DEVICE_LIMIT}")), "{}", error.message);
+    }
+
+    #[test]
+    fn a_stack_leaves_its_inner_nodes_uncontacted() {
+        let stack = [
+            transistor("MA", "Y", "A", "M1", 1),
+            transistor("MB", "M1", "B", "M2", 1),
+            transistor("MC", "M2", "C", "VGND", 1),
+        ];
+        let placement = &place_row(&stack).unwrap()[0];
+        let strip = &placement.n_strips[0];
+        let inner: Vec<bool> = strip.contacted.clone();
+        assert_eq!(inner, [true, false, false, true]);
+    }
+
+    #[test]
+    fn narrower_placements_come_first() {
+        let mut devices = vec![transistor("MN", "Y", "A", "VGND", 2)];
+        let mut pull_up = transistor("MP", "Y", "A", "VPWR", 2);
+        pull_up.row = Row::P;
+        devices.push(pull_up);
+        let placements = place_row(&devices).unwrap();
+        let widths: Vec<i64> = placements.iter().map(|p| p.columns).collect();
+        assert!(widths.windows(2).all(|pair| pair[0] <= pair[1]), "{widths:?}");
+        // the rows line up, so the two gates of A share a contact
+        assert_eq!(placements[0].stacked(), (2, 0));
+    }
+
     #[test]
     fn every_device_is_placed_once() {
         let devices = [
