@@ -115,8 +115,9 @@ the part is still on ``signoff/pending``, and the steps are those of the plan's 
    * - G1
      - nand2, nor2, a two-inverter chain of equal widths and a buffer the size of buf_8 fail
        with "its poly bar crosses a gate of net ...", because every gate net had one bar on
-       track 7 with its contact left of the first gate. Moving the second net's contact by
-       hand with ``[poly_contacts]`` made all four pass drc, lvs, abutment and lef.
+       track 7 with its contact left of the first gate. With ``[poly_contacts]`` moving the
+       second net's contact in the generator source, all four passed drc, lvs, abutment and
+       lef.
      - major
      - Every gate gets its own poly contact, found by a bounded search over the tracks between
        and beside the rows, with neighbouring contacts kept clear of poly.2, licon and li1

@@ -3,6 +3,7 @@ use std::collections::{BTreeMap, BTreeSet};
 use crate::source::Source;
 
 use super::devices::Transistor;
+use super::sets::Sets;
 use super::{Builder, GenError, Row};
 
 /// The most devices one row may hold. Past it the placement search would grow without a
@@ -198,24 +199,13 @@ fn chain_group(devices: &[&Transistor]) -> Vec<Strip> {
     }
 
     // connected parts, in order of their first device
-    let mut part: Vec<usize> = (0..nets.len()).collect();
-    fn find(part: &mut Vec<usize>, i: usize) -> usize {
-        let mut root = i;
-        while part[root] != root {
-            root = part[root];
-        }
-        part[i] = root;
-        root
-    }
+    let mut part = Sets::new(nets.len());
     for edge in &edges {
-        let (a, b) = (find(&mut part, edge.ends.0), find(&mut part, edge.ends.1));
-        if a != b {
-            part[a.max(b)] = a.min(b);
-        }
+        part.join(edge.ends.0, edge.ends.1);
     }
     let mut parts: Vec<usize> = Vec::new();
     for edge in &edges {
-        let root = find(&mut part, edge.ends.0);
+        let root = part.find(edge.ends.0);
         if !parts.contains(&root) {
             parts.push(root);
         }
@@ -223,13 +213,13 @@ fn chain_group(devices: &[&Transistor]) -> Vec<Strip> {
 
     let mut strips = Vec::new();
     for root in parts {
-        let members: Vec<usize> = (0..edges.len()).filter(|e| find(&mut part, edges[*e].ends.0) == root).collect();
+        let members: Vec<usize> = (0..edges.len()).filter(|e| part.find(edges[*e].ends.0) == root).collect();
         let mut degree = vec![0usize; nets.len()];
         for e in &members {
             degree[edges[*e].ends.0] += 1;
             degree[edges[*e].ends.1] += 1;
         }
-        let odd: Vec<usize> = (0..nets.len()).filter(|v| degree[*v] % 2 == 1 && find(&mut part, *v) == root).collect();
+        let odd: Vec<usize> = (0..nets.len()).filter(|v| degree[*v] % 2 == 1 && part.find(*v) == root).collect();
         let mut local: Vec<Edge> = members.iter().map(|e| Edge { device: edges[*e].device, ends: edges[*e].ends, real: true }).collect();
         for pair in odd.get(1..odd.len().saturating_sub(1)).unwrap_or(&[]).chunks(2) {
             local.push(Edge { device: usize::MAX, ends: (pair[0], pair[1]), real: false });

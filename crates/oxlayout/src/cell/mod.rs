@@ -16,6 +16,7 @@ mod diffusion;
 mod frame;
 mod poly;
 mod rows;
+mod sets;
 mod tap;
 mod wiring;
 

@@ -5,6 +5,7 @@ use crate::source::Source;
 
 use super::diffusion::{Drawn, Gate};
 use super::rows::RowLimits;
+use super::sets::Sets;
 use super::wiring::Reserved;
 use super::{Builder, GenError, Row};
 
@@ -78,15 +79,7 @@ fn joined_or_apart(a: &Rect, b: &Rect, gap: i64) -> bool {
 
 /// Joins gates of one net that are neighbouring fingers of a row or sit above each other.
 pub(crate) fn clusters(gates: &[Gate], pitch: i64, merge: bool) -> Vec<Cluster> {
-    let mut group: Vec<usize> = (0..gates.len()).collect();
-    fn find(group: &mut Vec<usize>, i: usize) -> usize {
-        let mut root = i;
-        while group[root] != root {
-            root = group[root];
-        }
-        group[i] = root;
-        root
-    }
+    let mut group = Sets::new(gates.len());
     if merge {
         for a in 0..gates.len() {
             for b in a + 1..gates.len() {
@@ -97,8 +90,7 @@ pub(crate) fn clusters(gates: &[Gate], pitch: i64, merge: bool) -> Vec<Cluster> 
                 let neighbours = ga.row == gb.row && (ga.x - gb.x).abs() == pitch && ga.channel.y0 == gb.channel.y0 && ga.channel.y1 == gb.channel.y1;
                 let stacked = ga.row != gb.row && ga.x == gb.x;
                 if neighbours || stacked {
-                    let (ra, rb) = (find(&mut group, a), find(&mut group, b));
-                    group[ra.max(rb)] = ra.min(rb);
+                    group.join(a, b);
                 }
             }
         }
@@ -106,7 +98,7 @@ pub(crate) fn clusters(gates: &[Gate], pitch: i64, merge: bool) -> Vec<Cluster> 
     let mut out: Vec<Cluster> = Vec::new();
     let mut index: BTreeMap<usize, usize> = BTreeMap::new();
     for gate in 0..gates.len() {
-        let root = find(&mut group, gate);
+        let root = group.find(gate);
         let slot = *index.entry(root).or_insert_with(|| {
             out.push(Cluster { net: gates[gate].net.clone(), gates: Vec::new() });
             out.len() - 1

@@ -7,7 +7,8 @@ schematic by our Rust generator on a 16-track template (5.44 um high, site `ox16
 
 ```
 make          # build the generator and every cell's layout views
-make test     # Rust tests, Python tests, then signoff run signoff/oxcade.toml, and the open items
+make test     # Rust tests, Python tests, the generator cases' drawn checks, then signoff run
+              # signoff/oxcade.toml, and the open items
 ```
 
 ## Sign-off
@@ -63,13 +64,31 @@ every kit rule value that the generator uses, under the kit's rule names. Each c
 `cells/<cell>/` holds its schematic (`.cdl`), its generator source (`.toml`: pins, row order,
 function) and its committed LEF.
 
-`oxcade gen <cell>` reads the CDL, chains the devices of each row on shared diffusion, puts the
-contacts on the pin columns (x = 0.23 + 0.46 k) and the gates between them, joins each gate net
-with a poly bar on track 7, and routes the remaining nets with the maze router on li1 and met1.
-It writes `build/gds/<cell>.gds` (gds21), `build/mag/<cell>.mag` and `build/lef/<cell>.lef`
-(lef21). A missing or garbled input, a device the template cannot hold and a net that cannot be
-routed are errors that name the cell (and the net), and no view of that cell is written.
-`make views` copies rebuilt LEF files over the committed ones after a deliberate change.
+`oxcade gen <cell>` reads the CDL and places the n row and the p row each on its own. The devices
+of a row are chained on shared diffusion into the fewest strips: each device is an edge between
+its source and drain nets (a device with an even number of fingers is a loop on one net), and a
+connected group of equal finger widths takes one strip for every two odd-degree nets. Contacts
+sit on the pin columns (x = 0.23 + 0.46 k) and the gates between them. A node inside a series
+stack that nothing else reaches (the nodes between the nfets of `nand3`) gets no contact. Rows
+of more than 32 devices are refused.
+
+The generator then tries placements in order of width, each row in both directions and the p row
+shifted against the n row, preferring placements in which gates of one net sit above each other.
+For each placement it gives every gate a poly contact. Neighbouring fingers of one net and gates
+of one net above each other share a bar, and every other gate gets its own contact, on the track
+between the rows or on a track beside its row, over the gate or on a column next to it. A
+depth-first search, bounded at 200,000 steps, picks a place for each contact that keeps poly.2,
+licon.2, licon.14, licon.9, li.3 and the grid nodes of other nets clear, so neighbouring contacts
+end up staggered. The remaining nets are routed with the maze router on li1 and met1. The first
+placement that contacts and routes is kept. Its views are written to `build/gds/<cell>.gds`
+(gds21), `build/mag/<cell>.mag` and `build/lef/<cell>.lef` (lef21).
+
+A pin in the generator source may give its column and tracks, or leave both out, in which case
+the generator puts it on one of its net's contacts (an input on a gate contact, an output on a
+diffusion contact column). A missing or garbled input, a device the template cannot hold and a
+net that cannot be routed in any placement are errors that name the cell (and the net), and no
+view of that cell is written. The error reported is that of the narrowest placement. `make
+views` copies rebuilt LEF files over the committed ones after a deliberate change.
 
 Every cell carries implant bands along its rails, as the kit's cells do. nsdm, with lvtn where
 the cell has an n row, reaches 0.19 um (`implant_band`) below the bottom edge, and psdm reaches
@@ -92,20 +111,33 @@ Where a logic cell faces the tap, that cell's band brings the lvtn, and where tw
 diagonally the lvtn between them is the two bands, 0.38 um wide, which is exactly lvtn.1a. The
 template check holds twice the band against nsd.1, psd.1 and lvtn.1a for that reason.
 
-Besides the library's cells, the generator was run on the cases `inv1` (one minimum-width finger
-each), `inv3` (three fingers), `buf` (a two-stage buffer with four-finger output devices),
-`min_width` and `mixed_widths`, and `signoff run --only drc,lvs,abutment,lef` passed on all of
-them in a scratch configuration. The abutment check's sample array does not place a tap at the
-swapped corner, so the bands were also checked with `signoff` drc on a scratch array of four
-mirrored rows, in which each of these cells meets ox_tap at that corner and on both sides of a
-column of stacked taps. Each gate net is joined by one poly bar between the rows, so a
-stack of different gate nets (`nand2`) cannot be drawn yet, which is listed in
-`signoff/pending`.
+The generator is also judged on the cases in `tests/cases/gen` that must generate, together with
+ox_tap, by `signoff run signoff/gen_cases.toml --only drc,lvs,abutment,lef` in `make test`.
+
+| case | what it holds |
+|---|---|
+| nand2, nand3 | series nfet stacks of two and three gate nets under parallel pfets |
+| nor2 | a series pfet stack over a parallel nfet pair |
+| inv_chain | two inverters of equal widths in a chain |
+| cross_pair | a cross-coupled pfet pair with nfet pull-downs |
+| dcvs_xor2 | a DCVSL xor2 at the least widths, with pins placed by the generator |
+| dcvs_xor2_wide | a DCVSL xor2 at the widths of the design probe (trees 2 x 1.0 um) |
+| dcvs_mux2 | a DCVSL mux2, select pair at the foot of both trees |
+| dnand3 | a footed three-input dynamic NAND with precharge pfets on Y and on the node under A |
+| buf8_size | a two-stage buffer at about the drive of buf_8 (four 1.3 um nfet and 2.0 um pfet fingers) |
+| inv1, inv3, buf, min_width, mixed_widths, fits_row | inverters and buffers from one least-width finger to the widest that fits |
+
+The abutment array of this configuration reaches the arrangement in which two taps in
+neighbouring mirrored rows meet a logic cell corner to corner at a rail. On the commit
+"Generator cases with ox_tap in signoff/gen_cases.toml ...", which held 14 of the cells, a copy
+with the implant bands taken out of `frame.rs` and `tap.rs` failed abutment on lvtn.1a, lvtn.2,
+nsdm.1, nsdm.2, psdm.1 and psdm.2 at such corners (for example buf, dcvs_xor2 and ox_tap at the
+VGND rail), while the commit itself passed.
 
 | crate | job |
 |---|---|
 | oxrules | reads the rule file and fails on a missing or garbled key, or on a kit other than sky130 |
-| oxlayout | CDL reader, placement, geometry and the GDS, Magic and LEF writers |
+| oxlayout | CDL reader, chaining and placement, gate contacts, geometry and the GDS, Magic and LEF writers |
 | oxroute | Lee maze router with an A* bound on the li1 and met1 grid |
 | oxcade | the command line |
 
@@ -113,7 +145,9 @@ stack of different gate nets (`nand2`) cannot be drawn yet, which is listed in
 
 | test | what it shows |
 |---|---|
-| `cargo test` | rule file, CDL and source readers, the template against the kit rule values, chaining, the router, and the generator on the cases in `tests/cases/gen`: cells that must generate, inputs that must fail, and the listed misses of `tests/cases/gen/misses.txt`, which are run and reported without failing the test |
+| `cargo test` | rule file, CDL and source readers, the template against the kit rule values, chaining (a stack, a parallel pair, a cross-coupled pair, 16 devices, and a row at and one past the bound), the router, and the generator on the cases in `tests/cases/gen`: cells that must generate, inputs that must fail, and the listed misses of `tests/cases/gen/misses.txt`, which are run and reported without failing the test (the list is empty now) |
+| `signoff run signoff/gen_cases.toml --only drc,lvs,abutment,lef` | the generator cases with ox_tap through the drawn checks |
+| `tests/python/test_lef_openroad.py` | OpenROAD reads every committed LEF over the kit's technology LEF with no warning or error from its LEF parser, and finds the site and every macro |
 | `tests/python/test_router.py` | every router case in `tests/cases/router` against a networkx breadth-first search on the same blocked grid |
 | `tests/python/test_mag.py` | Magic reads each `.mag` and writes GDS, and the KLayout XOR with our GDS is empty on diff, tap, poly, licon, li1, mcon, met1 and nwell |
 | `tests/python/test_size_inv_4.py` | the sizing bench against a hand calculation on an ideal-switch stand-in |
