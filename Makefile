@@ -1,7 +1,7 @@
 # oxcade: build the library's views and test them
 CARGO ?= cargo
 PYTHON ?= python3
-CELLS := ox_tap ox_inv_4
+CELLS := ox_tap ox_inv_4 ox_buf_8 ox_dcvsxor2_2
 # generator cases judged by signoff/gen_cases.toml
 GEN_CASES := nand2 nand3 nor2 inv_chain cross_pair dcvs_xor2 dcvs_xor2_wide dcvs_mux2 dnand3 buf8_size \
 	inv1 inv3 buf min_width mixed_widths fits_row

@@ -71,8 +71,13 @@ def test_input_ramp_slew(corner):
     assert 0.6 * (times[4] - times[3]) == pytest.approx(50e-12, rel=1e-4, abs=0)
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed")
+def needs_ngspice():
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+
+
 def test_measurement_matches_rc(tmp_path):
+    needs_ngspice()
     bench = size_inv_4.Bench(tmp_path, SWITCHED_RC)
     figures = bench.measure([stand_in("switched_rc")])["switched_rc"]
 
@@ -90,8 +95,8 @@ def test_measurement_matches_rc(tmp_path):
         assert figures[name] == pytest.approx(value, rel=0.01, abs=0), name
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed")
 def test_energy_matches_hand_calculation(tmp_path):
+    needs_ngspice()
     charged = switched_rc(
         "charged",
         extra=f"CG Y VGND {OUTPUT_TO_GROUND * 1e15:g}f\nCP Y VPWR {OUTPUT_TO_SUPPLY * 1e15:g}f\n",

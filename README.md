@@ -25,11 +25,44 @@ before then.
 | cell | function | size (um) | state |
 |---|---|---|---|
 | ox_inv_4 | Y = !A | 2.30 x 5.44 | drawn: drc, abutment, lvs, pex, lef, original and rebuilt pass |
+| ox_buf_8 | X = A | 5.06 x 5.44 | drawn, first sizing: the same checks pass |
+| ox_dcvsxor2_2 | Q = (A & BN) \| (AN & B), QN = (A & B) \| (AN & BN) | 9.66 x 5.44 | drawn, first sizing: the same checks pass |
 | ox_tap | ties the n-well to VPWR and the substrate to VGND | 0.46 x 5.44 | drawn: the same checks pass |
 
 Every logic cell has the pins VPWR, VGND, VPB (n-well) and VNB (substrate). ox_tap has only VPWR
 and VGND, because its wells are tied inside. The cells still to come are listed under `plan:`
-in `signoff/pending`.
+in `signoff/pending`. ox_dcvsxor2_2 takes the dual-rail pairs A, AN and B, BN, which must be
+complementary and switch together (`legal = "(A ^ AN) & (B ^ BN)"` in its configuration).
+
+ox_buf_8 and ox_dcvsxor2_2 have their widths from a first schematic run of
+`benches/first_sizing.py <cell>` at tt with the stated load and a 50 ps input slew. The deck
+holds every candidate and the nearest kit cell's schematic, with 0.5 fF on every net of ours and
+no junction areas, so its delays read low against extraction. An xor arc is timed with both
+pins of its pair switching together, over every pair and direction with the other pair at 0 and
+at 1. C is the largest charge a pin draws on its rising edge over VDD. The widths in bold were
+chosen, and stay provisional until the sizing loop resizes them.
+
+| cell | widths (um) | worst arc (ps) | C (fF) |
+|---|---|---|---|
+| sky130_fd_sc_hd__buf_8 (40 fF) | kit schematic | 116.2 (A falling, X falling) | A 6.17 |
+| ox_buf_8 | 2 x 0.65 / 1.0, then 8 x 0.65 / 1.0 | 110.9 | A 4.17 |
+| ox_buf_8 | 2 x 0.84 / 1.26, then 4 x 1.0 / 1.5 | 92.1 | A 5.33 |
+| ox_buf_8 | 2 x 0.84 / 1.26, then 4 x 1.3 / 2.0 | 97.3 | A 5.33 |
+| ox_buf_8 | **2 x 1.0 / 1.5, then 4 x 1.3 / 2.0** | **89.7** (A falling, X falling) | **A 6.35** |
+| ox_buf_8 | 2 x 1.0 / 1.5, then 4 x 1.5 / 2.2 | 91.3 | A 6.35 |
+| sky130_fd_sc_hd__xor2_2 (10 fF) | kit schematic | 152.8 (A falling with B high, X rising) | A 7.69, B 6.73 |
+| ox_dcvsxor2_2 | trees 1.0 / 1.5, loads 0.5, inverters 0.84 / 1.26 | 188.5 | A 1.97, B 2.12 |
+| ox_dcvsxor2_2 | trees 2.0 / 2.0, loads 1.5, inverters 0.84 / 1.26 | 141.0 | A 4.06, B 2.86 |
+| ox_dcvsxor2_2 | **trees 2.0 / 2.0, loads 1.5, inverters 1.3 / 0.84** | **130.7** (B rising with A high, QN rising) | **A 4.06, B 2.86** |
+| ox_dcvsxor2_2 | trees 3.0 / 3.0, loads 2.0, inverters 1.6 / 0.84 | 126.6 | A 6.14, B 4.35 |
+
+Tree widths are top / bottom, inverters n / p, buffer stages n / p per finger. As in the design
+probe, the slowest xor arcs belong to the B pair at the foot of the trees, and an output inverter
+skewed toward its nfet shortens them. The kit xor2_2's schematic gave 152.8 ps here, against
+153 ps in the probe's deck. The chosen xor costs 4.06 fF on A, under half of the kit cell's
+Liberty 8.98 fF, and the chosen buffer's output devices match buf_8's in total width
+(5.2 um n, 8.0 um p). The xor is 9.66 um wide, about three times the kit cell's area, because
+its p row holds only four devices above a row of twelve n fingers.
 
 ox_inv_4 was first sized with `benches/size_inv_4.py --search` (tt, 20 fF load, 50 ps input
 slew), which picks the narrowest fingers that beat sky130_fd_sc_hd__inv_4 by 5 percent in both
@@ -40,7 +73,9 @@ extracted slews matched (runs of `--extracted build/extracted --corner tt` at 2.
 Its final delay target comes with characterisation.
 
 The table compares the two cells on the netlists that `signoff extract` writes, with
-`benches/size_inv_4.py --extracted build/extracted --corner tt` (and `--corner ss`). Energy is
+`benches/size_inv_4.py --extracted build/extracted --corner tt` (and `--corner ss`), run again
+on the layout that the placer of the commit "ox_buf_8 and ox_dcvsxor2_2 drawn from a first
+schematic sizing" draws. Energy is
 drawn from VPWR over one output rise and fall, less the 20 fF load's C VDD^2. Note that the kit
 cell is extracted with capacitance only, while ox_inv_4 carries its wiring and contact
 resistance too.
@@ -48,12 +83,12 @@ resistance too.
 | corner | cell | area (um^2) | tphl (ps) | tplh (ps) | fall (ps) | rise (ps) | C(A) (fF) | energy (fJ) | leakage A=0 / A=1 (nA) |
 |---|---|---|---|---|---|---|---|---|---|
 | tt | sky130_fd_sc_hd__inv_4 | 6.26 | 42.45 | 74.13 | 28.23 | 63.33 | 9.60 | 19.5 | 0.008 / 0.013 |
-| tt | ox_inv_4 (2 x 1.45 lvt, 2 x 1.85) | 12.51 | 36.71 | 66.96 | 28.04 | 59.47 | 9.35 | 17.3 | 0.020 / 0.715 |
+| tt | ox_inv_4 (2 x 1.45 lvt, 2 x 1.85) | 12.51 | 37.14 | 67.27 | 28.42 | 59.85 | 9.35 | 17.3 | 0.020 / 0.715 |
 | ss | sky130_fd_sc_hd__inv_4 | 6.26 | 57.26 | 96.61 | 39.77 | 87.02 | 9.40 | 16.8 | 0.019 / 0.010 |
-| ss | ox_inv_4 | 12.51 | 47.94 | 80.27 | 33.70 | 74.29 | 9.20 | 14.7 | 0.109 / 3.83 |
+| ss | ox_inv_4 | 12.51 | 48.36 | 80.62 | 34.18 | 74.71 | 9.20 | 14.8 | 0.109 / 3.83 |
 
-ox_inv_4 is 10 to 17 percent faster than the kit cell with equal or faster edges, less input
-capacitance and less energy, at twice the area of the 2.72 um kit row. With A high it leaks
+ox_inv_4 is 9 to 17 percent faster than the kit cell, with edges as fast or faster within
+1 percent (its falling edge at tt is 0.7 percent slower), less input capacitance and less energy, at twice the area of the 2.72 um kit row. With A high it leaks
 about 55 times as much, because its pull-up is the standard-threshold pfet_01v8 where the kit
 cell uses a high-threshold device.
 
@@ -151,6 +186,7 @@ VGND rail), while the commit itself passed.
 | `tests/python/test_router.py` | every router case in `tests/cases/router` against a networkx breadth-first search on the same blocked grid |
 | `tests/python/test_mag.py` | Magic reads each `.mag` and writes GDS, and the KLayout XOR with our GDS is empty on diff, tap, poly, licon, li1, mcon, met1 and nwell |
 | `tests/python/test_size_inv_4.py` | the sizing bench against a hand calculation on an ideal-switch stand-in |
+| `tests/python/test_first_sizing.py` | the first-sizing bench's delays and input capacitance against an RC hand calculation on ideal-switch stand-ins of a buffer and a dual-rail pair, the worst-arc pick in both orders, and a wrong output sense, an unsettled output, a missing or garbled measure and a missing simulator, which must fail |
 
 ## CI
 
