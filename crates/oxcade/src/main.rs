@@ -18,7 +18,19 @@ struct Views {
     lef: String,
 }
 
+/// A cell name becomes file names and a LEF macro, so it is a plain identifier.
+fn check_name(name: &str) -> Result<(), String> {
+    let mut characters = name.chars();
+    let plain = characters.next().map(|c| c.is_ascii_alphabetic()).unwrap_or(false)
+        && characters.all(|c| c.is_ascii_alphanumeric() || c == '_');
+    if !plain {
+        return Err(format!("cell {name}: a cell name is letters, digits and underscores, starting with a letter"));
+    }
+    Ok(())
+}
+
 fn build(root: &Path, rules: &Rules, name: &str) -> Result<Views, String> {
+    check_name(name)?;
     let folder = root.join("cells").join(name);
     let command = format!("oxcade gen {name}");
     let source = source::read(&folder.join(format!("{name}.toml"))).map_err(|e| format!("cell {name}: {e}"))?;
@@ -59,7 +71,20 @@ fn gen(root: &Path, build_dir: &Path, rules: &Rules, cells: &[String]) -> Result
                 put_text(&build_dir.join("lef").join(format!("{name}.lef")), &views.lef)?;
                 eprintln!("oxcade gen: {name} written");
             }
-            Err(message) => failures.push(message),
+            Err(message) => {
+                // a failed cell keeps no views from an earlier run, so sign-off cannot judge them
+                if check_name(name).is_ok() {
+                    for (folder, extension) in [("gds", "gds"), ("mag", "mag"), ("lef", "lef")] {
+                        let path = build_dir.join(folder).join(format!("{name}.{extension}"));
+                        match std::fs::remove_file(&path) {
+                            Ok(()) => eprintln!("oxcade gen: {name}: removed the earlier {}", path.display()),
+                            Err(error) if error.kind() == std::io::ErrorKind::NotFound => {}
+                            Err(error) => failures.push(format!("cell {name}: cannot remove {}: {error}", path.display())),
+                        }
+                    }
+                }
+                failures.push(message);
+            }
         }
     }
     put_text(&build_dir.join("lef").join(format!("{}.lef", rules.template.site)), &site)?;

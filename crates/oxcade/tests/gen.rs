@@ -126,6 +126,107 @@ fn a_rule_file_for_another_kit_fails() {
     no_views(&outcome, "ox_inv_4");
 }
 
+/// Inputs that once wrote views, aborted or hung, each with the words its error must hold.
+const BAD_INPUTS: &[(&str, &[&str])] = &[
+    ("rows_twice", &["rows lists MN1 twice"]),
+    ("rows_left_out", &["rows leaves out MN2"]),
+    ("device_twice", &["device_twice.cdl:4", "device MN is defined twice, first on line 3"]),
+    ("port_twice", &["port A is listed twice"]),
+    ("supply_pin", &["net VPWR", "supply takes no [pins] entry"]),
+    ("shorted_device", &["device MN", "drain and source are both on net Y"]),
+    ("unknown_poly_contact", &["net B", "[poly_contacts] names a net that drives no gate"]),
+    ("unknown_route", &["net Z", "route names a net that the CDL does not have"]),
+    ("huge_columns", &["columns = 100000000", "200 columns"]),
+    ("wide_columns", &["columns = 2147483648", "200 columns"]),
+    ("many_fingers", &["device MN", "nf = 10000", "32 fingers"]),
+    ("off_grid_width", &["device MN", "w = 1.003 um is off the 5 nm grid"]),
+    ("negative_track", &["pins.A.tracks", "track -1 is negative"]),
+];
+
+#[test]
+fn bad_inputs_fail_with_a_clear_message_and_no_views() {
+    for (cell, words) in BAD_INPUTS {
+        fails(cell, words);
+    }
+}
+
+#[test]
+fn a_cell_name_with_a_path_writes_nothing() {
+    let root = project().join("tests/cases/gen/dotdot");
+    let outcome = run(&root, "../x", &project().join("rules/sky130_ox16.toml"), "dotdot");
+    assert!(!outcome.ok);
+    assert!(outcome.stderr.contains("cell ../x: a cell name is letters, digits and underscores"), "{}", outcome.stderr);
+    let mut written = files(&outcome.out);
+    written.retain(|path| !path.ends_with("lef/ox16site.lef"));
+    assert!(written.is_empty(), "{written:?}");
+    for extension in ["gds", "mag", "lef"] {
+        assert!(!outcome.out.parent().unwrap().join(format!("x.{extension}")).exists());
+    }
+}
+
+fn files(folder: &Path) -> Vec<String> {
+    let mut found = Vec::new();
+    for entry in std::fs::read_dir(folder).into_iter().flatten().flatten() {
+        let path = entry.path();
+        if path.is_dir() {
+            found.extend(files(&path));
+        } else {
+            found.push(path.to_string_lossy().into_owned());
+        }
+    }
+    found
+}
+
+#[test]
+fn rule_values_past_their_bounds_or_without_room_name_the_key() {
+    for (file, words) in [
+        ("many_tracks.toml", &["template.tracks", "64 tracks"][..]),
+        ("no_room_poly.toml", &["cell inv1", "n row has no room", "poly.2 and poly.8"][..]),
+        ("no_room_track.toml", &["cell inv1", "n row has no room", "template.poly_track and licon.14"][..]),
+    ] {
+        let outcome = run(&project().join("tests/cases/gen/inv1"), "inv1", &project().join("tests/cases/gen").join(file), file);
+        assert!(!outcome.ok, "{file} passed");
+        for word in words {
+            assert!(outcome.stderr.contains(word), "{file}: '{word}' not in: {}", outcome.stderr);
+        }
+        no_views(&outcome, "inv1");
+    }
+}
+
+#[test]
+fn rule_file_cases_differ_from_the_rule_file_in_one_line() {
+    let rules = std::fs::read_to_string(project().join("rules/sky130_ox16.toml")).unwrap();
+    for file in ["nokit.toml", "many_tracks.toml", "no_room_poly.toml", "no_room_track.toml"] {
+        let case = std::fs::read_to_string(project().join("tests/cases/gen").join(file)).unwrap();
+        let differing = rules.lines().zip(case.lines()).filter(|(a, b)| a != b).count();
+        assert_eq!(rules.lines().count(), case.lines().count(), "{file}");
+        assert_eq!(differing, 1, "{file} has drifted from rules/sky130_ox16.toml");
+    }
+}
+
+#[test]
+fn a_failed_generation_removes_the_earlier_views() {
+    let rules = project().join("rules/sky130_ox16.toml");
+    let good = run(&project().join("tests/cases/gen/inv1"), "inv1", &rules, "stale");
+    assert!(good.ok, "{}", good.stderr);
+    assert!(good.out.join("gds/inv1.gds").exists());
+
+    // the same cell again from a garbled source, into the same folder
+    let result = Command::new(env!("CARGO_BIN_EXE_oxcade"))
+        .args(["gen", "inv1", "--root"])
+        .arg(project().join("tests/cases/gen/stale_inv1"))
+        .arg("--rules")
+        .arg(&rules)
+        .arg("--out")
+        .arg(&good.out)
+        .output()
+        .unwrap();
+    let stderr = String::from_utf8_lossy(&result.stderr);
+    assert!(!result.status.success());
+    assert!(stderr.contains("columns"), "{stderr}");
+    no_views(&good, "inv1");
+}
+
 #[test]
 fn listed_misses_still_fail() {
     let list = std::fs::read_to_string(project().join("tests/cases/gen/misses.txt")).unwrap();

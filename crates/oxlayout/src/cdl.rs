@@ -119,7 +119,12 @@ pub fn parse(path: &Path, text: &str, cell: &str) -> Result<Subckt, CdlError> {
                 if found.is_some() {
                     return Err(error(*number, format!("subcircuit {cell} is defined twice")));
                 }
-                let ports = words[2..].iter().filter(|w| !w.contains('=')).map(|w| w.to_string()).collect();
+                let ports: Vec<String> = words[2..].iter().filter(|w| !w.contains('=')).map(|w| w.to_string()).collect();
+                for (index, port) in ports.iter().enumerate() {
+                    if ports[..index].contains(port) {
+                        return Err(error(*number, format!("port {port} is listed twice")));
+                    }
+                }
                 found = Some(Subckt { name: cell.to_string(), ports, devices: Vec::new() });
             }
             continue;
@@ -157,6 +162,9 @@ pub fn parse(path: &Path, text: &str, cell: &str) -> Result<Subckt, CdlError> {
             let parsed = parse_number(value)
                 .ok_or_else(|| error(*number, format!("{} has a garbled value {key}={value}", words[0])))?;
             params.insert(key.to_ascii_lowercase(), parsed);
+        }
+        if let Some(earlier) = current.devices.iter().find(|d| d.name.eq_ignore_ascii_case(words[0])) {
+            return Err(error(*number, format!("device {} is defined twice, first on line {}", words[0], earlier.line)));
         }
         current.devices.push(Device {
             name: words[0].to_string(),
@@ -212,5 +220,16 @@ mod tests {
         assert!(parse(path, &open, "inv").unwrap_err().message.contains("no .ENDS"));
         let resistor = INVERTER.replace("MN Y", "RN Y");
         assert!(parse(path, &resistor, "inv").unwrap_err().message.contains("unsupported"));
+    }
+
+    #[test]
+    fn names_given_twice_fail() {
+        let path = Path::new("bad.cdl");
+        let twice = INVERTER.replace("XP Y", "MN Y");
+        let error = parse(path, &twice, "inv").unwrap_err();
+        assert_eq!(error.line, 5);
+        assert!(error.message.contains("device MN is defined twice, first on line 3"), "{}", error.message);
+        let port = INVERTER.replace("inv A VGND", "inv A A VGND");
+        assert!(parse(path, &port, "inv").unwrap_err().message.contains("port A is listed twice"));
     }
 }

@@ -106,9 +106,18 @@ pub fn parse(path: &Path, root: &toml::Table) -> Result<Source, SourceError> {
             let tracks = match spec.get("tracks") {
                 None => None,
                 Some(value) => {
-                    let tracks: Vec<i64> = value.as_array().map(|list| list.iter().filter_map(whole).collect()).unwrap_or_default();
+                    let key = format!("{key}.tracks");
+                    let list = value.as_array().ok_or_else(|| fail(&key, "must be [first, last] with first <= last"))?;
+                    let mut tracks = Vec::new();
+                    for item in list {
+                        match item.as_integer() {
+                            Some(track) if track < 0 => return Err(fail(&key, &format!("track {track} is negative; tracks count from 0 at the bottom"))),
+                            Some(track) => tracks.push(track),
+                            None => return Err(fail(&key, &format!("{item} is not a whole track number"))),
+                        }
+                    }
                     if tracks.len() != 2 || tracks[0] > tracks[1] {
-                        return Err(fail(&format!("{key}.tracks"), "must be [first, last] with first <= last"));
+                        return Err(fail(&key, "must be [first, last] with first <= last"));
                     }
                     Some((tracks[0], tracks[1]))
                 }
@@ -203,6 +212,14 @@ mod tests {
         assert_eq!(source(half).unwrap_err().key, "pins.A");
         let garbled = "cell = \"inv\"\n[pins.A]\ncolumn = \"left\"\ntracks = [5, 9]\ndirection = \"input\"\n";
         assert_eq!(source(garbled).unwrap_err().key, "pins.A.column");
+    }
+
+    #[test]
+    fn a_negative_track_is_named() {
+        let text = "cell = \"inv\"\n[pins.A]\ncolumn = 0\ntracks = [-1, 9]\ndirection = \"input\"\n";
+        let error = source(text).unwrap_err();
+        assert_eq!(error.key, "pins.A.tracks");
+        assert!(error.message.contains("track -1 is negative"), "{}", error.message);
     }
 
     #[test]

@@ -9,6 +9,13 @@ use toml::Value;
 /// Kits the rule file may name. Everything else is refused by name.
 pub const KNOWN_KITS: &[&str] = &["sky130"];
 
+/// The longest length a rule file may give, in um, so that products of lengths stay far
+/// inside i64 in nm.
+pub const LENGTH_LIMIT_UM: f64 = 1000.0;
+
+/// The most tracks a template may have.
+pub const TRACK_LIMIT: i64 = 64;
+
 #[derive(Debug, Clone, PartialEq)]
 pub struct RulesError {
     pub file: PathBuf,
@@ -128,6 +135,9 @@ impl<'a> Reader<'a> {
         if value <= 0.0 {
             return Err(self.error(key, format!("must be positive, found {value}")));
         }
+        if value > LENGTH_LIMIT_UM {
+            return Err(self.error(key, format!("{value} um is more than the {LENGTH_LIMIT_UM} um that any rule or template length may be")));
+        }
         to_nm(value).ok_or_else(|| self.error(key, format!("{value} um is off the 5 nm grid")))
     }
 
@@ -194,6 +204,9 @@ impl Rules {
             nwell_pin: reader.string("template.nwell_pin")?,
             substrate_pin: reader.string("template.substrate_pin")?,
         };
+        if template.tracks > TRACK_LIMIT {
+            return Err(reader.error("template.tracks", format!("{} is more than the {TRACK_LIMIT} tracks a template may have", template.tracks)));
+        }
         let last = template.first_track + template.track_pitch * (template.tracks - 1);
         if template.tracks < 2 || last >= template.height {
             return Err(reader.error("template.tracks", "the tracks do not fit in the cell height"));
@@ -348,6 +361,24 @@ mod tests {
         }
         let text = sample().replace("poly_track = 7", "poly_track = 16");
         assert_eq!(parse(&text).unwrap_err().key, "template.poly_track");
+    }
+
+    #[test]
+    fn sizes_past_their_bounds_name_the_key() {
+        let text = sample().replace("tracks = 16", "tracks = 54252965492654396");
+        let error = parse(&text).unwrap_err();
+        assert_eq!(error.key, "template.tracks");
+        assert!(error.message.contains("64 tracks"), "{}", error.message);
+        let text = sample().replace("tracks = 16", "tracks = 65");
+        assert_eq!(parse(&text).unwrap_err().key, "template.tracks");
+        let text = sample().replace("\"poly.2\" = 0.21", "\"poly.2\" = 1e15");
+        let error = parse(&text).unwrap_err();
+        assert_eq!(error.key, "rules.poly.2");
+        assert!(error.message.contains("1000 um"), "{}", error.message);
+        let text = sample().replace("\"poly.2\" = 0.21", "\"poly.2\" = 1000.005");
+        assert_eq!(parse(&text).unwrap_err().key, "rules.poly.2");
+        let text = sample().replace("\"poly.2\" = 0.21", "\"poly.2\" = 1000");
+        assert_eq!(parse(&text).unwrap().rule("poly.2").unwrap(), 1_000_000);
     }
 
     #[test]

@@ -1,4 +1,4 @@
-# rule file naming a kit that does not exist
+# oxcade 16-track template on sky130, lengths in um
 kit = "nokit"
 name = "sky130_ox16"
 
@@ -15,6 +15,8 @@ rail_width = 0.96
 well_edge = 2.72
 # the n-well reaches past the cell's sides, so that a tap at the end of a row is enclosed
 nwell_overhang = 0.19
+# nsdm (and lvtn over an n row) reach this far past the bottom edge and psdm past the top edge,
+# so that mirrored rows share one implant along each rail whatever cells meet there
 implant_band = 0.19
 # li1 tracks that touch the li1 rails, and met1 tracks that touch the met1 rails
 li1_rail_tracks = [0, 15]
@@ -80,7 +82,6 @@ pwell = "pwell"
 # Kit rule values used by the generator, under the kit's rule names
 [rules]
 "nwell.1" = 0.84
-"nwell.2a" = 1.27
 "difftap.1" = 0.15
 "difftap.3" = 0.27
 "difftap.8" = 0.18
@@ -115,11 +116,14 @@ pwell = "pwell"
 "li.1" = 0.17
 "li.3" = 0.17
 "li.5" = 0.08
-"li.6" = 0.0561
 "ct.1" = 0.17
 "ct.2" = 0.19
 "m1.1" = 0.14
 "m1.2" = 0.14
 "m1.4" = 0.03
 "m1.5" = 0.06
+
+# Kit area rules, in um^2
+[areas]
+"li.6" = 0.0561
 "m1.6" = 0.083

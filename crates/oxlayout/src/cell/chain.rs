@@ -13,6 +13,9 @@ pub(crate) const ROW_DEVICE_LIMIT: usize = 32;
 /// Row placements tried in order of width before the cell is given up.
 pub(crate) const PLACEMENT_TRIES: usize = 24;
 
+/// The widest cell the generator draws, in columns (92 um).
+pub(crate) const COLUMN_LIMIT: i64 = 200;
+
 #[derive(Clone, Debug, PartialEq)]
 pub(crate) struct Finger {
     pub device: String,
@@ -288,6 +291,14 @@ fn euler_trail(edges: &[Edge], vertices: usize, start: usize) -> Vec<(usize, usi
     out
 }
 
+fn row_name(row: Row) -> &'static str {
+    if row == Row::N {
+        "n"
+    } else {
+        "p"
+    }
+}
+
 fn row_devices<'t>(
     builder: &Builder,
     all: &'t [Transistor],
@@ -295,24 +306,28 @@ fn row_devices<'t>(
     order: &Option<Vec<String>>,
 ) -> Result<Vec<&'t Transistor>, GenError> {
     let in_row: Vec<&Transistor> = all.iter().filter(|t| t.row == row).collect();
-    let name = if row == Row::N { "n" } else { "p" };
     if in_row.len() > ROW_DEVICE_LIMIT {
         return Err(builder.error(format!(
-            "the {name} row has {} devices, more than the {ROW_DEVICE_LIMIT} that the placer takes",
+            "the {} row has {} devices, more than the {ROW_DEVICE_LIMIT} that the placer takes",
+            row_name(row),
             in_row.len()
         )));
     }
     let Some(order) = order else { return Ok(in_row) };
-    let mut picked = Vec::new();
+    let mut picked: Vec<&Transistor> = Vec::new();
     for name in order {
         let device = in_row
             .iter()
             .find(|t| &t.name == name)
-            .ok_or_else(|| builder.error(format!("rows lists {name}, which is not a device of that row")))?;
+            .ok_or_else(|| builder.error(format!("rows lists {name}, which is not a device of the {} row", row_name(row))))?;
+        if picked.iter().any(|p| p.name == device.name) {
+            return Err(builder.error(format!("rows lists {name} twice")));
+        }
         picked.push(*device);
     }
-    if picked.len() != in_row.len() {
-        return Err(builder.error("rows leaves out devices of the CDL".to_string()));
+    let left: Vec<&str> = in_row.iter().filter(|t| !picked.iter().any(|p| p.name == t.name)).map(|t| t.name.as_str()).collect();
+    if !left.is_empty() {
+        return Err(builder.error(format!("rows leaves out {} of the {} row", left.join(", "), row_name(row))));
     }
     Ok(picked)
 }
@@ -379,6 +394,16 @@ fn mark_contacts(placement: &mut Placement, ports: &[String], gate_nets: &BTreeS
 /// shifted against the n row. Among equal widths, more gates of one net above each other win,
 /// because they share a poly contact.
 pub(crate) fn placements(builder: &Builder, source: &Source, devices: &[Transistor], ports: &[String]) -> Result<Vec<Placement>, GenError> {
+    if let Some(columns) = source.columns {
+        if columns > COLUMN_LIMIT {
+            return Err(builder.error(format!("columns = {columns} is more than the {COLUMN_LIMIT} columns the generator draws")));
+        }
+    }
+    for pin in source.pins.iter().filter(|p| !p.placed) {
+        if pin.column >= COLUMN_LIMIT {
+            return Err(builder.net_error(&pin.name, format!("the pin's column {} is past the {COLUMN_LIMIT} columns the generator draws", pin.column)));
+        }
+    }
     let n_devices = row_devices(builder, devices, Row::N, &source.n_row)?;
     let p_devices = row_devices(builder, devices, Row::P, &source.p_row)?;
     let n_base = row_strips(&n_devices, source.n_row.is_some());
@@ -396,6 +421,10 @@ pub(crate) fn placements(builder: &Builder, source: &Source, devices: &[Transist
         p_forms.push(reverse(&p_base));
     }
     let (n_length, p_length) = (length(&n_base), length(&p_base));
+    let widest = n_length.max(p_length) + 2;
+    if widest > COLUMN_LIMIT {
+        return Err(builder.error(format!("the devices need {widest} columns, more than the {COLUMN_LIMIT} the generator draws")));
+    }
 
     let mut scored: Vec<((i64, i64, i64, i64, usize), Placement)> = Vec::new();
     let mut least = i64::MAX;

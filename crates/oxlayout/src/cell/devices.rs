@@ -14,10 +14,30 @@ pub(crate) struct Transistor {
     pub finger_width: i64,
 }
 
-/// Device widths in the CDL are in um, as in the kit's netlists; a value under 1e-3 is taken as metres.
-fn length_nm(value: f64) -> Option<i64> {
-    let um = if value.abs() < 1e-3 { value * 1e6 } else { value };
-    oxrules::to_nm(um)
+/// The most fingers one device may have. Past it a row would hold more columns than the
+/// placer takes anyway.
+pub(crate) const FINGER_LIMIT: i64 = 32;
+
+/// Device sizes in the CDL are in um, as in the kit's netlists; a value under 1e-3 is taken as
+/// metres.
+fn in_um(value: f64) -> f64 {
+    if value.abs() < 1e-3 {
+        value * 1e6
+    } else {
+        value
+    }
+}
+
+/// A size in nm, or why it cannot be drawn.
+fn length_nm(key: &str, value: f64) -> Result<i64, String> {
+    let um = in_um(value);
+    if !um.is_finite() || um <= 0.0 {
+        return Err(format!("{key} = {value} is not a positive length"));
+    }
+    if um > 1000.0 {
+        return Err(format!("{key} = {um} um is longer than any cell"));
+    }
+    oxrules::to_nm(um).ok_or_else(|| format!("{key} = {um} um is off the 5 nm grid"))
 }
 
 pub(crate) fn transistors(builder: &Builder, subckt: &Subckt) -> Result<Vec<Transistor>, GenError> {
@@ -40,8 +60,11 @@ pub(crate) fn transistors(builder: &Builder, subckt: &Subckt) -> Result<Vec<Tran
         if &device.body != body {
             return Err(fail(format!("body is {}, but the template ties it to {body}", device.body)));
         }
+        if device.drain == device.source {
+            return Err(fail(format!("drain and source are both on net {}", device.drain)));
+        }
         let param = |key: &str| device.params.get(key).copied();
-        let length = param("l").and_then(length_nm).ok_or_else(|| fail("has no usable l".into()))?;
+        let length = length_nm("l", param("l").ok_or_else(|| fail("has no l".into()))?).map_err(fail)?;
         if length != rules.devices.length {
             return Err(fail(format!("l is {} um, the template draws only {} um", length as f64 / 1000.0, rules.devices.length as f64 / 1000.0)));
         }
@@ -52,10 +75,13 @@ pub(crate) fn transistors(builder: &Builder, subckt: &Subckt) -> Result<Vec<Tran
         }
         let fingers = match param("nf") {
             None => 1,
+            Some(nf) if nf > FINGER_LIMIT as f64 && nf.fract() == 0.0 => {
+                return Err(fail(format!("nf = {nf} is more than the {FINGER_LIMIT} fingers a device may have")))
+            }
             Some(nf) if nf >= 1.0 && nf.fract() == 0.0 => nf as i64,
             Some(nf) => return Err(fail(format!("nf = {nf} is not a whole number of fingers"))),
         };
-        let width = param("w").and_then(length_nm).ok_or_else(|| fail("has no usable w".into()))?;
+        let width = length_nm("w", param("w").ok_or_else(|| fail("has no w".into()))?).map_err(fail)?;
         if width % fingers != 0 || (width / fingers) % 5 != 0 {
             return Err(fail(format!("w = {} um does not split into {fingers} fingers on the 5 nm grid", width as f64 / 1000.0)));
         }

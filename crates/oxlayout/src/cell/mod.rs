@@ -93,6 +93,7 @@ fn logic(builder: &mut Builder, source: &Source, subckt: &Subckt, command: &str)
             return Err(builder.error(format!("the CDL has no port {port}")));
         }
     }
+    check_source(builder, source, subckt, &devices)?;
     let limits = rows::RowLimits::new(builder)?;
 
     // The placements come narrowest first, each tried with every variant of contact search
@@ -120,6 +121,32 @@ fn logic(builder: &mut Builder, source: &Source, subckt: &Subckt, command: &str)
         }
     }
     Err(first_error.unwrap_or_else(|| builder.error("no placement to try")))
+}
+
+/// Names in the generator source that the CDL must bear out.
+fn check_source(builder: &Builder, source: &Source, subckt: &Subckt, devices: &[devices::Transistor]) -> Result<(), GenError> {
+    let template = &builder.rules.template;
+    let supplies = [&template.power, &template.ground, &template.nwell_pin, &template.substrate_pin];
+    for pin in &source.pins {
+        if supplies.contains(&&pin.name) {
+            return Err(builder.net_error(&pin.name, "a supply takes no [pins] entry, because its pin is the rail or the well"));
+        }
+    }
+    let mut nets: Vec<&String> = subckt.ports.iter().collect();
+    for device in devices {
+        nets.extend([&device.drain, &device.gate, &device.source]);
+    }
+    for net in source.poly_contacts.keys() {
+        if !devices.iter().any(|d| &d.gate == net) {
+            return Err(builder.net_error(net, "[poly_contacts] names a net that drives no gate"));
+        }
+    }
+    for net in source.route.iter().flatten() {
+        if !nets.contains(&net) {
+            return Err(builder.net_error(net, "route names a net that the CDL does not have"));
+        }
+    }
+    Ok(())
 }
 
 /// How one placement is contacted and routed.

@@ -51,18 +51,45 @@ impl RowLimits {
         let half_gate = rules.devices.length / 2;
         let pitch = template.column_pitch;
 
-        // row limits
+        // row limits, each with the keys that set it
         let poly_y = template.track_y(template.poly_track);
         let pad = Rect::centred(0, poly_y, half_cut + poly_enclosure, half_cut + poly_end_enclosure);
-        let n_top = (poly_y - half_cut - builder.rule("licon.14")?)
-            .min(template.well_edge - builder.rule("difftap.9")?)
-            .min(pad.y0 - poly_to_diff);
-        let p_bottom = (poly_y + half_cut + builder.rule("licon.9")? + builder.rule("psd.5a")?)
-            .max(template.well_edge + builder.rule("difftap.8")?)
-            .max(pad.y1 + poly_to_diff);
+        let (n_top, top_keys) = [
+            (poly_y - half_cut - builder.rule("licon.14")?, "template.poly_track and licon.14"),
+            (template.well_edge - builder.rule("difftap.9")?, "template.well_edge and difftap.9"),
+            (pad.y0 - poly_to_diff, "template.poly_track, licon.8a and poly.4"),
+        ]
+        .into_iter()
+        .min()
+        .unwrap();
+        let (p_bottom, bottom_keys) = [
+            (poly_y + half_cut + builder.rule("licon.9")? + builder.rule("psd.5a")?, "template.poly_track, licon.9 and psd.5a"),
+            (template.well_edge + builder.rule("difftap.8")?, "template.well_edge and difftap.8"),
+            (pad.y1 + poly_to_diff, "template.poly_track, licon.8a and poly.4"),
+        ]
+        .into_iter()
+        .max()
+        .unwrap();
         let edge_poly = (poly_gap + 9) / 10 * 5;
         let n_floor = edge_poly + endcap;
         let p_ceiling = template.height - edge_poly - endcap;
+        let least = rules.devices.min_width;
+        if n_top - n_floor < least {
+            return Err(builder.error(format!(
+                "the n row has no room for a {} um finger: its top at {} um comes from {top_keys}, its floor at {} um from poly.2 and poly.8",
+                least as f64 / 1000.0,
+                n_top as f64 / 1000.0,
+                n_floor as f64 / 1000.0
+            )));
+        }
+        if p_ceiling - p_bottom < least {
+            return Err(builder.error(format!(
+                "the p row has no room for a {} um finger: its bottom at {} um comes from {bottom_keys}, its ceiling at {} um from poly.2 and poly.8",
+                least as f64 / 1000.0,
+                p_bottom as f64 / 1000.0,
+                p_ceiling as f64 / 1000.0
+            )));
+        }
 
         // the outer contact columns keep half the diffusion spacing from the cell's sides
         let overhang = half_cut + diff_enclosure;

@@ -1,0 +1,11 @@
+cell = "../x"
+
+[pins.A]
+column = 0
+tracks = [5, 9]
+direction = "input"
+
+[pins.Y]
+column = 3
+tracks = [3, 12]
+direction = "output"

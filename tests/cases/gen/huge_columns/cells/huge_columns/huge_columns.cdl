@@ -1,0 +1,5 @@
+* huge_columns: a width of a hundred million columns
+.SUBCKT huge_columns A VGND VNB VPB VPWR Y
+MN Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.15
+MP Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+.ENDS huge_columns

@@ -1,0 +1,11 @@
+cell = "off_grid_width"
+
+[pins.A]
+column = 0
+tracks = [5, 9]
+direction = "input"
+
+[pins.Y]
+column = 3
+tracks = [3, 12]
+direction = "output"

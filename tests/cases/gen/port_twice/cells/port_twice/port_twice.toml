@@ -1,0 +1,11 @@
+cell = "port_twice"
+
+[pins.A]
+column = 0
+tracks = [5, 9]
+direction = "input"
+
+[pins.Y]
+column = 3
+tracks = [3, 12]
+direction = "output"

@@ -1,0 +1,5 @@
+* shorted_device: a device whose drain and source are one net
+.SUBCKT shorted_device A VGND VNB VPB VPWR Y
+MN Y A Y VNB sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.15
+MP Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+.ENDS shorted_device

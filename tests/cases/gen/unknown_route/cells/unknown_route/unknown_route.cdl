@@ -1,0 +1,5 @@
+* unknown_route: a route order with a net that is not there
+.SUBCKT unknown_route A VGND VNB VPB VPWR Y
+MN Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.15
+MP Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+.ENDS unknown_route

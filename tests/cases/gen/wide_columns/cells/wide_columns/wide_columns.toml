@@ -1,0 +1,12 @@
+cell = "wide_columns"
+columns = 2147483648
+
+[pins.A]
+column = 0
+tracks = [5, 9]
+direction = "input"
+
+[pins.Y]
+column = 3
+tracks = [3, 12]
+direction = "output"
