@@ -1,7 +1,11 @@
 # oxcade: build the library's views and test them
 CARGO ?= cargo
 PYTHON ?= python3
-CELLS := ox_tap ox_inv_4 ox_buf_8 ox_dcvsxor2_2
+# the library's cells are those of the sign-off configuration
+CELLS := $(shell python3 -c 'import tomllib; print(" ".join(tomllib.load(open("signoff/oxcade.toml", "rb"))["library"]["cells"]))')
+ifeq ($(strip $(CELLS)),)
+$(error no cells read from signoff/oxcade.toml)
+endif
 # generator cases judged by signoff/gen_cases.toml
 GEN_CASES := nand2 nand3 nor2 inv_chain cross_pair dcvs_xor2 dcvs_xor2_wide dcvs_mux2 dnand3 buf8_size \
 	inv1 inv3 buf min_width mixed_widths fits_row

@@ -7,22 +7,12 @@ import argparse
 import math
 import os
 import sys
+import tomllib
 
 try:
     import klayout.db as db
 except ImportError:
     import pya as db
-
-LAYER_NAMES = {
-    (64, 20): "nwell",
-    (65, 20): "diff",
-    (65, 44): "tap",
-    (66, 20): "poly",
-    (66, 44): "licon",
-    (67, 20): "li1",
-    (67, 44): "mcon",
-    (68, 20): "met1",
-}
 
 USAGE_ERROR = 2
 
@@ -30,6 +20,17 @@ USAGE_ERROR = 2
 def fail(message):
     print(f"xor_layers: {message}", file=sys.stderr)
     sys.exit(USAGE_ERROR)
+
+
+def layer_names():
+    """Names of the GDS layers, from the rule file's [layers] table."""
+    rules = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "rules", "sky130_ox16.toml")
+    try:
+        with open(rules, "rb") as handle:
+            table = tomllib.load(handle)["layers"]
+    except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
+        fail(f"cannot read the layers of {rules}: {error}")
+    return {tuple(pair): name for name, pair in table.items()}
 
 
 def parse_layer(text):
@@ -74,10 +75,11 @@ def compare(path_a, path_b, cell_name, layers):
     if not math.isclose(ratio, round(ratio)):
         fail(f"database units {layout_a.dbu} and {layout_b.dbu} do not share a grid")
 
+    names = layer_names()
     failed = False
     for layer, datatype in layers:
         label = f"{layer}/{datatype}"
-        name = LAYER_NAMES.get((layer, datatype), "")
+        name = names.get((layer, datatype), "")
         region_a = layer_region(layout_a, cell_a, layer, datatype, dbu)
         region_b = layer_region(layout_b, cell_b, layer, datatype, dbu)
 

@@ -4,6 +4,7 @@ import os
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import klayout.db as db
@@ -15,20 +16,17 @@ XOR_LAYERS = ROOT / "scripts" / "xor_layers.py"
 CASES = ROOT / "tests" / "cases" / "mag"
 BUILD = ROOT / "build"
 
-CELLS = os.environ.get("OXCADE_CELLS", "ox_tap ox_inv_4").split()
+# the library's cells from the sign-off configuration, the layers from the rule file
+with open(ROOT / "signoff" / "oxcade.toml", "rb") as handle:
+    LIBRARY = tomllib.load(handle)["library"]["cells"]
+with open(ROOT / "rules" / "sky130_ox16.toml", "rb") as handle:
+    RULE_LAYERS = tomllib.load(handle)["layers"]
+
+CELLS = os.environ.get("OXCADE_CELLS", " ".join(LIBRARY)).split()
 
 # Implants, lvtn, npc and the areaid marker are left out because Magic
 # derives them from the devices instead of taking them from the file.
-LAYERS = {
-    "diff": (65, 20),
-    "tap": (65, 44),
-    "poly": (66, 20),
-    "licon": (66, 44),
-    "li1": (67, 20),
-    "mcon": (67, 44),
-    "met1": (68, 20),
-    "nwell": (64, 20),
-}
+LAYERS = {name: tuple(RULE_LAYERS[name]) for name in ("diff", "tap", "poly", "licon", "li1", "mcon", "met1", "nwell")}
 
 # xor_pair.mag as whole rectangles in nm, drawn the way the generator draws them
 PAIR_SHAPES = {

@@ -51,9 +51,20 @@ fn fails(cell: &str, words: &[&str]) {
     no_views(&outcome, cell);
 }
 
+/// The library's cells, as the sign-off configuration lists them.
+fn library() -> Vec<String> {
+    let text = std::fs::read_to_string(project().join("signoff/oxcade.toml")).unwrap();
+    let config: toml::Table = text.parse().unwrap();
+    let cells = config["library"]["cells"].as_array().unwrap();
+    cells.iter().map(|cell| cell.as_str().unwrap().to_string()).collect()
+}
+
 #[test]
 fn library_cells_generate() {
-    for cell in ["ox_tap", "ox_inv_4"] {
+    let cells = library();
+    assert!(cells.len() >= 2, "{cells:?}");
+    for cell in &cells {
+        let cell = cell.as_str();
         let outcome = gen(&project(), cell);
         assert!(outcome.ok, "{}", outcome.stderr);
         let lef = std::fs::read_to_string(outcome.out.join("lef").join(format!("{cell}.lef"))).unwrap();

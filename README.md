@@ -116,7 +116,8 @@ depth-first search, bounded at 200,000 steps, picks a place for each contact tha
 licon.2, licon.14, licon.9, li.3 and the grid nodes of other nets clear, so neighbouring contacts
 end up staggered. The remaining nets are routed with the maze router on li1 and met1. The first
 placement that contacts and routes is kept. Its views are written to `build/gds/<cell>.gds`
-(gds21), `build/mag/<cell>.mag` and `build/lef/<cell>.lef` (lef21).
+(gds21), `build/mag/<cell>.mag` and `build/lef/<cell>.lef` (lef21). Every run also writes the
+site's LEF, `build/lef/ox16site.lef`.
 
 A pin in the generator source may give its column and tracks, or leave both out, in which case
 the generator puts it on one of its net's contacts (an input on a gate contact, an output on a
@@ -180,7 +181,7 @@ VGND rail), while the commit itself passed.
 
 | test | what it shows |
 |---|---|
-| `cargo test` | rule file, CDL and source readers, the template against the kit rule values, chaining (a stack, a parallel pair, a cross-coupled pair, 16 devices, and a row at and one past the bound), the router, and the generator on the cases in `tests/cases/gen`: cells that must generate, inputs that must fail, and the listed misses of `tests/cases/gen/misses.txt`, which are run and reported without failing the test (the list is empty now) |
+| `cargo test` | rule file, CDL and source readers, the template against the kit rule values, chaining (a stack, a parallel pair, a cross-coupled pair, 16 devices, and a row at and one past the bound), the router, and the generator on the cases in `tests/cases/gen`: cells that must generate, inputs that must fail with a message that names the device, pin, net or rule key and leave no views, and the listed misses of `tests/cases/gen/misses.txt`, which must still fail (the list is empty now; `make test` prints it after sign-off, because cargo hides what a passing test prints) |
 | `signoff run signoff/gen_cases.toml --only drc,lvs,abutment,lef` | the generator cases with ox_tap through the drawn checks |
 | `tests/python/test_lef_openroad.py` | OpenROAD reads every committed LEF over the kit's technology LEF with no warning or error from its LEF parser, and finds the site and every macro |
 | `tests/python/test_router.py` | every router case in `tests/cases/router` against a networkx breadth-first search on the same blocked grid |
