@@ -1,16 +1,24 @@
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
+use oxchar::arcs::Group;
+use oxchar::sim::Supplies;
+use oxchar::{CellSpec, Kind};
 use oxlayout::{cdl, cell, gds, lef, mag, source};
 use oxrules::Rules;
 
 const USAGE: &str = "usage:
-  oxcade gen CELL...     write build/gds, build/mag and build/lef views of each cell, and the site LEF
-  oxcade route CASE      route a symbolic case file and print the routes as JSON
+  oxcade gen CELL...                write build/gds, build/mag and build/lef views of each cell, and the site LEF
+  oxcade char CELL... --corner C    characterise each cell's extracted netlist at corner tt or ss into
+                                    build/char/C/CELL, and at tt write its Verilog model to build/verilog
+  oxcade lib CELL... --corner C     gather the characterised cells into build/lib/oxcade__C_*.lib
+  oxcade route CASE                 route a symbolic case file and print the routes as JSON
 options:
   --root DIR             project folder (default: the current one)
   --rules FILE           rule file (default: rules/sky130_ox16.toml under the root)
-  --out DIR              where the views go (default: build under the root)";
+  --out DIR              where the views go (default: build under the root)
+  --extracted DIR        extracted netlists for char (default: build/extracted under the root)
+  --ngspice PROGRAM      ngspice for char (default: ngspice)";
 
 struct Views {
     gds: gds21::GdsLibrary,
@@ -95,10 +103,136 @@ fn gen(root: &Path, build_dir: &Path, rules: &Rules, cells: &[String]) -> Result
     }
 }
 
+/// The ports of a netlist's subcircuit, in order.
+fn subckt_ports(path: &Path, cell: &str) -> Result<Vec<String>, String> {
+    let text = std::fs::read_to_string(path).map_err(|e| format!("cell {cell}: cannot read {}: {e}", path.display()))?;
+    let joined = text.replace("\n+", " ");
+    for line in joined.lines() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        if words.len() >= 2 && words[0].eq_ignore_ascii_case(".subckt") && words[1] == cell {
+            return Ok(words[2..].iter().filter(|w| !w.contains('=')).map(|w| w.to_string()).collect());
+        }
+    }
+    Err(format!("cell {cell}: {} has no .subckt {cell}", path.display()))
+}
+
+/// The cell's area from the SIZE of its LEF.
+fn lef_area(path: &Path, cell: &str) -> Result<f64, String> {
+    let text = std::fs::read_to_string(path).map_err(|e| format!("cell {cell}: cannot read {}: {e}", path.display()))?;
+    for line in text.lines() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        if words.first() == Some(&"SIZE") && words.len() >= 4 && words[2] == "BY" {
+            let width: f64 = words[1].parse().map_err(|_| format!("cell {cell}: garbled SIZE in {}", path.display()))?;
+            let height: f64 = words[3].parse().map_err(|_| format!("cell {cell}: garbled SIZE in {}", path.display()))?;
+            return Ok(width * height);
+        }
+    }
+    Err(format!("cell {cell}: {} has no SIZE", path.display()))
+}
+
+/// The drive of a cell named like ox_inv_4.
+fn drive(cell: &str) -> Result<f64, String> {
+    let suffix = cell.rsplit('_').next().unwrap_or("");
+    match suffix.parse::<u32>() {
+        Ok(drive) if drive > 0 => Ok(drive as f64),
+        _ => Err(format!("cell {cell}: its name does not end in a drive (_1, _2, _4 ...)")),
+    }
+}
+
+fn cell_spec(root: &Path, build_dir: &Path, extracted: &Path, rules: &Rules, name: &str) -> Result<(CellSpec, PathBuf), String> {
+    check_name(name)?;
+    let source = source::read(&root.join("cells").join(name).join(format!("{name}.toml"))).map_err(|e| format!("cell {name}: {e}"))?;
+    let template = &rules.template;
+    let supplies = Supplies {
+        power: template.power.clone(),
+        ground: template.ground.clone(),
+        nwell: template.nwell_pin.clone(),
+        substrate: template.substrate_pin.clone(),
+    };
+    let area = lef_area(&build_dir.join("lef").join(format!("{name}.lef")), name)?;
+    let netlist = extracted.join(format!("{name}.spice"));
+    if source.kind == source::CellKind::Tap {
+        let ports = vec![template.power.clone(), template.ground.clone()];
+        let spec = CellSpec { name: name.into(), kind: Kind::Tap, area, ports, groups: Vec::new(), outputs: Vec::new(), supplies, drive: 1.0 };
+        return Ok((spec, netlist));
+    }
+    let ports = subckt_ports(&netlist, name)?;
+    let outputs = oxchar::logic::functions(&source.function).map_err(|e| format!("cell {name}: function: {e}"))?;
+    let inputs: Vec<&String> = source.pins.iter().filter(|p| p.direction == oxlayout::geom::Direction::Input).map(|p| &p.name).collect();
+    for (output, function) in &outputs {
+        if !source.pins.iter().any(|p| &p.name == output && p.direction == oxlayout::geom::Direction::Output) {
+            return Err(format!("cell {name}: the function names {output}, which is no output pin"));
+        }
+        let mut used = Vec::new();
+        function.pins(&mut used);
+        if let Some(pin) = used.iter().find(|p| !inputs.contains(p)) {
+            return Err(format!("cell {name}: the function of {output} reads {pin}, which is no input pin"));
+        }
+    }
+    let mut groups: Vec<Group> = Vec::new();
+    for pin in &inputs {
+        if source.pairs.iter().any(|(_, complement)| &complement == pin) {
+            continue;
+        }
+        let complement = source.pairs.iter().find(|(first, _)| &first == pin).map(|(_, c)| c.clone());
+        if let Some(complement) = &complement {
+            if !inputs.contains(&complement) {
+                return Err(format!("cell {name}: pairs names {complement}, which is no input pin"));
+            }
+        }
+        groups.push(Group { pin: pin.to_string(), complement });
+    }
+    let spec = CellSpec { name: name.into(), kind: Kind::Logic, area, ports, groups, outputs, supplies, drive: drive(name)? };
+    Ok((spec, netlist))
+}
+
+fn models() -> Result<PathBuf, String> {
+    let root = std::env::var("PDK_ROOT").map_err(|_| "PDK_ROOT is not set".to_string())?;
+    let path = Path::new(&root).join("sky130A/libs.tech/combined/sky130.lib.spice");
+    if !path.is_file() {
+        return Err(format!("no model library at {}", path.display()));
+    }
+    Ok(path)
+}
+
+fn characterise(root: &Path, build_dir: &Path, extracted: &Path, rules: &Rules, cells: &[String], corner: &str, ngspice: &str) -> Result<(), String> {
+    let corner = oxchar::sim::corner(corner)?;
+    let models = models()?;
+    for name in cells {
+        let (spec, netlist) = cell_spec(root, build_dir, extracted, rules, name)?;
+        let folder = build_dir.join("char").join(corner.name).join(name);
+        let netlist = std::fs::canonicalize(&netlist).unwrap_or(netlist);
+        let result = oxchar::characterise(&spec, corner, &netlist, &models, &folder, ngspice)?;
+        let command = format!("oxcade char {name} --corner {}", corner.name);
+        put_text(&folder.join(format!("{name}.lib")), &oxchar::liberty::cell(&result)?)?;
+        if corner.name == "tt" {
+            put_text(&build_dir.join("verilog").join(format!("{name}.v")), &oxchar::verilog::model(&result, &command)?)?;
+        }
+        eprintln!("oxcade char: {name} at {} written", corner.name);
+    }
+    Ok(())
+}
+
+fn gather(build_dir: &Path, cells: &[String], corner: &str) -> Result<(), String> {
+    let corner = oxchar::sim::corner(corner)?;
+    let mut groups = Vec::new();
+    for name in cells {
+        check_name(name)?;
+        let path = build_dir.join("char").join(corner.name).join(name).join(format!("{name}.lib"));
+        groups.push(std::fs::read_to_string(&path).map_err(|e| format!("cell {name}: not characterised at {}: {}: {e}", corner.name, path.display()))?);
+    }
+    let command = format!("oxcade lib {} --corner {}", cells.join(" "), corner.name);
+    let text = oxchar::liberty::library(corner, &command, &groups);
+    put_text(&build_dir.join("lib").join(format!("{}.lib", corner.library)), &text)
+}
+
 fn run(args: &[String]) -> Result<(), String> {
     let mut root = PathBuf::from(".");
     let mut rules_file: Option<PathBuf> = None;
     let mut out: Option<PathBuf> = None;
+    let mut extracted: Option<PathBuf> = None;
+    let mut corner: Option<String> = None;
+    let mut ngspice = "ngspice".to_string();
     let mut words = Vec::new();
     let mut iter = args.iter();
     while let Some(arg) = iter.next() {
@@ -106,6 +240,9 @@ fn run(args: &[String]) -> Result<(), String> {
             "--root" => root = PathBuf::from(iter.next().ok_or("--root needs a folder")?),
             "--rules" => rules_file = Some(PathBuf::from(iter.next().ok_or("--rules needs a file")?)),
             "--out" => out = Some(PathBuf::from(iter.next().ok_or("--out needs a folder")?)),
+            "--extracted" => extracted = Some(PathBuf::from(iter.next().ok_or("--extracted needs a folder")?)),
+            "--corner" => corner = Some(iter.next().ok_or("--corner needs tt or ss")?.clone()),
+            "--ngspice" => ngspice = iter.next().ok_or("--ngspice needs a program")?.clone(),
             "-h" | "--help" | "help" => {
                 println!("{USAGE}");
                 return Ok(());
@@ -123,6 +260,20 @@ fn run(args: &[String]) -> Result<(), String> {
             let rules = Rules::load(&rules_path).map_err(|e| e.to_string())?;
             let build_dir = out.unwrap_or_else(|| root.join("build"));
             gen(&root, &build_dir, &rules, rest)
+        }
+        Some((command, rest)) if command == "char" || command == "lib" => {
+            if rest.is_empty() {
+                return Err(format!("{command} needs at least one cell\n{USAGE}"));
+            }
+            let corner = corner.ok_or_else(|| format!("{command} needs --corner tt or --corner ss"))?;
+            let build_dir = out.unwrap_or_else(|| root.join("build"));
+            if command == "lib" {
+                return gather(&build_dir, rest, &corner);
+            }
+            let rules_path = rules_file.unwrap_or_else(|| root.join("rules").join("sky130_ox16.toml"));
+            let rules = Rules::load(&rules_path).map_err(|e| e.to_string())?;
+            let extracted = extracted.unwrap_or_else(|| build_dir.join("extracted"));
+            characterise(&root, &build_dir, &extracted, &rules, rest, &corner, &ngspice)
         }
         Some((command, rest)) if command == "route" => {
             let [case] = rest else { return Err(format!("route needs one case file\n{USAGE}")) };

@@ -36,6 +36,8 @@ pub struct Source {
     pub p_row: Option<Vec<String>>,
     pub poly_contacts: BTreeMap<String, i64>,
     pub route: Option<Vec<String>>,
+    /// dual-rail inputs: a pin and its complement, which switch together
+    pub pairs: Vec<(String, String)>,
 }
 
 #[derive(Clone, Debug, PartialEq)]
@@ -53,7 +55,7 @@ impl fmt::Display for SourceError {
 
 impl std::error::Error for SourceError {}
 
-const KEYS: &[&str] = &["cell", "kind", "function", "columns", "pins", "rows", "poly_contacts", "route", "sizing"];
+const KEYS: &[&str] = &["cell", "kind", "function", "columns", "pins", "rows", "poly_contacts", "route", "pairs", "sizing"];
 
 pub fn read(path: &Path) -> Result<Source, SourceError> {
     let fail = |key: &str, message: String| SourceError { file: path.to_path_buf(), key: key.into(), message };
@@ -171,6 +173,17 @@ pub fn parse(path: &Path, root: &toml::Table) -> Result<Source, SourceError> {
         Some(value) => Some(names(value).ok_or_else(|| fail("route", "must be a list of net names"))?),
     };
 
+    let mut pairs = Vec::new();
+    if let Some(value) = root.get("pairs") {
+        let list = value.as_array().ok_or_else(|| fail("pairs", "must be a list of [pin, complement]"))?;
+        for item in list {
+            match names(item).as_deref() {
+                Some([pin, complement]) if pin != complement => pairs.push((pin.clone(), complement.clone())),
+                _ => return Err(fail("pairs", "each entry must be [pin, complement], two different pins")),
+            }
+        }
+    }
+
     Ok(Source {
         file: path.to_path_buf(),
         cell: cell.to_string(),
@@ -182,6 +195,7 @@ pub fn parse(path: &Path, root: &toml::Table) -> Result<Source, SourceError> {
         p_row,
         poly_contacts,
         route,
+        pairs,
     })
 }
 
@@ -212,6 +226,15 @@ mod tests {
         assert_eq!(source(half).unwrap_err().key, "pins.A");
         let garbled = "cell = \"inv\"\n[pins.A]\ncolumn = \"left\"\ntracks = [5, 9]\ndirection = \"input\"\n";
         assert_eq!(source(garbled).unwrap_err().key, "pins.A.column");
+    }
+
+    #[test]
+    fn reads_pairs() {
+        let parsed = source("cell = \"x\"\npairs = [[\"A\", \"AN\"]]\n").unwrap();
+        assert_eq!(parsed.pairs, vec![("A".to_string(), "AN".to_string())]);
+        for garbled in ["pairs = [[\"A\"]]", "pairs = [[\"A\", \"A\"]]", "pairs = \"A\""] {
+            assert_eq!(source(&format!("cell = \"x\"\n{garbled}\n")).unwrap_err().key, "pairs", "{garbled}");
+        }
     }
 
     #[test]

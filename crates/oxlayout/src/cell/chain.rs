@@ -613,6 +613,7 @@ mod tests {
             p_row: None,
             poly_contacts: BTreeMap::new(),
             route: None,
+            pairs: Vec::new(),
         };
         placements(&builder, &source, devices, &[])
     }

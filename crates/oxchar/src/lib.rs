@@ -1,0 +1,330 @@
+//! Characterisation of extracted cells with ngspice, and their Liberty and Verilog views.
+
+use std::collections::BTreeMap;
+use std::path::Path;
+
+pub mod arcs;
+pub mod liberty;
+pub mod logic;
+pub mod sim;
+pub mod verilog;
+
+use arcs::{Arc, Group};
+use logic::Expr;
+use sim::{Bench, Corner, Edges, Job, Supplies, LOAD_FACTORS, SLEWS, STATED_LOAD, STATED_SLEW};
+
+/// A 7 by 7 table over input slew (ns) and load (pF).
+#[derive(Clone, Debug, PartialEq)]
+pub struct Table {
+    pub slews: Vec<f64>,
+    pub loads: Vec<f64>,
+    pub values: Vec<Vec<f64>>,
+}
+
+impl Table {
+    /// The value at the stated slew and load, which are grid points.
+    pub fn stated(&self) -> f64 {
+        self.values[STATED_SLEW][STATED_LOAD]
+    }
+}
+
+/// One arc's tables, in ns and pJ.
+#[derive(Clone, Debug)]
+pub struct ArcTables {
+    pub arc: Arc,
+    pub cell_rise: Table,
+    pub rise_transition: Table,
+    pub cell_fall: Table,
+    pub fall_transition: Table,
+    pub rise_power: Table,
+    pub fall_power: Table,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub enum Kind {
+    Logic,
+    Tap,
+}
+
+/// What a cell is, before simulation.
+#[derive(Clone, Debug)]
+pub struct CellSpec {
+    pub name: String,
+    pub kind: Kind,
+    pub area: f64,
+    pub ports: Vec<String>,
+    pub groups: Vec<Group>,
+    pub outputs: Vec<(String, Expr)>,
+    pub supplies: Supplies,
+    pub drive: f64,
+}
+
+impl CellSpec {
+    pub fn stated_load(&self) -> f64 {
+        sim::LOAD_PER_DRIVE * self.drive
+    }
+
+    pub fn inputs(&self) -> Vec<String> {
+        self.groups.iter().flat_map(|g| g.levels(false).into_iter().map(|(pin, _)| pin)).collect()
+    }
+}
+
+/// A characterised cell.
+#[derive(Clone, Debug)]
+pub struct CellResult {
+    pub spec: CellSpec,
+    pub corner: Corner,
+    /// input capacitance by pin, in pF
+    pub capacitance: BTreeMap<String, f64>,
+    /// leakage of each legal state, with its condition, in nW
+    pub leakage: Vec<(String, f64)>,
+    pub arcs: Vec<ArcTables>,
+}
+
+/// The slowest candidate: the index of the largest value, the first of equals.
+pub fn slowest(values: &[f64]) -> Option<usize> {
+    let mut best: Option<usize> = None;
+    for (index, value) in values.iter().enumerate() {
+        if best.map(|b| *value > values[b]).unwrap_or(true) {
+            best = Some(index);
+        }
+    }
+    best
+}
+
+/// Checks that an index only grows.
+pub fn increasing(index: &[f64]) -> Result<(), String> {
+    if index.is_empty() {
+        return Err("an empty index".into());
+    }
+    for pair in index.windows(2) {
+        if !(pair[1] > pair[0]) {
+            return Err(format!("index {index:?} is not strictly increasing at {} and {}", pair[0], pair[1]));
+        }
+    }
+    Ok(())
+}
+
+fn state_index(groups: &[Group], values: &[bool]) -> usize {
+    arcs::vectors(groups).iter().position(|v| v == values).expect("a legal vector")
+}
+
+/// Simulates every arc of a cell on its extracted netlist and builds its tables.
+pub fn characterise(spec: &CellSpec, corner: Corner, netlist: &Path, models: &Path, folder: &Path, ngspice: &str) -> Result<CellResult, String> {
+    let cell = &spec.name;
+    let vectors = arcs::vectors(&spec.groups);
+    let leakage_conditions: Vec<String> = vectors
+        .iter()
+        .map(|values| {
+            let levels = arcs::pin_levels(&spec.groups, values);
+            spec.inputs().iter().map(|pin| if levels[pin] { pin.clone() } else { format!("!{pin}") }).collect::<Vec<_>>().join(" & ")
+        })
+        .collect();
+    if spec.kind == Kind::Tap {
+        return Ok(CellResult { spec: spec.clone(), corner, capacitance: BTreeMap::new(), leakage: Vec::new(), arcs: Vec::new() });
+    }
+    let arcs = arcs::arcs(&spec.groups, &spec.outputs).map_err(|e| format!("{cell}: {e}"))?;
+    if arcs.is_empty() {
+        return Err(format!("{cell}: no input moves any output"));
+    }
+
+    // a job for every side state of every arc
+    let mut jobs: Vec<Job> = Vec::new();
+    let mut arc_jobs: Vec<Vec<usize>> = Vec::new();
+    for arc in &arcs {
+        let function = &spec.outputs.iter().find(|(o, _)| *o == arc.output).unwrap().1;
+        let mut list = Vec::new();
+        for state in &arc.states {
+            let values = sim::job_values(&spec.groups, arc.group, state);
+            let follows = sim::follows(&spec.groups, function, arc.group, &values).map_err(|e| format!("{cell}: {e}"))?;
+            let job = Job { group: arc.group, values, output: arc.output.clone(), follows };
+            let index = match jobs.iter().position(|j| *j == job) {
+                Some(index) => index,
+                None => {
+                    jobs.push(job);
+                    jobs.len() - 1
+                }
+            };
+            list.push(index);
+        }
+        arc_jobs.push(list);
+    }
+
+    let bench = Bench {
+        cell,
+        netlist,
+        ports: &spec.ports,
+        groups: &spec.groups,
+        outputs: &spec.outputs,
+        supplies: &spec.supplies,
+        corner,
+        stated_load: spec.stated_load(),
+        models,
+    };
+    let describe = |job: &Job, slew: usize, load: usize| -> String {
+        let group = &spec.groups[job.group];
+        let state = arcs::condition(
+            &spec.groups,
+            &spec.groups.iter().enumerate().filter(|(i, _)| *i != job.group).map(|(i, g)| (g.pin.clone(), job.values[i])).collect(),
+        );
+        format!(
+            "cell {cell}, corner {}, {} switching to {}{}, point {} ns and {} fF",
+            corner.name,
+            group.pin,
+            job.output,
+            if state.is_empty() { String::new() } else { format!(" with {state}") },
+            SLEWS[slew] * 1e9,
+            LOAD_FACTORS[load] * spec.stated_load() * 1e15
+        )
+    };
+    let mut results: BTreeMap<(usize, usize, usize), Edges> = BTreeMap::new();
+    let mut leakage: Option<Vec<f64>> = None;
+    let mut pass = 0;
+    let mut simulate = |points: Vec<(usize, usize, usize)>, results: &mut BTreeMap<(usize, usize, usize), Edges>| -> Result<(), String> {
+        let states: Vec<Vec<bool>> = if leakage.is_none() { vectors.clone() } else { Vec::new() };
+        let deck = bench.deck(&jobs, &points, &states)?;
+        pass += 1;
+        let log = sim::run(folder, &format!("{cell}_{pass}"), &deck, ngspice).map_err(|e| format!("cell {cell}, corner {}: {e}", corner.name))?;
+        if leakage.is_none() {
+            leakage = Some(sim::leakage(&log, states.len(), cell)?);
+        }
+        let found = sim::edges(&log, &bench, &jobs, &points, &describe)?;
+        for (point, edges) in points.into_iter().zip(found) {
+            results.insert(point, edges);
+        }
+        Ok(())
+    };
+
+    // side states at the stated load, per slew, where an arc has more than one
+    let mut first: Vec<(usize, usize, usize)> = Vec::new();
+    for list in arc_jobs.iter().filter(|list| list.len() > 1) {
+        for job in list {
+            for slew in 0..SLEWS.len() {
+                if !first.contains(&(*job, slew, STATED_LOAD)) {
+                    first.push((*job, slew, STATED_LOAD));
+                }
+            }
+        }
+    }
+    let measured_leakage = !first.is_empty();
+    if measured_leakage {
+        simulate(first, &mut results)?;
+    }
+
+    // the slowest state of each table and slew, swept over the loads
+    let output_edge = |job: usize, rising: bool| -> usize { usize::from(jobs[job].follows != rising) };
+    let mut chosen: Vec<Vec<[usize; 2]>> = Vec::new();
+    let mut second: Vec<(usize, usize, usize)> = Vec::new();
+    for list in &arc_jobs {
+        let mut per_slew = Vec::new();
+        for slew in 0..SLEWS.len() {
+            let mut pick = [list[0]; 2];
+            if list.len() > 1 {
+                for (side, rising) in [(0, true), (1, false)] {
+                    let delays: Vec<f64> = list.iter().map(|job| results[&(*job, slew, STATED_LOAD)].delay[output_edge(*job, rising)]).collect();
+                    pick[side] = list[slowest(&delays).unwrap()];
+                }
+            }
+            for job in pick {
+                for load in 0..LOAD_FACTORS.len() {
+                    let point = (job, slew, load);
+                    if !results.contains_key(&point) && !second.contains(&point) {
+                        second.push(point);
+                    }
+                }
+            }
+            per_slew.push(pick);
+        }
+        chosen.push(per_slew);
+    }
+    if !second.is_empty() || !measured_leakage {
+        simulate(second, &mut results)?;
+    }
+    let leakage = leakage.expect("leakage simulated");
+
+    // tables
+    let vdd = corner.vdd;
+    let slews: Vec<f64> = SLEWS.iter().map(|s| s * 1e9).collect();
+    let loads: Vec<f64> = LOAD_FACTORS.iter().map(|f| f * spec.stated_load() * 1e12).collect();
+    let mut tables = Vec::new();
+    for (arc, per_slew) in arcs.iter().zip(&chosen) {
+        let grid = |rising: bool, figure: &dyn Fn(usize, &Edges, usize, usize) -> f64| -> Table {
+            let values = (0..SLEWS.len())
+                .map(|slew| {
+                    let job = per_slew[slew][usize::from(!rising)];
+                    let edge = output_edge(job, rising);
+                    (0..LOAD_FACTORS.len()).map(|load| figure(job, &results[&(job, slew, load)], edge, load)).collect()
+                })
+                .collect();
+            Table { slews: slews.clone(), loads: loads.clone(), values }
+        };
+        let delay = |_: usize, edges: &Edges, edge: usize, _: usize| edges.delay[edge] * 1e9;
+        let transition = |_: usize, edges: &Edges, edge: usize, _: usize| edges.transition[edge] * 1e9;
+        let energy = |rising: bool| {
+            let (leakage, jobs) = (&leakage, &jobs);
+            move |job: usize, edges: &Edges, edge: usize, load: usize| {
+                let mut after = jobs[job].values.clone();
+                after[jobs[job].group] = edge == 0;
+                let idle = leakage[state_index(&spec.groups, &after)] * vdd * edges.window[edge];
+                let charged = if rising { LOAD_FACTORS[load] * spec.stated_load() * vdd * vdd } else { 0.0 };
+                (edges.supply[edge] * vdd - charged - idle) * 1e12
+            }
+        };
+        tables.push(ArcTables {
+            arc: arc.clone(),
+            cell_rise: grid(true, &delay),
+            rise_transition: grid(true, &transition),
+            cell_fall: grid(false, &delay),
+            fall_transition: grid(false, &transition),
+            rise_power: grid(true, &energy(true)),
+            fall_power: grid(false, &energy(false)),
+        });
+    }
+
+    // input capacitance: the largest charge a pin draws on its rising edge at the stated point
+    let mut capacitance: BTreeMap<String, f64> = BTreeMap::new();
+    for ((job, slew, load), edges) in &results {
+        if *slew != STATED_SLEW || *load != STATED_LOAD {
+            continue;
+        }
+        let group = &spec.groups[jobs[*job].group];
+        for (edge, pin) in [(0, Some(&group.pin)), (1, group.complement.as_ref())] {
+            if let (Some(pin), Some(charge)) = (pin, edges.input[edge]) {
+                let value = charge / vdd * 1e12;
+                let entry = capacitance.entry(pin.clone()).or_insert(value);
+                *entry = entry.max(value);
+            }
+        }
+    }
+    for pin in spec.inputs() {
+        if !capacitance.contains_key(&pin) {
+            return Err(format!("cell {cell}, corner {}: pin {pin} never rises in a simulated arc", corner.name));
+        }
+    }
+
+    let leakage = leakage_conditions.into_iter().zip(leakage.iter().map(|current| current * vdd * 1e9)).collect();
+    Ok(CellResult { spec: spec.clone(), corner, capacitance, leakage, arcs: tables })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn the_slowest_is_the_largest_in_either_order() {
+        assert_eq!(slowest(&[1.0, 3.0, 2.0]), Some(1));
+        assert_eq!(slowest(&[3.0, 1.0, 2.0]), Some(0));
+        assert_eq!(slowest(&[2.0, 1.0, 3.0]), Some(2));
+        assert_eq!(slowest(&[2.0, 2.0]), Some(0));
+        assert_eq!(slowest(&[]), None);
+    }
+
+    #[test]
+    fn an_index_must_grow() {
+        assert!(increasing(&[0.01, 0.02, 0.05]).is_ok());
+        assert!(increasing(&[0.01, 0.01, 0.05]).is_err());
+        assert!(increasing(&[0.05, 0.02]).is_err());
+        assert!(increasing(&[0.01, f64::NAN]).is_err());
+        assert!(increasing(&[]).is_err());
+    }
+}

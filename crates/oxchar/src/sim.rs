@@ -1,0 +1,376 @@
+use std::collections::BTreeMap;
+use std::fmt::Write;
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+use crate::arcs::{pin_levels, Group};
+use crate::logic::Expr;
+
+/// A process, voltage and temperature corner of the library.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Corner {
+    pub name: &'static str,
+    pub process: &'static str,
+    pub vdd: f64,
+    pub temp: f64,
+    pub library: &'static str,
+}
+
+pub const CORNERS: [Corner; 2] = [
+    Corner { name: "tt", process: "tt", vdd: 1.8, temp: 25.0, library: "oxcade__tt_025C_1v80" },
+    Corner { name: "ss", process: "ss", vdd: 1.6, temp: 100.0, library: "oxcade__ss_100C_1v60" },
+];
+
+pub fn corner(name: &str) -> Result<Corner, String> {
+    CORNERS.iter().copied().find(|c| c.name == name).ok_or_else(|| format!("unknown corner {name}; the corners are tt and ss"))
+}
+
+/// Input slews (20 to 80 percent) of every table, in seconds; the stated 50 ps is the third.
+pub const SLEWS: [f64; 7] = [10e-12, 25e-12, 50e-12, 100e-12, 250e-12, 600e-12, 1500e-12];
+pub const STATED_SLEW: usize = 2;
+
+/// Loads as multiples of the stated load, 5 fF per drive unit, which is the fourth.
+pub const LOAD_FACTORS: [f64; 7] = [0.1, 0.25, 0.5, 1.0, 2.0, 4.0, 8.0];
+pub const STATED_LOAD: usize = 3;
+pub const LOAD_PER_DRIVE: f64 = 5e-15;
+
+const FIRST_EDGE: f64 = 50e-12;
+const SETTLED: f64 = 0.05;
+
+/// One simulation set-up: a group switches up and then down with the others held, and one
+/// output carries the load.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Job {
+    pub group: usize,
+    pub values: Vec<bool>,
+    pub output: String,
+    /// whether the output rises when the group rises
+    pub follows: bool,
+}
+
+/// What one transient gives for the group's rising edge (index 0) and falling edge (1).
+#[derive(Clone, Copy, Debug, Default, PartialEq)]
+pub struct Edges {
+    pub delay: [f64; 2],
+    pub transition: [f64; 2],
+    /// charge delivered by the supply over each edge's window
+    pub supply: [f64; 2],
+    /// charge drawn by the pin that rises at each edge: the group's pin, then its complement
+    pub input: [Option<f64>; 2],
+    pub window: [f64; 2],
+}
+
+/// The supply and ground nets of the cell's ports.
+#[derive(Clone, Debug)]
+pub struct Supplies {
+    pub power: String,
+    pub ground: String,
+    pub nwell: String,
+    pub substrate: String,
+}
+
+/// A cell's netlist and how its ports are driven.
+pub struct Bench<'a> {
+    pub cell: &'a str,
+    pub netlist: &'a Path,
+    pub ports: &'a [String],
+    pub groups: &'a [Group],
+    pub outputs: &'a [(String, Expr)],
+    pub supplies: &'a Supplies,
+    pub corner: Corner,
+    pub stated_load: f64,
+    pub models: &'a Path,
+}
+
+pub struct Timing {
+    pub ramp: f64,
+    pub first: f64,
+    pub second: f64,
+    pub stop: f64,
+    pub step: f64,
+}
+
+/// Edge times of one point: long enough for the output to settle after the ramp.
+pub fn timing(slew: f64, load: f64, drive: f64) -> Timing {
+    let ramp = slew / 0.6;
+    let settle = 1e-9 + 50e-12 * (load / 1e-15) / drive;
+    let window = ramp + settle;
+    let step = (window / 2000.0).max(0.5e-12);
+    Timing { ramp, first: FIRST_EDGE, second: FIRST_EDGE + window, stop: FIRST_EDGE + 2.0 * window, step }
+}
+
+fn ps(seconds: f64) -> String {
+    format!("{:.4}p", seconds * 1e12)
+}
+
+fn node(name: &str) -> String {
+    name.to_ascii_lowercase()
+}
+
+impl Bench<'_> {
+    fn drive(&self) -> f64 {
+        self.stated_load / LOAD_PER_DRIVE
+    }
+
+    fn inputs(&self) -> Vec<String> {
+        self.groups.iter().flat_map(|g| g.levels(false).into_iter().map(|(pin, _)| pin)).collect()
+    }
+
+    fn header(&self) -> Result<Vec<String>, String> {
+        let vdd = self.corner.vdd;
+        let mut lines = vec![
+            format!("* oxcade char {} {}", self.cell, self.corner.name),
+            format!(".lib \"{}\" {}", self.models.display(), self.corner.process),
+            format!(".include \"{}\"", self.netlist.display()),
+            format!(".param ramp=50p t1={} t2=1n cl=1f", ps(FIRST_EDGE)),
+        ];
+        let mut params = Vec::new();
+        let mut nodes: BTreeMap<&str, String> = BTreeMap::new();
+        nodes.insert(&self.supplies.power, "vdd".into());
+        nodes.insert(&self.supplies.nwell, "vdd".into());
+        nodes.insert(&self.supplies.ground, "0".into());
+        nodes.insert(&self.supplies.substrate, "0".into());
+        lines.push(format!("vsupply vdd 0 {vdd}"));
+        for pin in self.inputs() {
+            let name = node(&pin);
+            params.push(format!("lo_{name}=0 hi_{name}=0"));
+            lines.push(format!(
+                "vin_{name} in_{name} 0 PWL(0 {{lo_{name}}} {{t1}} {{lo_{name}}} {{t1+ramp}} {{hi_{name}}} {{t2}} {{hi_{name}}} {{t2+ramp}} {{lo_{name}}})"
+            ));
+            nodes.insert(self.ports.iter().find(|p| **p == pin).ok_or_else(|| format!("{}: no port {pin} in the netlist", self.cell))?, format!("in_{name}"));
+        }
+        for (output, _) in self.outputs {
+            let name = node(output);
+            params.push(format!("cl_{name}=0"));
+            lines.push(format!("cload_{name} out_{name} 0 {{cl_{name}}}"));
+            nodes.insert(self.ports.iter().find(|p| *p == output).ok_or_else(|| format!("{}: no port {output} in the netlist", self.cell))?, format!("out_{name}"));
+        }
+        let mut connections = Vec::new();
+        for port in self.ports {
+            connections.push(nodes.get(port.as_str()).cloned().ok_or_else(|| format!("{}: port {port} is neither supply, input nor output", self.cell))?);
+        }
+        lines.insert(4, format!(".param {}", params.join(" ")));
+        lines.push(format!("xcell {} {}", connections.join(" "), self.cell));
+        lines.push(format!(".temp {}", self.corner.temp));
+        Ok(lines)
+    }
+
+    /// Holds every input at the levels of `values`, or ramps `group` from its low level up and
+    /// back, its complement the other way.
+    fn levels(&self, values: &[bool], group: Option<usize>, out: &mut String) {
+        let vdd = self.corner.vdd;
+        for (index, g) in self.groups.iter().enumerate() {
+            for (pin, level) in g.levels(values[index]) {
+                let name = node(&pin);
+                let start = if level { vdd } else { 0.0 };
+                let end = if group == Some(index) { vdd - start } else { start };
+                let _ = writeln!(out, "alterparam lo_{name}={start}");
+                let _ = writeln!(out, "alterparam hi_{name}={end}");
+            }
+        }
+    }
+
+    /// The deck for leakage in every legal state and for the listed points.
+    pub fn deck(&self, jobs: &[Job], points: &[(usize, usize, usize)], states: &[Vec<bool>]) -> Result<String, String> {
+        let vdd = self.corner.vdd;
+        let half = vdd / 2.0;
+        let (low, high) = (0.2 * vdd, 0.8 * vdd);
+        let mut out = self.header()?.join("\n");
+        out.push_str("\n.control\nset num_threads=1\n");
+
+        for (number, values) in states.iter().enumerate() {
+            self.levels(values, None, &mut out);
+            let _ = writeln!(out, "reset\nop\nlet leak_{number} = -i(vsupply)\nprint leak_{number}\ndestroy all");
+        }
+
+        for (number, (job_index, slew, load)) in points.iter().enumerate() {
+            let job = &jobs[*job_index];
+            let load = LOAD_FACTORS[*load] * self.stated_load;
+            let time = timing(SLEWS[*slew], load, self.drive());
+            self.levels(&job.values, Some(job.group), &mut out);
+            for (output, _) in self.outputs {
+                let value = if *output == job.output { load } else { 0.0 };
+                let _ = writeln!(out, "alterparam cl_{}={value}", node(output));
+            }
+            let _ = writeln!(out, "alterparam ramp={}\nalterparam t2={}\nreset", ps(time.ramp), ps(time.second));
+            let _ = writeln!(out, "tran {} {} 0 {}", ps(time.step), ps(time.stop), ps(time.step));
+            let output = format!("v(out_{})", node(&job.output));
+            let group = &self.groups[job.group];
+            for edge in 0..2 {
+                let start = if edge == 0 { time.first } else { time.second };
+                let end = if edge == 0 { time.second } else { time.stop - 2.0 * time.step };
+                let rises = job.follows == (edge == 0);
+                let sense = if rises { "rise" } else { "fall" };
+                let (from, to) = if rises { (low, high) } else { (high, low) };
+                let _ = writeln!(
+                    out,
+                    "meas tran d{edge}_{number} trig at={} targ {output} val={half} {sense}=1 td={}",
+                    ps(start + time.ramp / 2.0),
+                    ps(start)
+                );
+                let _ = writeln!(
+                    out,
+                    "meas tran s{edge}_{number} trig {output} val={from} {sense}=1 td={} targ {output} val={to} {sense}=1 td={}",
+                    ps(start),
+                    ps(start)
+                );
+                let _ = writeln!(out, "meas tran e{edge}_{number} integ i(vsupply) from={} to={}", ps(start), ps(end));
+                let _ = writeln!(out, "meas tran l{edge}_{number} find {output} at={}", ps(end));
+                let rising_pin = if edge == 0 { Some(&group.pin) } else { group.complement.as_ref() };
+                if let Some(pin) = rising_pin {
+                    let _ = writeln!(out, "meas tran q{edge}_{number} integ i(vin_{}) from={} to={}", node(pin), ps(start), ps(end));
+                }
+            }
+            out.push_str("destroy all\n");
+        }
+        out.push_str(".endc\n.end\n");
+        Ok(out)
+    }
+}
+
+/// `name = value` lines of an ngspice log, by lower-case name.
+pub fn values(log: &str) -> BTreeMap<String, f64> {
+    let mut out = BTreeMap::new();
+    for line in log.lines() {
+        let Some((name, rest)) = line.split_once('=') else { continue };
+        let name = name.trim();
+        if name.is_empty() || !name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
+            continue;
+        }
+        if let Some(Ok(value)) = rest.split_whitespace().next().map(str::parse::<f64>) {
+            out.insert(name.to_ascii_lowercase(), value);
+        }
+    }
+    out
+}
+
+/// The first line of a log that ngspice marks as an error, for messages.
+pub fn first_error(log: &str) -> Option<String> {
+    log.lines().find(|l| l.to_ascii_lowercase().contains("error")).map(|l| l.trim().to_string())
+}
+
+/// Runs one deck with one thread in its own folder and gives its log.
+pub fn run(folder: &Path, name: &str, deck: &str, ngspice: &str) -> Result<String, String> {
+    std::fs::create_dir_all(folder).map_err(|e| format!("{}: {e}", folder.display()))?;
+    let path: PathBuf = folder.join(format!("{name}.spice"));
+    std::fs::write(&path, deck).map_err(|e| format!("{}: {e}", path.display()))?;
+    let done = Command::new(ngspice)
+        .arg("-b")
+        .arg(path.file_name().unwrap())
+        .current_dir(folder)
+        .output()
+        .map_err(|e| format!("cannot run {ngspice}: {e}"))?;
+    let log = format!("{}{}", String::from_utf8_lossy(&done.stdout), String::from_utf8_lossy(&done.stderr));
+    std::fs::write(folder.join(format!("{name}.log")), &log).map_err(|e| format!("{}: {e}", folder.display()))?;
+    if !done.status.success() {
+        let detail = first_error(&log).map(|e| format!(": {e}")).unwrap_or_default();
+        return Err(format!("ngspice stopped with {}{detail} (log {})", done.status, folder.join(format!("{name}.log")).display()));
+    }
+    Ok(log)
+}
+
+/// Reads the measures of each point, and fails on any that is missing, garbled or unsettled.
+pub fn edges(
+    log: &str,
+    bench: &Bench,
+    jobs: &[Job],
+    points: &[(usize, usize, usize)],
+    describe: &dyn Fn(&Job, usize, usize) -> String,
+) -> Result<Vec<Edges>, String> {
+    let found = values(log);
+    let vdd = bench.corner.vdd;
+    let mut out = Vec::new();
+    for (number, (job_index, slew, load)) in points.iter().enumerate() {
+        let job = &jobs[*job_index];
+        let here = || describe(job, *slew, *load);
+        let get = |key: String| -> Result<f64, String> {
+            match found.get(&key) {
+                Some(value) if value.is_finite() => Ok(*value),
+                _ => {
+                    let detail = first_error(log).map(|e| format!(" ({e})")).unwrap_or_default();
+                    Err(format!("{}: no result for {key}{detail}", here()))
+                }
+            }
+        };
+        let time = timing(SLEWS[*slew], LOAD_FACTORS[*load] * bench.stated_load, bench.stated_load / LOAD_PER_DRIVE);
+        let mut result = Edges::default();
+        let group = &bench.groups[job.group];
+        for edge in 0..2 {
+            let rises = job.follows == (edge == 0);
+            let level = get(format!("l{edge}_{number}"))?;
+            let expected = if rises { vdd } else { 0.0 };
+            if (level - expected).abs() > SETTLED * vdd {
+                return Err(format!("{}: the output settles at {level:.3} V, not {expected} V, before the next edge", here()));
+            }
+            result.delay[edge] = get(format!("d{edge}_{number}"))?;
+            result.transition[edge] = get(format!("s{edge}_{number}"))?;
+            result.supply[edge] = -get(format!("e{edge}_{number}"))?;
+            let rising_pin = if edge == 0 { Some(&group.pin) } else { group.complement.as_ref() };
+            if rising_pin.is_some() {
+                result.input[edge] = Some(-get(format!("q{edge}_{number}"))?);
+            }
+            result.window[edge] = if edge == 0 { time.second - time.first } else { time.stop - 2.0 * time.step - time.second };
+        }
+        out.push(result);
+    }
+    Ok(out)
+}
+
+/// Leakage current of each state, from the supply.
+pub fn leakage(log: &str, states: usize, cell: &str) -> Result<Vec<f64>, String> {
+    let found = values(log);
+    (0..states)
+        .map(|number| {
+            found
+                .get(&format!("leak_{number}"))
+                .copied()
+                .filter(|v| v.is_finite())
+                .ok_or_else(|| format!("{cell}: no leakage result for state {number}"))
+        })
+        .collect()
+}
+
+/// The group values of a state, with the switching group's own value set low.
+pub fn job_values(groups: &[Group], group: usize, state: &BTreeMap<String, bool>) -> Vec<bool> {
+    groups.iter().enumerate().map(|(i, g)| if i == group { false } else { state[&g.pin] }).collect()
+}
+
+/// Whether an output follows its group's first pin in this state.
+pub fn follows(groups: &[Group], function: &Expr, group: usize, values: &[bool]) -> Result<bool, String> {
+    let mut high = values.to_vec();
+    high[group] = true;
+    function.eval(&pin_levels(groups, &high))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn reads_measures() {
+        let log = "d0_3                =  3.714841e-11 targ=  1.788134e-10 trig=  1.416650e-10\nleak_0 = 1.5e-11\nError: measure  bad  failed!\nnot a value = x\n";
+        let found = values(log);
+        assert_eq!(found["d0_3"], 3.714841e-11);
+        assert_eq!(found["leak_0"], 1.5e-11);
+        assert!(!found.contains_key("bad"));
+        assert_eq!(first_error(log).unwrap(), "Error: measure  bad  failed!");
+    }
+
+    #[test]
+    fn the_grid_holds_the_stated_point() {
+        assert_eq!(SLEWS[STATED_SLEW], 50e-12);
+        assert_eq!(LOAD_FACTORS[STATED_LOAD], 1.0);
+        for list in [&SLEWS[..], &LOAD_FACTORS[..]] {
+            assert!(list.windows(2).all(|pair| pair[0] < pair[1]));
+        }
+    }
+
+    #[test]
+    fn windows_grow_with_the_load_and_the_ramp() {
+        let short = timing(10e-12, 2e-15, 4.0);
+        let long = timing(1500e-12, 160e-15, 4.0);
+        assert!(long.second - long.first > short.second - short.first);
+        assert!(long.stop > long.second + 2.5e-9);
+        assert_eq!(short.step, 0.5e-12);
+    }
+}
