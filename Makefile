@@ -41,7 +41,7 @@ rust-test:
 	$(CARGO) test --release --locked --workspace
 
 python-test: build/.views
-	OXROUTE_CASE_CMD="$(OXCADE) route" $(PYTHON) -m pytest -q tests/python
+	OXCADE_ROUTE_CMD="$(OXCADE) route" $(PYTHON) -m pytest -q tests/python
 
 signoff: build/.views
 	signoff run signoff/oxcade.toml; status=$$?; \

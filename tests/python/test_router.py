@@ -18,9 +18,18 @@ CASES = sorted(CASE_DIR.glob("*.toml"))
 LI1, MET1 = 0, 1
 SOURCE, SINK = ("source",), ("sink",)
 
+# the router's grid bound
+MAX_COLUMNS, MAX_TRACKS = 1024, 64
+
+# Cases that are not valid TOML cannot carry their expected error, so it is
+# kept here.
+NOT_TOML = {
+    "case_toml_line": "not valid TOML at line 7: duplicate key `columns`",
+}
+
 
 def router_command():
-    prefix = os.environ.get("OXROUTE_CASE_CMD")
+    prefix = os.environ.get("OXCADE_ROUTE_CMD")
     if prefix:
         return shlex.split(prefix)
     return ["cargo", "run", "-q", "-p", "oxcade", "--", "route"]
@@ -144,7 +153,12 @@ def check_routing(case, result):
     for request, net in zip(requests, reported):
         name = request["name"]
         terminals = [{tuple(node) for node in terminal} for terminal in request["terminals"]]
-        tree = set(terminals[0])
+        # terminal 0's candidates that the net may use seed its tree
+        tree = {
+            node
+            for node in terminals[0]
+            if node in base and not claims.get(node, set()) - {name} and node not in taken
+        }
         remaining = set(range(1, len(terminals)))
         net_vias = []
         for number, connection in enumerate(net["connections"]):
@@ -209,20 +223,42 @@ def test_the_case_set_is_complete():
         "case_walled",
         "case_gap_open",
         "case_gap_closed",
+        "case_candidates",
+        "case_no_candidate",
+        "case_at_bound",
+        "case_columns_past",
+        "case_tracks_past",
+        "case_huge",
+        "case_toml_line",
     } <= names
+
+
+def failed_cleanly(case_path, outcome):
+    """A refused case exits with the command's own status 1 and names its
+    file; a panic exits with 101 and an abort by a signal."""
+    assert outcome.returncode == 1, outcome.stderr
+    assert "panicked" not in outcome.stderr
+    assert outcome.stdout.strip() == ""
+    assert f"{case_path.name}: " in outcome.stderr
 
 
 @pytest.mark.parametrize("case_path", CASES, ids=[path.stem for path in CASES])
 def test_case(case_path):
+    if case_path.stem in NOT_TOML:
+        outcome = run_router(case_path)
+        failed_cleanly(case_path, outcome)
+        assert NOT_TOML[case_path.stem] in outcome.stderr
+        return
     case = load_case(case_path)
     if "expect_error" in case:
         outcome = run_router(case_path)
-        assert outcome.returncode != 0, outcome.stdout
-        assert outcome.stdout.strip() == ""
+        failed_cleanly(case_path, outcome)
         assert f"cell {case['cell']}" in outcome.stderr
-        assert f"net {case['expect_error_net']}" in outcome.stderr
+        if "expect_error_net" in case:
+            assert f"net {case['expect_error_net']}" in outcome.stderr
         assert case["expect_error"] in outcome.stderr
     else:
+        assert case["columns"] <= MAX_COLUMNS and case["tracks"] <= MAX_TRACKS
         problems = check_routing(case, routed(case_path))
         assert problems == []
 

@@ -7,7 +7,7 @@ use std::path::Path;
 use serde::Serialize;
 use toml::{Table, Value};
 
-use crate::{route, Grid, Layer, NetRequest, Node, RoutedNet};
+use crate::{route, Grid, Layer, NetRequest, Node, RoutedNet, MAX_COLUMNS, MAX_TRACKS};
 
 const TOP_KEYS: &[&str] = &[
     "cell",
@@ -21,21 +21,30 @@ const TOP_KEYS: &[&str] = &[
     "expect_error_net",
 ];
 
-/// Reads the case at `path`, routes it and returns the result as JSON. A
-/// file that cannot be read or a missing or malformed key is an error naming
-/// the file and the key; a routing failure is the router's own message.
+/// Reads the case at `path`, routes it and returns the result as JSON. Every
+/// error begins with the file. A file that cannot be read or is not TOML is
+/// named by the file alone; a missing, malformed or out-of-bound key also
+/// names the case's cell and the key, and a routing failure is the router's
+/// own message, which names the cell and the net.
 pub fn run_case(path: &Path) -> Result<String, String> {
     let file = path.display().to_string();
     let text = std::fs::read_to_string(path).map_err(|error| format!("{file}: {error}"))?;
-    let case = parse(&text).map_err(|error| format!("{file}: {error}"))?;
-    let mut grid = Grid::new(case.columns, case.tracks, &case.met1_off_tracks);
+    let table = parse_toml(&text).map_err(|error| format!("{file}: {error}"))?;
+    let named = match table.get("cell").and_then(Value::as_str) {
+        Some(cell) => format!("{file}: cell {cell}"),
+        None => file.clone(),
+    };
+    let case = read_case(&table).map_err(|error| format!("{named}: {error}"))?;
+    let mut grid = Grid::new(case.columns, case.tracks, &case.met1_off_tracks)
+        .map_err(|error| format!("{named}: {error}"))?;
     for node in &case.blocked {
         grid.block(*node);
     }
     for (net, node) in &case.owned {
         grid.own(*node, net);
     }
-    let routed = route(&mut grid, &case.cell, &case.nets).map_err(|error| error.to_string())?;
+    let routed =
+        route(&mut grid, &case.cell, &case.nets).map_err(|error| format!("{file}: {error}"))?;
     let output = CaseOutput {
         cell: &case.cell,
         nets: routed.iter().map(NetOutput::from).collect(),
@@ -97,32 +106,42 @@ impl From<&RoutedNet> for NetOutput {
     }
 }
 
+#[cfg(test)]
 fn parse(text: &str) -> Result<Case, String> {
-    let table: Table = text.parse().map_err(|error: toml::de::Error| {
+    read_case(&parse_toml(text)?)
+}
+
+fn parse_toml(text: &str) -> Result<Table, String> {
+    text.parse().map_err(|error: toml::de::Error| {
+        // The span may begin a line, so count the newlines before it rather
+        // than the lines, which would give the line above.
         let line = error
             .span()
-            .map(|span| text[..span.start].lines().count().max(1))
+            .map(|span| {
+                let before = &text.as_bytes()[..span.start.min(text.len())];
+                before.iter().filter(|&&byte| byte == b'\n').count() + 1
+            })
             .unwrap_or(1);
         format!(
             "not valid TOML at line {line}: {}",
             error.message().trim_end()
         )
-    })?;
-    check_keys(&table, TOP_KEYS, "")?;
+    })
+}
+
+fn read_case(table: &Table) -> Result<Case, String> {
+    check_keys(table, TOP_KEYS, "")?;
     for key in ["expect_error", "expect_error_net"] {
         if let Some(value) = table.get(key) {
             string(value, key)?;
         }
     }
-    let cell = string(required(&table, "cell", "")?, "cell")?;
-    let columns = positive(required(&table, "columns", "")?, "columns")?;
-    let tracks = positive(required(&table, "tracks", "")?, "tracks")?;
+    let cell = string(required(table, "cell", "")?, "cell")?;
+    let columns = size(required(table, "columns", "")?, "columns", MAX_COLUMNS)?;
+    let tracks = size(required(table, "tracks", "")?, "tracks", MAX_TRACKS)?;
 
     let mut met1_off_tracks = Vec::new();
-    for (i, value) in optional_array(&table, "met1_off_tracks")?
-        .iter()
-        .enumerate()
-    {
+    for (i, value) in optional_array(table, "met1_off_tracks")?.iter().enumerate() {
         let key = format!("met1_off_tracks[{i}]");
         let track = integer(value, &key)?;
         if !(0..tracks).contains(&track) {
@@ -139,13 +158,13 @@ fn parse(text: &str) -> Result<Case, String> {
         }
     };
     let mut blocked = Vec::new();
-    for (i, value) in optional_array(&table, "blocked")?.iter().enumerate() {
+    for (i, value) in optional_array(table, "blocked")?.iter().enumerate() {
         let key = format!("blocked[{i}]");
         blocked.push(on_grid(node(value, &key)?, &key)?);
     }
 
     let mut owned = Vec::new();
-    for (i, value) in optional_array(&table, "owned")?.iter().enumerate() {
+    for (i, value) in optional_array(table, "owned")?.iter().enumerate() {
         let prefix = format!("owned[{i}]");
         let entry = sub_table(value, &prefix)?;
         check_keys(entry, &["net", "nodes"], &prefix)?;
@@ -162,7 +181,7 @@ fn parse(text: &str) -> Result<Case, String> {
     }
 
     let mut nets = Vec::new();
-    let net_array = array(required(&table, "net", "")?, "net")?;
+    let net_array = array(required(table, "net", "")?, "net")?;
     for (i, value) in net_array.iter().enumerate() {
         let prefix = format!("net[{i}]");
         let entry = sub_table(value, &prefix)?;
@@ -254,12 +273,20 @@ fn integer(value: &Value, key: &str) -> Result<i32, String> {
     i32::try_from(number).map_err(|_| format!("key `{key}` = {number} is out of range"))
 }
 
-fn positive(value: &Value, key: &str) -> Result<i32, String> {
-    let number = integer(value, key)?;
+/// A grid size from 1 up to `bound`.
+fn size(value: &Value, key: &str, bound: i32) -> Result<i32, String> {
+    let number = value
+        .as_integer()
+        .ok_or_else(|| wrong(key, "an integer", value))?;
     if number < 1 {
         return Err(format!("key `{key}` must be at least 1, found {number}"));
     }
-    Ok(number)
+    if number > i64::from(bound) {
+        return Err(format!(
+            "key `{key}` = {number} is over the bound of {bound}"
+        ));
+    }
+    Ok(number as i32)
 }
 
 /// A node written as [layer, col, track], layer 0 for li1 and 1 for met1.
@@ -314,6 +341,40 @@ terminals = [[[0, 0, 0]], [[0, 3, 2]]]
         assert!(parse(&unknown).err().unwrap().contains("`colums`"));
         let off_grid = format!("blocked = [[0, 4, 0]]\n{PLAIN}");
         assert!(parse(&off_grid).err().unwrap().contains("`blocked[0]`"));
+    }
+
+    #[test]
+    fn a_toml_error_names_its_own_line() {
+        // The duplicate key begins line 5, and so does the error's span.
+        let twice = PLAIN.replace("tracks = 3\n", "tracks = 3\ncolumns = 5\n");
+        let error = parse(&twice).err().unwrap();
+        assert!(error.starts_with("not valid TOML at line 5: "), "{error}");
+        let first = "columns = 4\n@ = 1\n";
+        let error = parse(first).err().unwrap();
+        assert!(error.starts_with("not valid TOML at line 2: "), "{error}");
+        let last = "columns = 4\ntracks =";
+        let error = parse(last).err().unwrap();
+        assert!(error.starts_with("not valid TOML at line 2: "), "{error}");
+    }
+
+    #[test]
+    fn sizes_past_the_bound_name_the_key_and_the_bound() {
+        let wide = PLAIN.replace("columns = 4", "columns = 65536");
+        assert_eq!(
+            parse(&wide).err().unwrap(),
+            "key `columns` = 65536 is over the bound of 1024"
+        );
+        let tall = PLAIN.replace("tracks = 3", "tracks = 65");
+        assert_eq!(
+            parse(&tall).err().unwrap(),
+            "key `tracks` = 65 is over the bound of 64"
+        );
+        let huge = PLAIN.replace("tracks = 3", "tracks = 9999999999");
+        assert!(parse(&huge).err().unwrap().contains("over the bound of 64"));
+        let at_bound = PLAIN
+            .replace("columns = 4", "columns = 1024")
+            .replace("tracks = 3", "tracks = 64");
+        assert!(parse(&at_bound).is_ok());
     }
 
     #[test]

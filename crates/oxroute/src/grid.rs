@@ -102,10 +102,67 @@ pub enum Obstacle {
     TakenBy(String),
 }
 
+impl fmt::Display for Obstacle {
+    fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
+        match self {
+            Obstacle::OffGrid => write!(f, "off the grid"),
+            Obstacle::Absent => write!(f, "on a track that met1 does not have"),
+            Obstacle::Blocked => write!(f, "blocked"),
+            Obstacle::TakenBy(owner) => write!(f, "taken by net {owner}"),
+        }
+    }
+}
+
+/// The most columns and tracks a grid may have. A cell on the 16-track
+/// template with rows of 32 devices stays far inside both, and one
+/// connection across a grid at the bound takes a fraction of a second.
+pub const MAX_COLUMNS: i32 = 1024;
+pub const MAX_TRACKS: i32 = 64;
+
+/// Why a grid cannot be made.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub enum GridError {
+    Columns(i32),
+    Tracks(i32),
+    Met1OffTrack { track: i32, tracks: i32 },
+    TooLarge { columns: i32, tracks: i32 },
+}
+
+impl fmt::Display for GridError {
+    fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
+        match *self {
+            GridError::Columns(columns) if columns < 1 => {
+                write!(f, "the grid needs at least one column, got {columns}")
+            }
+            GridError::Columns(columns) => write!(
+                f,
+                "the grid has {columns} columns, over the bound of {MAX_COLUMNS}"
+            ),
+            GridError::Tracks(tracks) if tracks < 1 => {
+                write!(f, "the grid needs at least one track, got {tracks}")
+            }
+            GridError::Tracks(tracks) => write!(
+                f,
+                "the grid has {tracks} tracks, over the bound of {MAX_TRACKS}"
+            ),
+            GridError::Met1OffTrack { track, tracks } => {
+                write!(f, "met1 off track {track} is outside 0..{tracks}")
+            }
+            GridError::TooLarge { columns, tracks } => {
+                write!(f, "a grid of {columns} x {tracks} is too large to index")
+            }
+        }
+    }
+}
+
+impl std::error::Error for GridError {}
+
 #[derive(Clone, Debug)]
 pub struct Grid {
     columns: i32,
     tracks: i32,
+    /// columns x tracks, the node count of one layer.
+    sites: usize,
     met1_off: Vec<bool>,
     claims: Vec<Claim>,
     owners: Vec<String>,
@@ -115,33 +172,39 @@ pub struct Grid {
 
 impl Grid {
     /// An empty grid of `columns` x `tracks` on both layers, without the
-    /// met1 nodes on `met1_off_tracks`.
-    ///
-    /// # Panics
-    /// If `columns` or `tracks` is below 1 or an off track is outside
-    /// 0..tracks.
-    pub fn new(columns: i32, tracks: i32, met1_off_tracks: &[i32]) -> Grid {
-        assert!(
-            columns >= 1 && tracks >= 1,
-            "grid needs at least one column and one track, got {columns} x {tracks}"
-        );
+    /// met1 nodes on `met1_off_tracks`. Either size must lie in 1 up to
+    /// [`MAX_COLUMNS`] or [`MAX_TRACKS`], and every off track in 0..tracks.
+    pub fn new(columns: i32, tracks: i32, met1_off_tracks: &[i32]) -> Result<Grid, GridError> {
+        if !(1..=MAX_COLUMNS).contains(&columns) {
+            return Err(GridError::Columns(columns));
+        }
+        if !(1..=MAX_TRACKS).contains(&tracks) {
+            return Err(GridError::Tracks(tracks));
+        }
         let mut met1_off = vec![false; tracks as usize];
         for &track in met1_off_tracks {
-            assert!(
-                (0..tracks).contains(&track),
-                "met1 off track {track} is outside 0..{tracks}"
-            );
+            if !(0..tracks).contains(&track) {
+                return Err(GridError::Met1OffTrack { track, tracks });
+            }
             met1_off[track as usize] = true;
         }
-        let sites = (columns * tracks) as usize;
-        Grid {
+
+        // The bounds keep these products small. They are checked all the same,
+        // because a wrapped product would leave every vector short.
+        let too_large = GridError::TooLarge { columns, tracks };
+        let sites = (columns as usize)
+            .checked_mul(tracks as usize)
+            .ok_or(too_large.clone())?;
+        let nodes = sites.checked_mul(2).ok_or(too_large)?;
+        Ok(Grid {
             columns,
             tracks,
+            sites,
             met1_off,
-            claims: vec![Claim::Free; 2 * sites],
+            claims: vec![Claim::Free; nodes],
             owners: Vec::new(),
             via_barred: vec![false; sites],
-        }
+        })
     }
 
     pub fn columns(&self) -> i32 {
@@ -255,22 +318,21 @@ impl Grid {
 
     pub(crate) fn index(&self, node: Node) -> usize {
         let layer = node.layer.number() as usize;
-        layer * (self.columns * self.tracks) as usize + self.site_index(node.col, node.track)
+        layer * self.sites + self.site_index(node.col, node.track)
     }
 
     pub(crate) fn node_at(&self, index: usize) -> Node {
-        let sites = (self.columns * self.tracks) as usize;
-        let layer = if index < sites {
+        let layer = if index < self.sites {
             Layer::Li1
         } else {
             Layer::Met1
         };
-        let site = (index % sites) as i32;
+        let site = (index % self.sites) as i32;
         Node::new(layer, site / self.tracks, site % self.tracks)
     }
 
     fn site_index(&self, col: i32, track: i32) -> usize {
-        (col * self.tracks + track) as usize
+        col as usize * self.tracks as usize + track as usize
     }
 
     fn checked_index(&self, node: Node) -> usize {
@@ -311,7 +373,7 @@ mod tests {
 
     #[test]
     fn ownership_and_absent_tracks() {
-        let mut grid = Grid::new(3, 4, &[0, 3]);
+        let mut grid = Grid::new(3, 4, &[0, 3]).unwrap();
         let strip = Node::new(Layer::Li1, 1, 2);
         grid.own(strip, "A");
         assert!(grid.usable(strip, "A"));
@@ -333,8 +395,45 @@ mod tests {
     }
 
     #[test]
+    fn sizes_past_the_bounds_are_errors() {
+        let grid = Grid::new(MAX_COLUMNS, MAX_TRACKS, &[]).unwrap();
+        let last = Node::new(Layer::Met1, MAX_COLUMNS - 1, MAX_TRACKS - 1);
+        assert_eq!(grid.index(last), grid.node_count() - 1);
+
+        for (columns, tracks, message) in [
+            (
+                MAX_COLUMNS + 1,
+                16,
+                "the grid has 1025 columns, over the bound of 1024",
+            ),
+            (
+                6,
+                MAX_TRACKS + 1,
+                "the grid has 65 tracks, over the bound of 64",
+            ),
+            (
+                65536,
+                65536,
+                "the grid has 65536 columns, over the bound of 1024",
+            ),
+            (0, 4, "the grid needs at least one column, got 0"),
+            (4, -3, "the grid needs at least one track, got -3"),
+        ] {
+            let error = Grid::new(columns, tracks, &[]).unwrap_err();
+            assert_eq!(error.to_string(), message);
+        }
+        assert_eq!(
+            Grid::new(4, 4, &[4]).unwrap_err(),
+            GridError::Met1OffTrack {
+                track: 4,
+                tracks: 4
+            }
+        );
+    }
+
+    #[test]
     fn node_index_round_trips() {
-        let grid = Grid::new(4, 5, &[]);
+        let grid = Grid::new(4, 5, &[]).unwrap();
         for index in 0..grid.node_count() {
             assert_eq!(grid.index(grid.node_at(index)), index);
         }

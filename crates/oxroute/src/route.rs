@@ -7,13 +7,18 @@
 //! the search never depends on insertion or hashing order.
 
 use std::cmp::Reverse;
-use std::collections::{BTreeSet, BinaryHeap};
+use std::collections::{BTreeSet, BinaryHeap, VecDeque};
 use std::fmt;
 
 use crate::grid::{landing_nodes, via_keepout, Grid, Layer, Node, Obstacle};
 
-/// A net to route: terminal 0 seeds the tree, each later terminal is
-/// reached at any one of its candidate nodes.
+/// A net to route. Each terminal lists candidate nodes that are already
+/// joined to each other, such as the nodes of a contact strip, a pad or a
+/// pin. Terminal 0's candidates seed the tree together, and each later
+/// terminal is reached at any one of its candidates. A candidate that is
+/// blocked or owned by another net is passed over, so only a terminal with
+/// no candidate left fails the net. A node off the grid or on a met1 track
+/// the grid lacks is a mistake in the request and fails the net outright.
 #[derive(Clone, Debug, PartialEq, Eq)]
 pub struct NetRequest {
     pub name: String,
@@ -36,7 +41,7 @@ pub struct RoutedNet {
     pub name: String,
     /// In the order they were made.
     pub connections: Vec<Connection>,
-    /// Terminal 0's nodes and every path node, sorted.
+    /// Terminal 0's usable candidates and every path node, sorted.
     pub nodes: Vec<Node>,
     /// (col, track) of every via, sorted.
     pub vias: Vec<(i32, i32)>,
@@ -98,29 +103,43 @@ fn route_net(grid: &mut Grid, cell: &str, request: &NetRequest) -> Result<Routed
     if terminals.is_empty() {
         return Err(fail("it has no terminals".to_string()));
     }
+    let mut candidates = Vec::with_capacity(terminals.len());
     for (number, terminal) in terminals.iter().enumerate() {
+        let number = number + 1;
         if terminal.is_empty() {
-            return Err(fail(format!("terminal {} has no nodes", number + 1)));
+            return Err(fail(format!("terminal {number} has no nodes")));
         }
+        let mut usable = Vec::with_capacity(terminal.len());
+        let mut passed_over = Vec::new();
         for &node in terminal {
-            if let Some(obstacle) = grid.obstacle(node, &request.name) {
-                let why = match obstacle {
-                    Obstacle::OffGrid => {
-                        format!("is off the {} x {} grid", grid.columns(), grid.tracks())
-                    }
-                    Obstacle::Absent => "is on a track that met1 does not have".to_string(),
-                    Obstacle::Blocked => "is blocked".to_string(),
-                    Obstacle::TakenBy(owner) => format!("is taken by net {owner}"),
-                };
-                return Err(fail(format!("terminal {} node {node} {why}", number + 1)));
+            match grid.obstacle(node, &request.name) {
+                None => usable.push(node),
+                Some(Obstacle::OffGrid) => {
+                    return Err(fail(format!(
+                        "terminal {number} node {node} is off the {} x {} grid",
+                        grid.columns(),
+                        grid.tracks()
+                    )))
+                }
+                Some(Obstacle::Absent) => {
+                    return Err(fail(format!(
+                        "terminal {number} node {node} is {}",
+                        Obstacle::Absent
+                    )))
+                }
+                Some(obstacle) => passed_over.push(format!("{node} is {obstacle}")),
             }
         }
+        if usable.is_empty() {
+            return Err(fail(no_candidate_left(number, &passed_over)));
+        }
+        candidates.push(usable);
     }
 
     let net = grid.net_id(&request.name);
     let mut in_tree = vec![false; grid.node_count()];
     let mut tree = BTreeSet::new();
-    for &node in &terminals[0] {
+    for &node in &candidates[0] {
         in_tree[grid.index(node)] = true;
         tree.insert(node);
         grid.take(node, net);
@@ -130,7 +149,7 @@ fn route_net(grid: &mut Grid, cell: &str, request: &NetRequest) -> Result<Routed
     let mut connections = Vec::with_capacity(remaining.len());
     let mut vias = BTreeSet::new();
     while !remaining.is_empty() {
-        let Some((terminal, path)) = connect(grid, net, &in_tree, terminals, &remaining) else {
+        let Some((terminal, path)) = connect(grid, net, &in_tree, &candidates, &remaining) else {
             let numbers: Vec<String> = remaining.iter().map(|k| (k + 1).to_string()).collect();
             let noun = if numbers.len() == 1 {
                 "terminal"
@@ -183,6 +202,20 @@ fn route_net(grid: &mut Grid, cell: &str, request: &NetRequest) -> Result<Routed
     })
 }
 
+/// The message for a terminal whose every candidate was passed over. A long
+/// terminal names its first few candidates only, to keep the line readable.
+fn no_candidate_left(number: usize, passed_over: &[String]) -> String {
+    const NAMED: usize = 4;
+    if let [only] = passed_over {
+        return format!("terminal {number} node {only}");
+    }
+    let mut list = passed_over[..passed_over.len().min(NAMED)].join(", ");
+    if passed_over.len() > NAMED {
+        list += &format!(" and {} more", passed_over.len() - NAMED);
+    }
+    format!("terminal {number} has no node the net may use: {list}")
+}
+
 fn place_via(grid: &mut Grid, net: usize, col: i32, track: i32) {
     for site in via_keepout(col, track) {
         grid.bar_via_site(site.col, site.track);
@@ -203,18 +236,38 @@ fn via_allowed(grid: &Grid, net: usize, node: Node) -> bool {
             .all(|landing| grid.contains(landing) && grid.usable_by(landing, net))
 }
 
-/// The admissible, consistent lower bound on the cost from `node` to the
-/// nearest of `targets`: Manhattan distance plus 1 across layers.
-fn bound(node: Node, targets: &[Node]) -> u32 {
-    targets
-        .iter()
-        .map(|target| {
-            (node.col - target.col).unsigned_abs()
-                + (node.track - target.track).unsigned_abs()
-                + u32::from(node.layer != target.layer)
-        })
-        .min()
-        .unwrap_or(0)
+/// The admissible, consistent lower bound on the cost from every node to the
+/// nearest of `targets`: Manhattan distance plus 1 across layers. That is the
+/// breadth-first distance on the grid with its obstacles left out, so one
+/// sweep finds it for all nodes, and a terminal with many candidates costs no
+/// more per step than one with a single node.
+fn bounds(grid: &Grid, targets: &[Node]) -> Vec<u32> {
+    let mut distance = vec![u32::MAX; grid.node_count()];
+    let mut queue = VecDeque::new();
+    for &target in targets {
+        let index = grid.index(target);
+        if distance[index] == u32::MAX {
+            distance[index] = 0;
+            queue.push_back(target);
+        }
+    }
+    while let Some(node) = queue.pop_front() {
+        let next_distance = distance[grid.index(node)] + 1;
+        let around = [
+            Node::new(node.layer, node.col - 1, node.track),
+            Node::new(node.layer, node.col + 1, node.track),
+            Node::new(node.layer, node.col, node.track - 1),
+            Node::new(node.layer, node.col, node.track + 1),
+            Node::new(node.layer.other(), node.col, node.track),
+        ];
+        for next in around {
+            if grid.contains(next) && distance[grid.index(next)] == u32::MAX {
+                distance[grid.index(next)] = next_distance;
+                queue.push_back(next);
+            }
+        }
+    }
+    distance
 }
 
 type Key = Reverse<(u32, u32, Layer, i32, i32)>;
@@ -242,8 +295,9 @@ fn connect(
         }
     }
 
+    let bound = bounds(grid, &targets);
     let key = |node: Node, g: u32| -> Key {
-        let h = bound(node, &targets);
+        let h = bound[grid.index(node)];
         Reverse((g + h, h, node.layer, node.track, node.col))
     };
     let mut cost = vec![u32::MAX; count];
@@ -329,14 +383,14 @@ mod tests {
 
     #[test]
     fn shortest_length_on_an_open_grid() {
-        let mut grid = Grid::new(5, 4, &[]);
+        let mut grid = Grid::new(5, 4, &[]).unwrap();
         let nets = [net("A", vec![vec![li(0, 0)], vec![li(4, 3)]])];
         let routed = route(&mut grid, "t", &nets).unwrap();
         assert_eq!(lengths(&routed[0]), vec![7]);
         assert_eq!(routed[0].connections[0].path.len(), 8);
         assert!(routed[0].vias.is_empty());
 
-        let mut grid = Grid::new(5, 4, &[]);
+        let mut grid = Grid::new(5, 4, &[]).unwrap();
         let nets = [net("A", vec![vec![li(0, 0)], vec![m1(4, 3)]])];
         let routed = route(&mut grid, "t", &nets).unwrap();
         assert_eq!(lengths(&routed[0]), vec![8]);
@@ -345,7 +399,7 @@ mod tests {
 
     #[test]
     fn a_wall_on_li1_is_crossed_on_met1() {
-        let mut grid = Grid::new(5, 3, &[]);
+        let mut grid = Grid::new(5, 3, &[]).unwrap();
         for track in 0..3 {
             grid.block(li(2, track));
         }
@@ -359,7 +413,7 @@ mod tests {
     #[test]
     fn via_keepout_bars_the_tracks_above_and_below_only() {
         let a = net("A", vec![vec![li(1, 2)], vec![m1(1, 2)]]);
-        let mut grid = Grid::new(3, 5, &[]);
+        let mut grid = Grid::new(3, 5, &[]).unwrap();
         let routed = route(&mut grid, "t", std::slice::from_ref(&a)).unwrap();
         assert_eq!(routed[0].vias, vec![(1, 2)]);
         for (col, track, free) in [
@@ -379,7 +433,7 @@ mod tests {
         // B climbs where it stands if it may, else it steps aside first.
         for (track, length) in [(0, 1), (1, 3), (3, 3), (4, 1)] {
             let b = net("B", vec![vec![li(1, track)], vec![m1(1, track)]]);
-            let routed = route(&mut Grid::new(3, 5, &[]), "t", &[a.clone(), b]).unwrap();
+            let routed = route(&mut Grid::new(3, 5, &[]).unwrap(), "t", &[a.clone(), b]).unwrap();
             assert_eq!(lengths(&routed[1]), vec![length], "B on track {track}");
             assert!(!routed[1].vias.contains(&(1, 1)) && !routed[1].vias.contains(&(1, 3)));
         }
@@ -394,7 +448,7 @@ mod tests {
             "A",
             vec![vec![li(1, 2), li(1, 3)], vec![m1(1, 2)], vec![m1(1, 3)]],
         );
-        let routed = route(&mut Grid::new(3, 6, &[]), "t", &[a]).unwrap();
+        let routed = route(&mut Grid::new(3, 6, &[]).unwrap(), "t", &[a]).unwrap();
         assert_eq!(lengths(&routed[0]), vec![1, 1]);
         assert_eq!(routed[0].vias, vec![(1, 2)]);
         assert_eq!(routed[0].connections[1].path, vec![m1(1, 2), m1(1, 3)]);
@@ -403,9 +457,9 @@ mod tests {
     #[test]
     fn ties_break_the_same_way_every_time() {
         let request = [net("A", vec![vec![li(0, 0)], vec![li(3, 3)]])];
-        let first = route(&mut Grid::new(4, 4, &[]), "t", &request).unwrap();
+        let first = route(&mut Grid::new(4, 4, &[]).unwrap(), "t", &request).unwrap();
         for _ in 0..5 {
-            let again = route(&mut Grid::new(4, 4, &[]), "t", &request).unwrap();
+            let again = route(&mut Grid::new(4, 4, &[]).unwrap(), "t", &request).unwrap();
             assert_eq!(again, first);
         }
         // Terminals at equal distance: the lower numbered is connected
@@ -414,7 +468,7 @@ mod tests {
             "A",
             vec![vec![li(2, 2)], vec![li(4, 2)], vec![li(0, 2)]],
         )];
-        let routed = route(&mut Grid::new(5, 4, &[]), "t", &request).unwrap();
+        let routed = route(&mut Grid::new(5, 4, &[]).unwrap(), "t", &request).unwrap();
         let order: Vec<usize> = routed[0].connections.iter().map(|c| c.terminal).collect();
         assert_eq!(order, vec![1, 2]);
     }
@@ -430,7 +484,7 @@ mod tests {
                 vec![li(0, 1), li(0, 2)],
             ],
         )];
-        let routed = route(&mut Grid::new(6, 3, &[]), "t", &request).unwrap();
+        let routed = route(&mut Grid::new(6, 3, &[]).unwrap(), "t", &request).unwrap();
         let order: Vec<(usize, u32)> = routed[0]
             .connections
             .iter()
@@ -442,7 +496,7 @@ mod tests {
 
     #[test]
     fn an_unreachable_terminal_names_cell_and_net() {
-        let mut grid = Grid::new(5, 5, &[]);
+        let mut grid = Grid::new(5, 5, &[]).unwrap();
         for node in [li(1, 2), li(3, 2), li(2, 1), li(2, 3), m1(2, 2)] {
             grid.block(node);
         }
@@ -471,7 +525,7 @@ mod tests {
 
     #[test]
     fn an_off_grid_terminal_is_an_error_not_a_panic() {
-        let mut grid = Grid::new(4, 4, &[]);
+        let mut grid = Grid::new(4, 4, &[]).unwrap();
         let nets = [net("B", vec![vec![li(0, 0)], vec![li(2, 1), li(4, 1)]])];
         let error = route(&mut grid, "cell_x", &nets).unwrap_err();
         let text = error.to_string();
@@ -484,9 +538,91 @@ mod tests {
         let nets = [net("B", vec![vec![li(0, -1)], vec![li(2, 1)]])];
         assert!(route(&mut grid, "cell_x", &nets).is_err());
         let nets = [net("B", vec![vec![m1(0, 0)], vec![li(2, 1)]])];
-        let mut grid = Grid::new(4, 4, &[0]);
+        let mut grid = Grid::new(4, 4, &[0]).unwrap();
         let error = route(&mut grid, "cell_x", &nets).unwrap_err();
         assert!(error.message.contains("met1 does not have"), "{error}");
+    }
+
+    /// A's nearer candidates are blocked or another net's, so each terminal
+    /// is reached at the one left, and terminal 0 seeds from its free node.
+    #[test]
+    fn a_candidate_out_of_reach_is_passed_over() {
+        let mut grid = Grid::new(6, 4, &[]).unwrap();
+        grid.block(li(0, 1));
+        grid.own(li(2, 0), "C");
+        let a = net(
+            "A",
+            vec![
+                vec![li(0, 1), li(0, 0)],
+                vec![li(2, 0), li(5, 0)],
+                vec![li(3, 3), li(0, 3)],
+            ],
+        );
+        let b = net("B", vec![vec![li(1, 3)], vec![li(3, 3)]]);
+        let routed = route(&mut grid, "t", &[b, a]).unwrap();
+        let a = &routed[1];
+        assert_eq!(a.connections[0].path[0], li(0, 0));
+        let ends: Vec<(usize, Node, u32)> = a
+            .connections
+            .iter()
+            .map(|c| (c.terminal, *c.path.last().unwrap(), c.length))
+            .collect();
+        assert_eq!(ends, vec![(2, li(0, 3), 5), (1, li(5, 0), 5)]);
+        assert!(!a.nodes.contains(&li(0, 1)));
+        assert!(!a.nodes.contains(&li(2, 0)));
+    }
+
+    #[test]
+    fn a_terminal_with_no_candidate_left_names_each() {
+        let mut grid = Grid::new(5, 5, &[]).unwrap();
+        grid.block(li(3, 2));
+        grid.own(li(3, 3), "B");
+        let a = net("A", vec![vec![li(0, 2)], vec![li(3, 2), li(3, 3)]]);
+        let error = route(&mut grid, "t", &[a]).unwrap_err();
+        assert_eq!(
+            error.to_string(),
+            "cell t: net A cannot be routed: terminal 2 has no node the net may use: \
+             li1 col 3 track 2 is blocked, li1 col 3 track 3 is taken by net B"
+        );
+
+        let strip: Vec<Node> = (0..5).map(|track| li(4, track)).collect();
+        for &node in &strip {
+            grid.block(node);
+        }
+        let a = net("A", vec![vec![li(0, 2)], strip]);
+        let error = route(&mut grid, "t", &[a]).unwrap_err();
+        assert!(
+            error
+                .message
+                .ends_with("li1 col 4 track 3 is blocked and 1 more"),
+            "{error}"
+        );
+
+        // An off-grid candidate is a mistake in the request, even beside a
+        // free one.
+        let a = net("A", vec![vec![li(0, 2)], vec![li(1, 2), li(5, 2)]]);
+        let error = route(&mut Grid::new(5, 5, &[]).unwrap(), "t", &[a]).unwrap_err();
+        assert!(error.message.contains("is off the 5 x 5 grid"), "{error}");
+    }
+
+    #[test]
+    fn bounds_are_manhattan_distance_plus_a_via() {
+        let grid = Grid::new(7, 5, &[]).unwrap();
+        let targets = [li(1, 1), m1(5, 3), li(6, 0)];
+        let bound = bounds(&grid, &targets);
+        for index in 0..grid.node_count() {
+            let node = grid.node_at(index);
+            let want = targets
+                .iter()
+                .map(|target| {
+                    (node.col - target.col).unsigned_abs()
+                        + (node.track - target.track).unsigned_abs()
+                        + u32::from(node.layer != target.layer)
+                })
+                .min()
+                .unwrap();
+            assert_eq!(bound[index], want, "{node}");
+        }
     }
 
     /// A runs along track 1, B down column 2; they cross at li1 (2, 1).
@@ -495,13 +631,18 @@ mod tests {
         let a = net("A", vec![vec![li(0, 1)], vec![li(4, 1)]]);
         let b = net("B", vec![vec![li(2, 0)], vec![li(2, 2)]]);
 
-        let routed = route(&mut Grid::new(5, 3, &[]), "t", &[a.clone(), b.clone()]).unwrap();
+        let routed = route(
+            &mut Grid::new(5, 3, &[]).unwrap(),
+            "t",
+            &[a.clone(), b.clone()],
+        )
+        .unwrap();
         assert_eq!(lengths(&routed[0]), vec![4]);
         assert_eq!(lengths(&routed[1]), vec![4]);
         assert!(routed[0].vias.is_empty());
         assert_eq!(routed[1].vias, vec![(2, 0), (2, 2)]);
 
-        let routed = route(&mut Grid::new(5, 3, &[]), "t", &[b, a]).unwrap();
+        let routed = route(&mut Grid::new(5, 3, &[]).unwrap(), "t", &[b, a]).unwrap();
         assert_eq!(routed[0].name, "B");
         assert_eq!(lengths(&routed[0]), vec![2]);
         assert_eq!(lengths(&routed[1]), vec![6]);
@@ -512,7 +653,7 @@ mod tests {
     #[test]
     fn an_absent_met1_track_is_not_used() {
         let build = |off: &[i32]| {
-            let mut grid = Grid::new(5, 3, off);
+            let mut grid = Grid::new(5, 3, off).unwrap();
             grid.block(li(2, 0));
             grid.block(li(2, 1));
             grid
@@ -597,7 +738,7 @@ mod tests {
             let from = li(draw(columns as u64), draw(tracks as u64));
             let to = li(draw(columns as u64), draw(tracks as u64));
             blocked.retain(|&n| n != from && n != to);
-            let mut grid = Grid::new(columns, tracks, &off);
+            let mut grid = Grid::new(columns, tracks, &off).unwrap();
             for &n in &blocked {
                 grid.block(n);
             }
@@ -618,10 +759,67 @@ mod tests {
         assert!(routed_count > 100, "only {routed_count} of 300 routed");
     }
 
+    /// As above, with a second terminal of three candidates that may be
+    /// blocked: the length is the shortest to any candidate left.
+    #[test]
+    fn lengths_match_breadth_first_search_with_blocked_candidates() {
+        let mut state: u64 = 0xca4d;
+        let mut draw = |below: u64| {
+            state = state
+                .wrapping_mul(6364136223846793005)
+                .wrapping_add(1442695040888963407);
+            ((state >> 33) % below) as i32
+        };
+        let (columns, tracks) = (6, 5);
+        let (mut routed_count, mut passed_over) = (0, 0);
+        for _ in 0..300 {
+            let mut blocked = Vec::new();
+            for layer in [Layer::Li1, Layer::Met1] {
+                for col in 0..columns {
+                    for track in 0..tracks {
+                        if draw(10) < 3 {
+                            blocked.push(Node::new(layer, col, track));
+                        }
+                    }
+                }
+            }
+            let from = li(draw(columns as u64), draw(tracks as u64));
+            blocked.retain(|&n| n != from);
+            let candidates: Vec<Node> = (0..3)
+                .map(|_| li(draw(columns as u64), draw(tracks as u64)))
+                .collect();
+            let mut grid = Grid::new(columns, tracks, &[]).unwrap();
+            for &n in &blocked {
+                grid.block(n);
+            }
+            let nets = [net("A", vec![vec![from], candidates.clone()])];
+            let want = candidates
+                .iter()
+                .filter(|to| !blocked.contains(to))
+                .filter_map(|&to| breadth_first(&blocked, &[], columns, tracks, from, to))
+                .min();
+            match route(&mut grid, "t", &nets) {
+                Ok(routed) => {
+                    assert_eq!(Some(routed[0].connections[0].length), want, "{from}");
+                    routed_count += 1;
+                    if candidates.iter().any(|to| blocked.contains(to)) {
+                        passed_over += 1;
+                    }
+                }
+                Err(error) => assert_eq!(want, None, "{error}"),
+            }
+        }
+        assert!(routed_count > 100, "only {routed_count} of 300 routed");
+        assert!(
+            passed_over > 20,
+            "only {passed_over} routed past a blocked candidate"
+        );
+    }
+
     #[test]
     fn a_net_listed_twice_is_an_error() {
         let a = net("A", vec![vec![li(0, 0)], vec![li(1, 0)]]);
-        let error = route(&mut Grid::new(3, 3, &[]), "t", &[a.clone(), a]).unwrap_err();
+        let error = route(&mut Grid::new(3, 3, &[]).unwrap(), "t", &[a.clone(), a]).unwrap_err();
         assert!(error.message.contains("twice"), "{error}");
     }
 }

@@ -3,10 +3,19 @@
 //! lengths recorded here. tests/python/test_router.py checks the same
 //! results against an independent breadth-first search.
 
+use std::panic::catch_unwind;
 use std::path::{Path, PathBuf};
 
 use oxroute::case::run_case;
+use oxroute::{MAX_COLUMNS, MAX_TRACKS};
 use serde_json::Value;
+
+/// Cases that are not valid TOML, with the error each must give. Their
+/// expectation cannot be read from the file, so it is kept here.
+const NOT_TOML: &[(&str, &str)] = &[(
+    "case_toml_line",
+    "not valid TOML at line 7: duplicate key `columns`",
+)];
 
 /// (terminal, length) of each connection of one net, in the order made.
 type NetLengths = (&'static str, &'static [(u64, u64)]);
@@ -31,6 +40,11 @@ const LENGTHS: &[(&str, &[NetLengths])] = &[
         ],
     ),
     ("case_gap_open", &[("A", &[(1, 14)])]),
+    (
+        "case_candidates",
+        &[("B", &[(1, 5)]), ("A", &[(2, 4), (1, 7)])],
+    ),
+    ("case_at_bound", &[("A", &[(1, 1087)])]),
 ];
 
 fn case_dir() -> PathBuf {
@@ -55,29 +69,53 @@ fn stem(path: &Path) -> String {
 #[test]
 fn every_case_routes_as_recorded_or_fails_as_expected() {
     let files = case_files();
-    assert!(files.len() >= 8, "found only {} cases", files.len());
+    assert!(files.len() >= 15, "found only {} cases", files.len());
     let mut misses = Vec::new();
     for path in &files {
         let name = stem(path);
-        let case: toml::Table = std::fs::read_to_string(path).unwrap().parse().unwrap();
-        let cell = case["cell"].as_str().unwrap();
-        let outcome = run_case(path);
-        if let Some(expected) = case.get("expect_error") {
-            let expected = expected.as_str().unwrap();
-            let net = case["expect_error_net"].as_str().unwrap();
+        let Ok(outcome) = catch_unwind(|| run_case(path)) else {
+            misses.push(format!("{name}: panicked"));
+            continue;
+        };
+        if let Some((_, expected)) = NOT_TOML.iter().find(|(case_name, _)| *case_name == name) {
             match outcome {
                 Ok(_) => misses.push(format!("{name}: routed, but should fail")),
                 Err(message) => {
-                    let wanted = [
-                        format!("cell {cell}"),
-                        format!("net {net}"),
-                        expected.to_string(),
-                    ];
+                    let file = format!("{name}.toml: ");
+                    if !message.contains(&file) || !message.contains(expected) {
+                        misses.push(format!("{name}: error {message:?}"));
+                    }
+                }
+            }
+            continue;
+        }
+        let case: toml::Table = std::fs::read_to_string(path).unwrap().parse().unwrap();
+        let cell = case["cell"].as_str().unwrap();
+        if let Some(expected) = case.get("expect_error") {
+            let mut wanted = vec![
+                format!("{name}.toml: "),
+                format!("cell {cell}"),
+                expected.as_str().unwrap().to_string(),
+            ];
+            if let Some(net) = case.get("expect_error_net") {
+                wanted.push(format!("net {}", net.as_str().unwrap()));
+            }
+            match outcome {
+                Ok(_) => misses.push(format!("{name}: routed, but should fail")),
+                Err(message) => {
                     if !wanted.iter().all(|part| message.contains(part.as_str())) {
                         misses.push(format!("{name}: error {message:?}"));
                     }
                 }
             }
+            continue;
+        }
+        let columns = case["columns"].as_integer().unwrap();
+        let tracks = case["tracks"].as_integer().unwrap();
+        if columns > i64::from(MAX_COLUMNS) || tracks > i64::from(MAX_TRACKS) {
+            misses.push(format!(
+                "{name}: {columns} x {tracks} is past the bound but not expected to fail"
+            ));
             continue;
         }
         let Some((_, nets)) = LENGTHS.iter().find(|(case_name, _)| *case_name == name) else {

@@ -143,7 +143,8 @@ pub(crate) fn route(
     let template = builder.rules.template.clone();
 
     // routing grid
-    let mut grid = Grid::new(columns as i32, template.tracks as i32, &template.met1_off_tracks.iter().map(|t| *t as i32).collect::<Vec<_>>());
+    let met1_off_tracks: Vec<i32> = template.met1_off_tracks.iter().map(|t| *t as i32).collect();
+    let mut grid = Grid::new(columns as i32, template.tracks as i32, &met1_off_tracks).map_err(|e| builder.error(e.to_string()))?;
     let last_track = template.tracks - 1;
     for column in 0..columns {
         for track in &template.li1_rail_tracks {
@@ -234,6 +235,17 @@ pub(crate) fn route(
         list.extend(pieces);
         if list.len() >= 2 {
             requests.push(NetRequest { name: net.clone(), terminals: list });
+        }
+    }
+
+    // Each terminal is one piece of li1 (a contact column, a poly pad, a pin strip or a rail),
+    // so a node of it that another net claims is a short. The router would pass such a node
+    // over and reach the terminal elsewhere, so the placement is refused here instead.
+    for request in &requests {
+        for node in request.terminals.iter().flatten() {
+            if let Some(obstacle) = grid.obstacle(*node, &request.name) {
+                return Err(builder.net_error(&request.name, format!("terminal node {node} is {obstacle}")));
+            }
         }
     }
     let routed = oxroute::route(&mut grid, &builder.cell, &requests).map_err(|e| GenError {

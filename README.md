@@ -180,10 +180,10 @@ VGND rail), while the commit itself passed.
 
 | test | what it shows |
 |---|---|
-| `cargo test` | rule file, CDL and source readers, the template against the kit rule values, chaining (a stack, a parallel pair, a cross-coupled pair, 16 devices, and a row at and one past the bound), the router, and the generator on the cases in `tests/cases/gen`: cells that must generate, inputs that must fail, and the listed misses of `tests/cases/gen/misses.txt`, which are run and reported without failing the test (the list is empty now) |
+| `cargo test` | rule file, CDL and source readers, the template against the kit rule values, chaining (a stack, a parallel pair, a cross-coupled pair, 16 devices, and a row at and one past the bound), the router (with a grid at and one past its bound of 1024 columns and 64 tracks, and `oxcade route` on every router case, none of which may panic), and the generator on the cases in `tests/cases/gen`: cells that must generate, inputs that must fail, and the listed misses of `tests/cases/gen/misses.txt`, which are run and reported without failing the test (the list is empty now) |
 | `signoff run signoff/gen_cases.toml --only drc,lvs,abutment,lef` | the generator cases with ox_tap through the drawn checks |
 | `tests/python/test_lef_openroad.py` | OpenROAD reads every committed LEF over the kit's technology LEF with no warning or error from its LEF parser, and finds the site and every macro |
-| `tests/python/test_router.py` | every router case in `tests/cases/router` against a networkx breadth-first search on the same blocked grid |
+| `tests/python/test_router.py` | every router case in `tests/cases/router` against a networkx breadth-first search on the same blocked grid, and every case that must fail on its message and a clean exit |
 | `tests/python/test_mag.py` | Magic reads each `.mag` and writes GDS, and the KLayout XOR with our GDS is empty on diff, tap, poly, licon, li1, mcon, met1 and nwell |
 | `tests/python/test_size_inv_4.py` | the sizing bench against a hand calculation on an ideal-switch stand-in |
 | `tests/python/test_first_sizing.py` | the first-sizing bench's delays and input capacitance against an RC hand calculation on ideal-switch stand-ins of a buffer and a dual-rail pair, the worst-arc pick in both orders, and a wrong output sense, an unsettled output, a missing or garbled measure and a missing simulator, which must fail |
