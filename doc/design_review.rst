@@ -29,8 +29,10 @@ the part is still on ``signoff/pending``, and the steps are those of the plan's 
      - major
      - Each fault's ``build`` regenerates its own cell with ``oxcade gen``, and the generator
        routes the nets of the CDL, so the layout follows the patch.
-     - Not covered yet: no fault is listed before step 4. ``oxcade gen`` already draws every
-       layout from the CDL (``crates/oxcade/tests/gen.rs``).
+     - Partly: ``tests/faults/cut_gate.patch`` changes only the CDL, and in a copy
+       ``oxcade gen ox_dcvsxor2_2`` draws the patched cell, which passes lvs and misses the
+       swing rows. It is listed as a fault once logic can run on the xor (step 4).
+       ``crates/oxcade/tests/gen.rs`` shows that every layout is drawn from the CDL.
    * - 3
      - The hold bench finds no crossing, since the off current is a few pA.
      - major
@@ -41,7 +43,8 @@ the part is still on ``signoff/pending``, and the steps are those of the plan's 
      - One swing deck cannot serve rows per cell.
      - major
      - One deck per cell, ``benches/swing_<short>.sp``.
-     - Not covered yet: the rows are pending with their cells (steps 4, 6 and 8).
+     - ``benches/swing_xor2.sp`` for ox_dcvsxor2_2. The mux2, and2 and ao22 rows are pending
+       with their cells (steps 6 and 8).
    * - 5
      - Pending rows for unbuilt parts turn CI red, because ``signoff`` fails a row under which
        nothing fails.

@@ -26,7 +26,7 @@ before then.
 |---|---|---|---|
 | ox_inv_4 | Y = !A | 2.30 x 5.44 | drawn: drc, abutment, lvs, pex, lef, original and rebuilt pass |
 | ox_buf_8 | X = A | 5.06 x 5.44 | drawn, first sizing: the same checks pass |
-| ox_dcvsxor2_2 | Q = (A & BN) \| (AN & B), QN = (A & B) \| (AN & BN) | 9.66 x 5.44 | drawn, first sizing: the same checks pass |
+| ox_dcvsxor2_2 | Q = (A & BN) \| (AN & B), QN = (A & B) \| (AN & BN) | 9.66 x 5.44 | drawn, first sizing: the same checks pass, and the swing rows at tt and ss |
 | ox_tap | ties the n-well to VPWR and the substrate to VGND | 0.46 x 5.44 | drawn: the same checks pass |
 
 Every logic cell has the pins VPWR, VGND, VPB (n-well) and VNB (substrate). ox_tap has only VPWR
@@ -91,6 +91,52 @@ ox_inv_4 is 9 to 17 percent faster than the kit cell, with edges as fast or fast
 1 percent (its falling edge at tt is 0.7 percent slower), less input capacitance and less energy, at twice the area of the 2.72 um kit row. With A high it leaks
 about 55 times as much, because its pull-up is the standard-threshold pfet_01v8 where the kit
 cell uses a high-threshold device.
+
+## Output swing
+
+A DCVSL cell can lose its outputs' swing or complement in ways that a delay bench never sees,
+such as a weak load that leaves a rail halfway or a rail that floats once its tree lets go.
+`benches/swing_xor2.sp` checks ox_dcvsxor2_2 for this. It drives the cell from ideal sources
+with 10 fF on Q and QN and walks (A, B) through 00 01 00 10 00 11 01 10 01 11 10 11 00, one
+5 ns slot each. That walk makes each of the twelve changes between the four states once, so
+every pair rises and falls alone from every state and both pairs change together in all four
+ways. The two pins of a pair ramp in opposite directions over the same 50 ps. Q and QN are
+read 100 ps before each slot ends, the first slot included.
+
+| figure | what it is |
+|---|---|
+| high_frac | lowest level, over all slots, of the output that A ^ B says is high, over VDD |
+| low_frac | highest level of the output that A ^ B says is low, over VDD |
+| complement | 1 when Q and QN lie on opposite sides of VDD/2 in every slot, else 0 |
+
+The levels are taken against A ^ B rather than against each other, so an output of the wrong
+sense shows in the fractions even while Q and QN stay opposite. A measure that fails is not
+counted, and the deck then stops with exit code 1 before printing any figure. The bounds are the
+locked rows xor2_swing_high, xor2_swing_low and xor2_complement. The drawn cell meets them with
+a wide margin:
+
+| netlist | corner | high_frac | low_frac | complement |
+|---|---|---|---|---|
+| extracted | tt | 1.000000 | 3.4e-7 | 1 |
+| extracted | ss | 0.999999 | 1.6e-6 | 1 |
+| schematic | tt | 1.000000 | 1.6e-7 | 1 |
+| schematic | ss | 1.000000 | 8.9e-7 | 1 |
+
+The fault `tests/faults/cut_gate.patch` moves the gate of MP1, the load of rail R1, from R2 to
+VPWR. R1 then has no pull-up and floats low after the first time a tree pulls it down, so Q
+sticks high (R1 peaked at 0.34 V at tt after that). In a copy with the patch, regenerated with
+`target/release/oxcade gen ox_dcvsxor2_2` and extracted, lvs passes and the bench misses two
+rows:
+
+| netlist | corner | high_frac | low_frac | complement |
+|---|---|---|---|---|
+| extracted | tt | 0.99875 | 0.99998 | 0 |
+| extracted | ss | 0.99863 | 0.99998 | 0 |
+| schematic | tt | 0.99999 | 1.00000 | 0 |
+| schematic | ss | 0.99989 | 1.00000 | 0 |
+
+The fault is meant for the logic check, so it is listed under `[[fault]]` only once the xor has
+its Verilog and Liberty (`plan:fault:cut_gate`).
 
 ## Layout generator
 
@@ -188,6 +234,7 @@ VGND rail), while the commit itself passed.
 | `tests/python/test_mag.py` | Magic reads each `.mag` and writes GDS, and the KLayout XOR with our GDS is empty on diff, tap, poly, licon, li1, mcon, met1 and nwell |
 | `tests/python/test_size_inv_4.py` | the sizing bench against a hand calculation on an ideal-switch stand-in |
 | `tests/python/test_first_sizing.py` | the first-sizing bench's delays and input capacitance against an RC hand calculation on ideal-switch stand-ins of a buffer and a dual-rail pair, the worst-arc pick in both orders, and a wrong output sense, an unsettled output, a missing or garbled measure and a missing simulator, which must fail |
+| `tests/python/test_swing_xor2.py` | the swing deck on behavioural stand-ins of the xor, whose known figures it must give: full swing, a high level at 0.9 VDD, a low level at 0.05 VDD, QN stuck low and the inverted function; a failed measure must fail the run, and the input sources must be complementary 50 ps ramps that make all twelve changes |
 
 ## CI
 
