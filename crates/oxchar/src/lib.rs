@@ -128,24 +128,32 @@ pub fn characterise(spec: &CellSpec, corner: Corner, netlist: &Path, models: &Pa
         return Err(format!("{cell}: no input moves any output"));
     }
 
-    // a job for every side state of every arc
+    // a job for every side state of every arc, shared by the outputs that it moves
     let mut jobs: Vec<Job> = Vec::new();
-    let mut arc_jobs: Vec<Vec<usize>> = Vec::new();
+    let mut arc_jobs: Vec<Vec<(usize, usize)>> = Vec::new();
     for arc in &arcs {
-        let function = &spec.outputs.iter().find(|(o, _)| *o == arc.output).unwrap().1;
         let mut list = Vec::new();
         for state in &arc.states {
             let values = sim::job_values(&spec.groups, arc.group, state);
-            let follows = sim::follows(&spec.groups, function, arc.group, &values).map_err(|e| format!("{cell}: {e}"))?;
-            let job = Job { group: arc.group, values, output: arc.output.clone(), follows };
-            let index = match jobs.iter().position(|j| *j == job) {
+            let job = match jobs.iter().position(|j| j.group == arc.group && j.values == values) {
                 Some(index) => index,
                 None => {
-                    jobs.push(job);
+                    let mut outputs = Vec::new();
+                    for (output, function) in &spec.outputs {
+                        let mut low = values.clone();
+                        low[arc.group] = false;
+                        let before = function.eval(&arcs::pin_levels(&spec.groups, &low)).map_err(|e| format!("{cell}: {e}"))?;
+                        let follows = sim::follows(&spec.groups, function, arc.group, &values).map_err(|e| format!("{cell}: {e}"))?;
+                        if before != follows {
+                            outputs.push((output.clone(), follows));
+                        }
+                    }
+                    jobs.push(Job { group: arc.group, values, outputs });
                     jobs.len() - 1
                 }
             };
-            list.push(index);
+            let output = jobs[job].outputs.iter().position(|(o, _)| *o == arc.output).ok_or_else(|| format!("{cell}: {} does not switch {}", arc.related, arc.output))?;
+            list.push((job, output));
         }
         arc_jobs.push(list);
     }
@@ -167,11 +175,12 @@ pub fn characterise(spec: &CellSpec, corner: Corner, netlist: &Path, models: &Pa
             &spec.groups,
             &spec.groups.iter().enumerate().filter(|(i, _)| *i != job.group).map(|(i, g)| (g.pin.clone(), job.values[i])).collect(),
         );
+        let outputs: Vec<&str> = job.outputs.iter().map(|(o, _)| o.as_str()).collect();
         format!(
-            "cell {cell}, corner {}, {} switching to {}{}, point {} ns and {} fF",
+            "cell {cell}, corner {}, {} switching {}{}, point {} ns and {} fF",
             corner.name,
             group.pin,
-            job.output,
+            outputs.join(" and "),
             if state.is_empty() { String::new() } else { format!(" with {state}") },
             SLEWS[slew] * 1e9,
             LOAD_FACTORS[load] * spec.stated_load() * 1e15
@@ -198,7 +207,7 @@ pub fn characterise(spec: &CellSpec, corner: Corner, netlist: &Path, models: &Pa
     // side states at the stated load, per slew, where an arc has more than one
     let mut first: Vec<(usize, usize, usize)> = Vec::new();
     for list in arc_jobs.iter().filter(|list| list.len() > 1) {
-        for job in list {
+        for (job, _) in list {
             for slew in 0..SLEWS.len() {
                 if !first.contains(&(*job, slew, STATED_LOAD)) {
                     first.push((*job, slew, STATED_LOAD));
@@ -212,8 +221,8 @@ pub fn characterise(spec: &CellSpec, corner: Corner, netlist: &Path, models: &Pa
     }
 
     // the slowest state of each table and slew, swept over the loads
-    let output_edge = |job: usize, rising: bool| -> usize { usize::from(jobs[job].follows != rising) };
-    let mut chosen: Vec<Vec<[usize; 2]>> = Vec::new();
+    let output_edge = |(job, output): (usize, usize), rising: bool| -> usize { usize::from(jobs[job].outputs[output].1 != rising) };
+    let mut chosen: Vec<Vec<[(usize, usize); 2]>> = Vec::new();
     let mut second: Vec<(usize, usize, usize)> = Vec::new();
     for list in &arc_jobs {
         let mut per_slew = Vec::new();
@@ -221,11 +230,14 @@ pub fn characterise(spec: &CellSpec, corner: Corner, netlist: &Path, models: &Pa
             let mut pick = [list[0]; 2];
             if list.len() > 1 {
                 for (side, rising) in [(0, true), (1, false)] {
-                    let delays: Vec<f64> = list.iter().map(|job| results[&(*job, slew, STATED_LOAD)].delay[output_edge(*job, rising)]).collect();
+                    let delays: Vec<f64> = list
+                        .iter()
+                        .map(|(job, output)| results[&(*job, slew, STATED_LOAD)].outputs[*output].delay[output_edge((*job, *output), rising)])
+                        .collect();
                     pick[side] = list[slowest(&delays).unwrap()];
                 }
             }
-            for job in pick {
+            for (job, _) in pick {
                 for load in 0..LOAD_FACTORS.len() {
                     let point = (job, slew, load);
                     if !results.contains_key(&point) && !second.contains(&point) {
@@ -248,27 +260,27 @@ pub fn characterise(spec: &CellSpec, corner: Corner, netlist: &Path, models: &Pa
     let loads: Vec<f64> = LOAD_FACTORS.iter().map(|f| f * spec.stated_load() * 1e12).collect();
     let mut tables = Vec::new();
     for (arc, per_slew) in arcs.iter().zip(&chosen) {
-        let grid = |rising: bool, figure: &dyn Fn(usize, &Edges, usize, usize) -> f64| -> Table {
+        let grid = |rising: bool, figure: &dyn Fn((usize, usize), &Edges, usize, usize) -> f64| -> Table {
             let values = (0..SLEWS.len())
                 .map(|slew| {
-                    let job = per_slew[slew][usize::from(!rising)];
-                    let edge = output_edge(job, rising);
-                    (0..LOAD_FACTORS.len()).map(|load| figure(job, &results[&(job, slew, load)], edge, load)).collect()
+                    let pick = per_slew[slew][usize::from(!rising)];
+                    let edge = output_edge(pick, rising);
+                    (0..LOAD_FACTORS.len()).map(|load| figure(pick, &results[&(pick.0, slew, load)], edge, load)).collect()
                 })
                 .collect();
             Table { slews: slews.clone(), loads: loads.clone(), values }
         };
-        let delay = |_: usize, edges: &Edges, edge: usize, _: usize| edges.delay[edge] * 1e9;
-        let transition = |_: usize, edges: &Edges, edge: usize, _: usize| edges.transition[edge] * 1e9;
-        let energy = |rising: bool| {
-            let (leakage, jobs) = (&leakage, &jobs);
-            move |job: usize, edges: &Edges, edge: usize, load: usize| {
-                let mut after = jobs[job].values.clone();
-                after[jobs[job].group] = edge == 0;
-                let idle = leakage[state_index(&spec.groups, &after)] * vdd * edges.window[edge];
-                let charged = if rising { LOAD_FACTORS[load] * spec.stated_load() * vdd * vdd } else { 0.0 };
-                (edges.supply[edge] * vdd - charged - idle) * 1e12
-            }
+        let delay = |(_, output): (usize, usize), edges: &Edges, edge: usize, _: usize| edges.outputs[output].delay[edge] * 1e9;
+        let transition = |(_, output): (usize, usize), edges: &Edges, edge: usize, _: usize| edges.outputs[output].transition[edge] * 1e9;
+        // the supply's energy over the edge, less the loads it charges and the leakage
+        let energy = |(job, _): (usize, usize), edges: &Edges, edge: usize, load: usize| {
+            let job = &jobs[job];
+            let mut after = job.values.clone();
+            after[job.group] = edge == 0;
+            let idle = leakage[state_index(&spec.groups, &after)] * vdd * edges.window[edge];
+            let rising = job.outputs.iter().filter(|(_, follows)| *follows == (edge == 0)).count() as f64;
+            let charged = rising * LOAD_FACTORS[load] * spec.stated_load() * vdd * vdd;
+            (edges.supply[edge] * vdd - charged - idle) * 1e12
         };
         tables.push(ArcTables {
             arc: arc.clone(),
@@ -276,8 +288,8 @@ pub fn characterise(spec: &CellSpec, corner: Corner, netlist: &Path, models: &Pa
             rise_transition: grid(true, &transition),
             cell_fall: grid(false, &delay),
             fall_transition: grid(false, &transition),
-            rise_power: grid(true, &energy(true)),
-            fall_power: grid(false, &energy(false)),
+            rise_power: grid(true, &energy),
+            fall_power: grid(false, &energy),
         });
     }
 

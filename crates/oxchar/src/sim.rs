@@ -37,22 +37,27 @@ pub const LOAD_PER_DRIVE: f64 = 5e-15;
 const FIRST_EDGE: f64 = 50e-12;
 const SETTLED: f64 = 0.05;
 
-/// One simulation set-up: a group switches up and then down with the others held, and one
-/// output carries the load.
+/// One simulation set-up: a group switches up and then down with the others held. Every
+/// output carries the same load, and those that the group moves are measured.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Job {
     pub group: usize,
     pub values: Vec<bool>,
-    pub output: String,
-    /// whether the output rises when the group rises
-    pub follows: bool,
+    /// the outputs that switch, each with whether it rises when the group rises
+    pub outputs: Vec<(String, bool)>,
 }
 
-/// What one transient gives for the group's rising edge (index 0) and falling edge (1).
+/// One output's delay and transition at the group's rising edge (index 0) and falling edge (1).
 #[derive(Clone, Copy, Debug, Default, PartialEq)]
-pub struct Edges {
+pub struct OutputEdges {
     pub delay: [f64; 2],
     pub transition: [f64; 2],
+}
+
+/// What one transient gives.
+#[derive(Clone, Debug, Default, PartialEq)]
+pub struct Edges {
+    pub outputs: Vec<OutputEdges>,
     /// charge delivered by the supply over each edge's window
     pub supply: [f64; 2],
     /// charge drawn by the pin that rises at each edge: the group's pin, then its complement
@@ -95,7 +100,7 @@ pub fn timing(slew: f64, load: f64, drive: f64) -> Timing {
     let ramp = slew / 0.6;
     let settle = 1e-9 + 50e-12 * (load / 1e-15) / drive;
     let window = ramp + settle;
-    let step = (window / 2000.0).max(0.5e-12);
+    let step = (window / 1000.0).max(0.5e-12);
     Timing { ramp, first: FIRST_EDGE, second: FIRST_EDGE + window, stop: FIRST_EDGE + 2.0 * window, step }
 }
 
@@ -189,33 +194,34 @@ impl Bench<'_> {
             let time = timing(SLEWS[*slew], load, self.drive());
             self.levels(&job.values, Some(job.group), &mut out);
             for (output, _) in self.outputs {
-                let value = if *output == job.output { load } else { 0.0 };
-                let _ = writeln!(out, "alterparam cl_{}={value}", node(output));
+                let _ = writeln!(out, "alterparam cl_{}={load}", node(output));
             }
             let _ = writeln!(out, "alterparam ramp={}\nalterparam t2={}\nreset", ps(time.ramp), ps(time.second));
             let _ = writeln!(out, "tran {} {} 0 {}", ps(time.step), ps(time.stop), ps(time.step));
-            let output = format!("v(out_{})", node(&job.output));
             let group = &self.groups[job.group];
             for edge in 0..2 {
                 let start = if edge == 0 { time.first } else { time.second };
                 let end = if edge == 0 { time.second } else { time.stop - 2.0 * time.step };
-                let rises = job.follows == (edge == 0);
-                let sense = if rises { "rise" } else { "fall" };
-                let (from, to) = if rises { (low, high) } else { (high, low) };
-                let _ = writeln!(
-                    out,
-                    "meas tran d{edge}_{number} trig at={} targ {output} val={half} {sense}=1 td={}",
-                    ps(start + time.ramp / 2.0),
-                    ps(start)
-                );
-                let _ = writeln!(
-                    out,
-                    "meas tran s{edge}_{number} trig {output} val={from} {sense}=1 td={} targ {output} val={to} {sense}=1 td={}",
-                    ps(start),
-                    ps(start)
-                );
+                for (index, (output, follows)) in job.outputs.iter().enumerate() {
+                    let output = format!("v(out_{})", node(output));
+                    let rises = *follows == (edge == 0);
+                    let sense = if rises { "rise" } else { "fall" };
+                    let (from, to) = if rises { (low, high) } else { (high, low) };
+                    let _ = writeln!(
+                        out,
+                        "meas tran d{edge}_{index}_{number} trig at={} targ {output} val={half} {sense}=1 td={}",
+                        ps(start + time.ramp / 2.0),
+                        ps(start)
+                    );
+                    let _ = writeln!(
+                        out,
+                        "meas tran s{edge}_{index}_{number} trig {output} val={from} {sense}=1 td={} targ {output} val={to} {sense}=1 td={}",
+                        ps(start),
+                        ps(start)
+                    );
+                    let _ = writeln!(out, "meas tran l{edge}_{index}_{number} find {output} at={}", ps(end));
+                }
                 let _ = writeln!(out, "meas tran e{edge}_{number} integ i(vsupply) from={} to={}", ps(start), ps(end));
-                let _ = writeln!(out, "meas tran l{edge}_{number} find {output} at={}", ps(end));
                 let rising_pin = if edge == 0 { Some(&group.pin) } else { group.complement.as_ref() };
                 if let Some(pin) = rising_pin {
                     let _ = writeln!(out, "meas tran q{edge}_{number} integ i(vin_{}) from={} to={}", node(pin), ps(start), ps(end));
@@ -293,17 +299,19 @@ pub fn edges(
             }
         };
         let time = timing(SLEWS[*slew], LOAD_FACTORS[*load] * bench.stated_load, bench.stated_load / LOAD_PER_DRIVE);
-        let mut result = Edges::default();
+        let mut result = Edges { outputs: vec![OutputEdges::default(); job.outputs.len()], ..Edges::default() };
         let group = &bench.groups[job.group];
         for edge in 0..2 {
-            let rises = job.follows == (edge == 0);
-            let level = get(format!("l{edge}_{number}"))?;
-            let expected = if rises { vdd } else { 0.0 };
-            if (level - expected).abs() > SETTLED * vdd {
-                return Err(format!("{}: the output settles at {level:.3} V, not {expected} V, before the next edge", here()));
+            for (index, (output, follows)) in job.outputs.iter().enumerate() {
+                let rises = *follows == (edge == 0);
+                let level = get(format!("l{edge}_{index}_{number}"))?;
+                let expected = if rises { vdd } else { 0.0 };
+                if (level - expected).abs() > SETTLED * vdd {
+                    return Err(format!("{}: {output} settles at {level:.3} V, not {expected} V, before the next edge", here()));
+                }
+                result.outputs[index].delay[edge] = get(format!("d{edge}_{index}_{number}"))?;
+                result.outputs[index].transition[edge] = get(format!("s{edge}_{index}_{number}"))?;
             }
-            result.delay[edge] = get(format!("d{edge}_{number}"))?;
-            result.transition[edge] = get(format!("s{edge}_{number}"))?;
             result.supply[edge] = -get(format!("e{edge}_{number}"))?;
             let rising_pin = if edge == 0 { Some(&group.pin) } else { group.complement.as_ref() };
             if rising_pin.is_some() {
