@@ -207,7 +207,7 @@ mod tests {
         let off = values(&[("A", true), ("AN", false), ("B", true), ("BN", false)]);
         assert!(q.eval(&on).unwrap());
         assert!(!q.eval(&off).unwrap());
-        assert_eq!(q.write("!"), "A & BN | AN & B");
+        assert_eq!(q.write("!"), "(A & BN) | (AN & B)");
         assert_eq!(parse("!(A | B)").unwrap().write("~"), "~(A | B)");
         assert_eq!(parse("!A").unwrap().eval(&values(&[("A", false)])), Ok(true));
     }

@@ -373,12 +373,96 @@ mod tests {
         }
     }
 
+    fn inverter() -> (Vec<Group>, Vec<(String, Expr)>, Supplies, Vec<String>) {
+        let groups = vec![Group { pin: "A".into(), complement: None }];
+        let outputs = crate::logic::functions("Y = !A").unwrap();
+        let supplies = Supplies { power: "VPWR".into(), ground: "VGND".into(), nwell: "VPB".into(), substrate: "VNB".into() };
+        let ports = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"].iter().map(|p| p.to_string()).collect();
+        (groups, outputs, supplies, ports)
+    }
+
+    const LOG: &str = "l0_0_0 = 1.0e-4\nd0_0_0 = 3.7e-11\ns0_0_0 = 2.8e-11\ne0_0 = -4.1e-15\nq0_0 = -1.7e-14\nl1_0_0 = 1.7999\nd1_0_0 = 6.7e-11\ns1_0_0 = 5.9e-11\ne1_0 = -5.2e-14\n";
+
+    fn read(log: &str) -> Result<Vec<Edges>, String> {
+        let (groups, outputs, supplies, ports) = inverter();
+        let bench = Bench {
+            cell: "inv",
+            netlist: Path::new("inv.spice"),
+            ports: &ports,
+            groups: &groups,
+            outputs: &outputs,
+            supplies: &supplies,
+            corner: CORNERS[0],
+            stated_load: 20e-15,
+            models: Path::new("models"),
+        };
+        let jobs = [Job { group: 0, values: vec![false], outputs: vec![("Y".into(), false)] }];
+        let describe = |_: &Job, slew: usize, load: usize| format!("cell inv, corner tt, A switching Y, point {slew} {load}");
+        edges(log, &bench, &jobs, &[(0, STATED_SLEW, STATED_LOAD)], &describe)
+    }
+
+    #[test]
+    fn a_whole_log_reads() {
+        let found = read(LOG).unwrap();
+        assert_eq!(found[0].outputs[0].delay, [3.7e-11, 6.7e-11]);
+        assert_eq!(found[0].supply, [4.1e-15, 5.2e-14]);
+        assert_eq!(found[0].input, [Some(1.7e-14), None]);
+    }
+
+    #[test]
+    fn a_missing_garbled_or_cut_log_fails_naming_the_point() {
+        let cut = &LOG[..LOG.len() / 2];
+        for (log, words) in [
+            (LOG.replace("d1_0_0 = 6.7e-11\n", ""), "no result for d1_0_0"),
+            (LOG.replace("s0_0_0 = 2.8e-11", "s0_0_0 = nan"), "no result for s0_0_0"),
+            (LOG.replace("e1_0 = -5.2e-14", "e1_0 = -5.2e-1x4"), "no result for e1_0"),
+            (cut.to_string(), "no result for"),
+            (String::new(), "no result for"),
+        ] {
+            let error = read(&log).unwrap_err();
+            assert!(error.contains("cell inv, corner tt, A switching Y") && error.contains(words), "{error}");
+        }
+    }
+
+    #[test]
+    fn an_output_that_has_not_settled_fails() {
+        let error = read(&LOG.replace("l1_0_0 = 1.7999", "l1_0_0 = 1.5")).unwrap_err();
+        assert!(error.contains("Y settles at 1.500 V"), "{error}");
+    }
+
+    #[test]
+    fn the_deck_holds_one_thread_and_every_measure() {
+        let (groups, outputs, supplies, ports) = inverter();
+        let bench = Bench {
+            cell: "inv",
+            netlist: Path::new("inv.spice"),
+            ports: &ports,
+            groups: &groups,
+            outputs: &outputs,
+            supplies: &supplies,
+            corner: CORNERS[1],
+            stated_load: 20e-15,
+            models: Path::new("models"),
+        };
+        let jobs = [Job { group: 0, values: vec![false], outputs: vec![("Y".into(), false)] }];
+        let deck = bench.deck(&jobs, &[(0, 0, 0), (0, 6, 6)], &[vec![false], vec![true]]).unwrap();
+        assert!(deck.contains("set num_threads=1"));
+        assert!(deck.contains(".lib \"models\" ss"));
+        assert!(deck.contains("vsupply vdd 0 1.6"));
+        assert!(deck.contains("xcell in_a 0 0 vdd vdd out_y inv"));
+        for name in ["leak_1", "d0_0_1", "s1_0_1", "e1_1", "q0_1", "l1_0_0"] {
+            assert!(deck.contains(name), "{name}");
+        }
+        // the rising input of a negative arc makes the output fall
+        assert!(deck.contains("targ v(out_y) val=0.8 fall=1"));
+    }
+
     #[test]
     fn windows_grow_with_the_load_and_the_ramp() {
         let short = timing(10e-12, 2e-15, 4.0);
         let long = timing(1500e-12, 160e-15, 4.0);
         assert!(long.second - long.first > short.second - short.first);
         assert!(long.stop > long.second + 2.5e-9);
-        assert_eq!(short.step, 0.5e-12);
+        assert_eq!(short.step, (short.second - short.first) / 1000.0);
     }
 }
