@@ -13,7 +13,7 @@ OXCADE := target/release/oxcade
 RUST_SOURCES := Cargo.toml Cargo.lock $(shell find crates -name '*.rs' -o -name Cargo.toml)
 CELL_SOURCES := rules/sky130_ox16.toml $(foreach c,$(CELLS),cells/$(c)/$(c).cdl cells/$(c)/$(c).toml)
 
-.PHONY: all gen extract char gen-cases test rust-test python-test signoff signoff-cases views clean
+.PHONY: all gen extract char gen-cases test format rust-test python-test signoff signoff-cases views clean
 CORNERS := tt ss
 LIBRARY_tt := build/lib/oxcade__tt_025C_1v80.lib
 LIBRARY_ss := build/lib/oxcade__ss_100C_1v60.lib
@@ -69,10 +69,13 @@ views: build/.views char
 	cp $(LIBRARY_tt) $(LIBRARY_ss) lib/
 	$(foreach c,$(CELLS),cp build/verilog/$(c).v cells/$(c)/$(c).v;)
 
+format:
+	$(CARGO) fmt --all -- --check
+
 rust-test:
 	$(CARGO) test --release --locked --workspace
 
-python-test: build/.views
+python-test: build/.views build/.extracted
 	OXCADE_ROUTE_CMD="$(OXCADE) route" $(PYTHON) -m pytest -q tests/python
 
 signoff: build/.views char
@@ -83,7 +86,7 @@ signoff: build/.views char
 signoff-cases: build/.views build/.gen_cases
 	signoff run signoff/gen_cases.toml --only drc,lvs,abutment,lef
 
-test: rust-test python-test signoff-cases signoff
+test: format rust-test python-test signoff-cases signoff
 
 clean:
 	rm -rf build target

@@ -29,8 +29,8 @@ struct Views {
 /// A cell name becomes file names and a LEF macro, so it is a plain identifier.
 fn check_name(name: &str) -> Result<(), String> {
     let mut characters = name.chars();
-    let plain = characters.next().map(|c| c.is_ascii_alphabetic()).unwrap_or(false)
-        && characters.all(|c| c.is_ascii_alphanumeric() || c == '_');
+    let plain =
+        characters.next().map(|c| c.is_ascii_alphabetic()).unwrap_or(false) && characters.all(|c| c.is_ascii_alphanumeric() || c == '_');
     if !plain {
         return Err(format!("cell {name}: a cell name is letters, digits and underscores, starting with a letter"));
     }
@@ -153,7 +153,8 @@ fn cell_spec(root: &Path, build_dir: &Path, extracted: &Path, rules: &Rules, nam
     let netlist = extracted.join(format!("{name}.spice"));
     if source.kind == source::CellKind::Tap {
         let ports = vec![template.power.clone(), template.ground.clone()];
-        let spec = CellSpec { name: name.into(), kind: Kind::Tap, area, ports, groups: Vec::new(), outputs: Vec::new(), supplies, drive: 1.0 };
+        let spec =
+            CellSpec { name: name.into(), kind: Kind::Tap, area, ports, groups: Vec::new(), outputs: Vec::new(), supplies, drive: 1.0 };
         return Ok((spec, netlist));
     }
     let ports = subckt_ports(&netlist, name)?;
@@ -195,7 +196,15 @@ fn models() -> Result<PathBuf, String> {
     Ok(path)
 }
 
-fn characterise(root: &Path, build_dir: &Path, extracted: &Path, rules: &Rules, cells: &[String], corner: &str, ngspice: &str) -> Result<(), String> {
+fn characterise(
+    root: &Path,
+    build_dir: &Path,
+    extracted: &Path,
+    rules: &Rules,
+    cells: &[String],
+    corner: &str,
+    ngspice: &str,
+) -> Result<(), String> {
     let corner = oxchar::sim::corner(corner)?;
     let models = models()?;
     for name in cells {
@@ -219,7 +228,10 @@ fn gather(build_dir: &Path, cells: &[String], corner: &str) -> Result<(), String
     for name in cells {
         check_name(name)?;
         let path = build_dir.join("char").join(corner.name).join(name).join(format!("{name}.lib"));
-        groups.push(std::fs::read_to_string(&path).map_err(|e| format!("cell {name}: not characterised at {}: {}: {e}", corner.name, path.display()))?);
+        groups.push(
+            std::fs::read_to_string(&path)
+                .map_err(|e| format!("cell {name}: not characterised at {}: {}: {e}", corner.name, path.display()))?,
+        );
     }
     let command = format!("oxcade lib {} --corner {}", cells.join(" "), corner.name);
     let text = oxchar::liberty::library(corner, &command, &groups);

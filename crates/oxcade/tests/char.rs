@@ -6,14 +6,7 @@ fn project() -> PathBuf {
 }
 
 fn char_run(args: &[&str], out: &Path) -> (bool, String) {
-    let result = Command::new(env!("CARGO_BIN_EXE_oxcade"))
-        .args(args)
-        .arg("--root")
-        .arg(project())
-        .arg("--out")
-        .arg(out)
-        .output()
-        .unwrap();
+    let result = Command::new(env!("CARGO_BIN_EXE_oxcade")).args(args).arg("--root").arg(project()).arg("--out").arg(out).output().unwrap();
     (result.status.success(), String::from_utf8_lossy(&result.stderr).into_owned())
 }
 

@@ -89,7 +89,9 @@ fn stacks_cross_coupled_pairs_and_dcvsl_trees_generate() {
         let outcome = case(cell);
         assert!(outcome.ok, "{cell}: {}", outcome.stderr);
         let lef = std::fs::read_to_string(outcome.out.join("lef").join(format!("{cell}.lef"))).unwrap();
-        let source = std::fs::read_to_string(project().join("tests/cases/gen").join(cell).join("cells").join(cell).join(format!("{cell}.cdl"))).unwrap();
+        let source =
+            std::fs::read_to_string(project().join("tests/cases/gen").join(cell).join("cells").join(cell).join(format!("{cell}.cdl")))
+                .unwrap();
         let ports = source.lines().find(|l| l.starts_with(".SUBCKT")).unwrap().split_whitespace().skip(2).collect::<Vec<_>>();
         for port in ports {
             assert!(lef.contains(&format!("PIN {port}\n")), "{cell}: no pin {port}");

@@ -89,14 +89,9 @@ pub fn arcs(groups: &[Group], outputs: &[(String, Expr)]) -> Result<Vec<Arc>, St
                 };
                 match out.iter_mut().find(|a| a.related == related && a.output == *output && a.positive == positive) {
                     Some(arc) => arc.states.push(state.clone()),
-                    None => out.push(Arc {
-                        related,
-                        output: output.clone(),
-                        positive,
-                        group: index,
-                        states: vec![state.clone()],
-                        when: None,
-                    }),
+                    None => {
+                        out.push(Arc { related, output: output.clone(), positive, group: index, states: vec![state.clone()], when: None })
+                    }
                 }
             }
         }
@@ -104,7 +99,11 @@ pub fn arcs(groups: &[Group], outputs: &[(String, Expr)]) -> Result<Vec<Arc>, St
     for arc in &mut out {
         if groups[arc.group].complement.is_some() && !arc.states.is_empty() && !arc.states[0].is_empty() {
             let terms: Vec<String> = arc.states.iter().map(|state| condition(groups, state)).collect();
-            arc.when = Some(if terms.len() == 1 { terms[0].clone() } else { terms.iter().map(|t| format!("({t})")).collect::<Vec<_>>().join(" | ") });
+            arc.when = Some(if terms.len() == 1 {
+                terms[0].clone()
+            } else {
+                terms.iter().map(|t| format!("({t})")).collect::<Vec<_>>().join(" | ")
+            });
         }
     }
     Ok(out)

@@ -110,7 +110,14 @@ fn state_index(groups: &[Group], values: &[bool]) -> usize {
 }
 
 /// Simulates every arc of a cell on its extracted netlist and builds its tables.
-pub fn characterise(spec: &CellSpec, corner: Corner, netlist: &Path, models: &Path, folder: &Path, ngspice: &str) -> Result<CellResult, String> {
+pub fn characterise(
+    spec: &CellSpec,
+    corner: Corner,
+    netlist: &Path,
+    models: &Path,
+    folder: &Path,
+    ngspice: &str,
+) -> Result<CellResult, String> {
     let cell = &spec.name;
     let vectors = arcs::vectors(&spec.groups);
     let leakage_conditions: Vec<String> = vectors
@@ -152,7 +159,11 @@ pub fn characterise(spec: &CellSpec, corner: Corner, netlist: &Path, models: &Pa
                     jobs.len() - 1
                 }
             };
-            let output = jobs[job].outputs.iter().position(|(o, _)| *o == arc.output).ok_or_else(|| format!("{cell}: {} does not switch {}", arc.related, arc.output))?;
+            let output = jobs[job]
+                .outputs
+                .iter()
+                .position(|(o, _)| *o == arc.output)
+                .ok_or_else(|| format!("{cell}: {} does not switch {}", arc.related, arc.output))?;
             list.push((job, output));
         }
         arc_jobs.push(list);
@@ -193,7 +204,8 @@ pub fn characterise(spec: &CellSpec, corner: Corner, netlist: &Path, models: &Pa
         let states: Vec<Vec<bool>> = if leakage.is_none() { vectors.clone() } else { Vec::new() };
         let deck = bench.deck(&jobs, &points, &states)?;
         pass += 1;
-        let log = sim::run(folder, &format!("{cell}_{pass}"), &deck, ngspice).map_err(|e| format!("cell {cell}, corner {}: {e}", corner.name))?;
+        let log =
+            sim::run(folder, &format!("{cell}_{pass}"), &deck, ngspice).map_err(|e| format!("cell {cell}, corner {}: {e}", corner.name))?;
         if leakage.is_none() {
             leakage = Some(sim::leakage(&log, states.len(), cell)?);
         }
@@ -232,7 +244,9 @@ pub fn characterise(spec: &CellSpec, corner: Corner, netlist: &Path, models: &Pa
                 for (side, rising) in [(0, true), (1, false)] {
                     let delays: Vec<f64> = list
                         .iter()
-                        .map(|(job, output)| results[&(*job, slew, STATED_LOAD)].outputs[*output].delay[output_edge((*job, *output), rising)])
+                        .map(|(job, output)| {
+                            results[&(*job, slew, STATED_LOAD)].outputs[*output].delay[output_edge((*job, *output), rising)]
+                        })
                         .collect();
                     pick[side] = list[slowest(&delays).unwrap()];
                 }

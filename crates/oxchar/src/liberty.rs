@@ -64,7 +64,11 @@ pub fn header(corner: Corner, command: &str) -> String {
         let _ = writeln!(out, "    voltage_map (\"{supply}\", {value:.2});");
     }
     let _ = writeln!(out, "    operating_conditions (\"{}\") {{", corner.library.trim_start_matches("oxcade__"));
-    let _ = writeln!(out, "        process : 1.0;\n        voltage : {vdd:.2};\n        temperature : {:.1};\n        tree_type : \"balanced_tree\";\n    }}", corner.temp);
+    let _ = writeln!(
+        out,
+        "        process : 1.0;\n        voltage : {vdd:.2};\n        temperature : {:.1};\n        tree_type : \"balanced_tree\";\n    }}",
+        corner.temp
+    );
     let _ = writeln!(out, "    default_operating_conditions : \"{}\";", corner.library.trim_start_matches("oxcade__"));
     let placeholder: Vec<String> = (1..=SLEWS.len()).map(|i| i.to_string()).collect();
     let loads: Vec<String> = (1..=LOAD_FACTORS.len()).map(|i| i.to_string()).collect();
@@ -88,10 +92,15 @@ pub fn cell(result: &CellResult) -> Result<String, String> {
     if spec.kind == Kind::Tap {
         let _ = writeln!(out, "        dont_touch : true;\n        dont_use : true;");
     }
-    let leakage: f64 = if result.leakage.is_empty() { 0.0 } else { result.leakage.iter().map(|(_, v)| v).sum::<f64>() / result.leakage.len() as f64 };
+    let leakage: f64 =
+        if result.leakage.is_empty() { 0.0 } else { result.leakage.iter().map(|(_, v)| v).sum::<f64>() / result.leakage.len() as f64 };
     let _ = writeln!(out, "        cell_leakage_power : {};", number(leakage));
     for (when, value) in &result.leakage {
-        let _ = writeln!(out, "        leakage_power () {{\n            value : {};\n            when : \"{when}\";\n        }}", number(*value));
+        let _ = writeln!(
+            out,
+            "        leakage_power () {{\n            value : {};\n            when : \"{when}\";\n        }}",
+            number(*value)
+        );
     }
     let supplies = &spec.supplies;
     let mut pg = vec![
@@ -123,15 +132,24 @@ pub fn cell(result: &CellResult) -> Result<String, String> {
         let _ = writeln!(out, "            direction : \"input\";");
         let _ = writeln!(out, "            capacitance : {};", number(*capacitance));
         let _ = writeln!(out, "            max_transition : {};", number(SLEWS[SLEWS.len() - 1] * 1e9));
-        let _ = writeln!(out, "            related_power_pin : \"{}\";\n            related_ground_pin : \"{}\";", supplies.power, supplies.ground);
+        let _ = writeln!(
+            out,
+            "            related_power_pin : \"{}\";\n            related_ground_pin : \"{}\";",
+            supplies.power, supplies.ground
+        );
         let _ = writeln!(out, "        }}");
     }
     for (output, function) in &spec.outputs {
         let _ = writeln!(out, "        pin (\"{output}\") {{");
         let _ = writeln!(out, "            direction : \"output\";");
         let _ = writeln!(out, "            function : \"{}\";", function.write("!"));
-        let _ = writeln!(out, "            max_capacitance : {};", number(LOAD_FACTORS[LOAD_FACTORS.len() - 1] * spec.stated_load() * 1e12));
-        let _ = writeln!(out, "            related_power_pin : \"{}\";\n            related_ground_pin : \"{}\";", supplies.power, supplies.ground);
+        let _ =
+            writeln!(out, "            max_capacitance : {};", number(LOAD_FACTORS[LOAD_FACTORS.len() - 1] * spec.stated_load() * 1e12));
+        let _ = writeln!(
+            out,
+            "            related_power_pin : \"{}\";\n            related_ground_pin : \"{}\";",
+            supplies.power, supplies.ground
+        );
         for arc in result.arcs.iter().filter(|a| a.arc.output == *output) {
             let _ = writeln!(out, "            internal_power () {{");
             let _ = writeln!(out, "                related_pin : \"{}\";", arc.arc.related);

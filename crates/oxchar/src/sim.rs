@@ -142,17 +142,28 @@ impl Bench<'_> {
             lines.push(format!(
                 "vin_{name} in_{name} 0 PWL(0 {{lo_{name}}} {{t1}} {{lo_{name}}} {{t1+ramp}} {{hi_{name}}} {{t2}} {{hi_{name}}} {{t2+ramp}} {{lo_{name}}})"
             ));
-            nodes.insert(self.ports.iter().find(|p| **p == pin).ok_or_else(|| format!("{}: no port {pin} in the netlist", self.cell))?, format!("in_{name}"));
+            nodes.insert(
+                self.ports.iter().find(|p| **p == pin).ok_or_else(|| format!("{}: no port {pin} in the netlist", self.cell))?,
+                format!("in_{name}"),
+            );
         }
         for (output, _) in self.outputs {
             let name = node(output);
             params.push(format!("cl_{name}=0"));
             lines.push(format!("cload_{name} out_{name} 0 {{cl_{name}}}"));
-            nodes.insert(self.ports.iter().find(|p| *p == output).ok_or_else(|| format!("{}: no port {output} in the netlist", self.cell))?, format!("out_{name}"));
+            nodes.insert(
+                self.ports.iter().find(|p| *p == output).ok_or_else(|| format!("{}: no port {output} in the netlist", self.cell))?,
+                format!("out_{name}"),
+            );
         }
         let mut connections = Vec::new();
         for port in self.ports {
-            connections.push(nodes.get(port.as_str()).cloned().ok_or_else(|| format!("{}: port {port} is neither supply, input nor output", self.cell))?);
+            connections.push(
+                nodes
+                    .get(port.as_str())
+                    .cloned()
+                    .ok_or_else(|| format!("{}: port {port} is neither supply, input nor output", self.cell))?,
+            );
         }
         lines.insert(4, format!(".param {}", params.join(" ")));
         lines.push(format!("xcell {} {}", connections.join(" "), self.cell));

@@ -43,11 +43,7 @@ impl std::error::Error for CdlError {}
 /// SPICE numbers with the usual scale suffixes (1u, 0.15, 2.5e-7, 3meg).
 pub fn parse_number(text: &str) -> Option<f64> {
     let lower = text.to_ascii_lowercase();
-    let split = lower
-        .char_indices()
-        .find(|(_, c)| c.is_ascii_alphabetic() && *c != 'e')
-        .map(|(i, _)| i)
-        .unwrap_or(lower.len());
+    let split = lower.char_indices().find(|(_, c)| c.is_ascii_alphabetic() && *c != 'e').map(|(i, _)| i).unwrap_or(lower.len());
     let (number, suffix) = lower.split_at(split);
     let value: f64 = number.parse().ok()?;
     let scale = match suffix {
@@ -70,11 +66,8 @@ pub fn parse_number(text: &str) -> Option<f64> {
 /// Reads one subcircuit from a CDL or SPICE file. Devices are M or X lines with four
 /// terminals (d g s b), a model name and key=value parameters.
 pub fn read(path: &Path, cell: &str) -> Result<Subckt, CdlError> {
-    let text = std::fs::read_to_string(path).map_err(|e| CdlError {
-        file: path.to_path_buf(),
-        line: 0,
-        message: format!("cannot read: {e}"),
-    })?;
+    let text =
+        std::fs::read_to_string(path).map_err(|e| CdlError { file: path.to_path_buf(), line: 0, message: format!("cannot read: {e}") })?;
     parse(path, &text, cell)
 }
 
@@ -159,8 +152,7 @@ pub fn parse(path: &Path, text: &str, cell: &str) -> Result<Subckt, CdlError> {
         let mut params = BTreeMap::new();
         for word in words[1..].iter().filter(|w| w.contains('=')) {
             let (key, value) = word.split_once('=').unwrap();
-            let parsed = parse_number(value)
-                .ok_or_else(|| error(*number, format!("{} has a garbled value {key}={value}", words[0])))?;
+            let parsed = parse_number(value).ok_or_else(|| error(*number, format!("{} has a garbled value {key}={value}", words[0])))?;
             params.insert(key.to_ascii_lowercase(), parsed);
         }
         if let Some(earlier) = current.devices.iter().find(|d| d.name.eq_ignore_ascii_case(words[0])) {

@@ -1,6 +1,6 @@
 use lef21::{
-    LefCoreClassType, LefDecimal, LefForeign, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass,
-    LefPin, LefPinDirection, LefPinShape, LefPinUse, LefPoint, LefPort, LefShape, LefSite, LefSiteClass, LefSymmetry,
+    LefCoreClassType, LefDecimal, LefForeign, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass, LefPin,
+    LefPinDirection, LefPinShape, LefPinUse, LefPoint, LefPort, LefShape, LefSite, LefSiteClass, LefSymmetry,
 };
 
 use crate::geom::{CellClass, Direction, Layout, PinLayer, Rect, Use};

@@ -148,16 +148,8 @@ pub fn write(rules: &Rules, layout: &Layout) -> Result<String, RulesError> {
             PinLayer::Pwell => rules.magic("pwell")?,
         };
         let r = &pin.label;
-        writeln!(
-            text,
-            "flabel {layer} s {} {} {} {} 0 FreeSans 80 0 0 0 {}",
-            r.x0 / UNIT,
-            r.y0 / UNIT,
-            r.x1 / UNIT,
-            r.y1 / UNIT,
-            pin.name
-        )
-        .unwrap();
+        writeln!(text, "flabel {layer} s {} {} {} {} 0 FreeSans 80 0 0 0 {}", r.x0 / UNIT, r.y0 / UNIT, r.x1 / UNIT, r.y1 / UNIT, pin.name)
+            .unwrap();
         let usage = match pin.usage {
             Use::Signal => "signal",
             Use::Power => "power",

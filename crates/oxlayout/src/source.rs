@@ -113,7 +113,9 @@ pub fn parse(path: &Path, root: &toml::Table) -> Result<Source, SourceError> {
                     let mut tracks = Vec::new();
                     for item in list {
                         match item.as_integer() {
-                            Some(track) if track < 0 => return Err(fail(&key, &format!("track {track} is negative; tracks count from 0 at the bottom"))),
+                            Some(track) if track < 0 => {
+                                return Err(fail(&key, &format!("track {track} is negative; tracks count from 0 at the bottom")))
+                            }
                             Some(track) => tracks.push(track),
                             None => return Err(fail(&key, &format!("{item} is not a whole track number"))),
                         }

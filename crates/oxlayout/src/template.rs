@@ -49,12 +49,7 @@ pub fn check(rules: &Rules) -> Result<(), TemplateError> {
     at_least("ct.2", pitch - mcon, get("ct.2")?, "the gap between vias on neighbouring columns")?;
     at_least("li.3", track - li_width, get("li.3")?, "the gap between li1 wires on neighbouring tracks")?;
     at_least("m1.2", track - m1_width, get("m1.2")?, "the gap between met1 wires on neighbouring tracks")?;
-    at_least(
-        "m1.2",
-        track - landing_y / 2 - m1_width / 2,
-        get("m1.2")?,
-        "the gap from a via landing to a met1 wire on the next track",
-    )?;
+    at_least("m1.2", track - landing_y / 2 - m1_width / 2, get("m1.2")?, "the gap from a via landing to a met1 wire on the next track")?;
     at_least("m1.2", pitch - landing_x, get("m1.2")?, "the gap between via landings on neighbouring columns")?;
 
     // the smallest met1 piece is two landings one track apart
@@ -98,10 +93,8 @@ mod tests {
         let folder = std::env::temp_dir().join(format!("oxlayout-template-{}", std::process::id()));
         std::fs::create_dir_all(&folder).unwrap();
         // one file per edit, because the tests run in parallel and share the folder
-        let name: String = format!("{replace}-{with}")
-            .chars()
-            .map(|c| if c.is_ascii_alphanumeric() || c == '.' || c == '-' { c } else { '_' })
-            .collect();
+        let name: String =
+            format!("{replace}-{with}").chars().map(|c| if c.is_ascii_alphanumeric() || c == '.' || c == '-' { c } else { '_' }).collect();
         let file = folder.join(format!("{name}.toml"));
         std::fs::write(&file, text.replace(replace, with)).unwrap();
         Rules::load(&file).unwrap()

@@ -9,17 +9,7 @@ use toml::{Table, Value};
 
 use crate::{route, Grid, Layer, NetRequest, Node, RoutedNet, MAX_COLUMNS, MAX_TRACKS};
 
-const TOP_KEYS: &[&str] = &[
-    "cell",
-    "columns",
-    "tracks",
-    "met1_off_tracks",
-    "blocked",
-    "owned",
-    "net",
-    "expect_error",
-    "expect_error_net",
-];
+const TOP_KEYS: &[&str] = &["cell", "columns", "tracks", "met1_off_tracks", "blocked", "owned", "net", "expect_error", "expect_error_net"];
 
 /// Reads the case at `path`, routes it and returns the result as JSON. Every
 /// error begins with the file. A file that cannot be read or is not TOML is
@@ -35,20 +25,15 @@ pub fn run_case(path: &Path) -> Result<String, String> {
         None => file.clone(),
     };
     let case = read_case(&table).map_err(|error| format!("{named}: {error}"))?;
-    let mut grid = Grid::new(case.columns, case.tracks, &case.met1_off_tracks)
-        .map_err(|error| format!("{named}: {error}"))?;
+    let mut grid = Grid::new(case.columns, case.tracks, &case.met1_off_tracks).map_err(|error| format!("{named}: {error}"))?;
     for node in &case.blocked {
         grid.block(*node);
     }
     for (net, node) in &case.owned {
         grid.own(*node, net);
     }
-    let routed =
-        route(&mut grid, &case.cell, &case.nets).map_err(|error| format!("{file}: {error}"))?;
-    let output = CaseOutput {
-        cell: &case.cell,
-        nets: routed.iter().map(NetOutput::from).collect(),
-    };
+    let routed = route(&mut grid, &case.cell, &case.nets).map_err(|error| format!("{file}: {error}"))?;
+    let output = CaseOutput { cell: &case.cell, nets: routed.iter().map(NetOutput::from).collect() };
     serde_json::to_string(&output).map_err(|error| format!("{file}: {error}"))
 }
 
@@ -122,10 +107,7 @@ fn parse_toml(text: &str) -> Result<Table, String> {
                 before.iter().filter(|&&byte| byte == b'\n').count() + 1
             })
             .unwrap_or(1);
-        format!(
-            "not valid TOML at line {line}: {}",
-            error.message().trim_end()
-        )
+        format!("not valid TOML at line {line}: {}", error.message().trim_end())
     })
 }
 
@@ -171,10 +153,7 @@ fn read_case(table: &Table) -> Result<Case, String> {
         let net_key = format!("{prefix}.net");
         let net = string(required(entry, "net", &prefix)?, &net_key)?;
         let nodes_key = format!("{prefix}.nodes");
-        for (j, value) in array(required(entry, "nodes", &prefix)?, &nodes_key)?
-            .iter()
-            .enumerate()
-        {
+        for (j, value) in array(required(entry, "nodes", &prefix)?, &nodes_key)?.iter().enumerate() {
             let key = format!("{nodes_key}[{j}]");
             owned.push((net.clone(), on_grid(node(value, &key)?, &key)?));
         }
@@ -189,10 +168,7 @@ fn read_case(table: &Table) -> Result<Case, String> {
         let name = string(required(entry, "name", &prefix)?, &format!("{prefix}.name"))?;
         let terminals_key = format!("{prefix}.terminals");
         let mut terminals = Vec::new();
-        for (j, value) in array(required(entry, "terminals", &prefix)?, &terminals_key)?
-            .iter()
-            .enumerate()
-        {
+        for (j, value) in array(required(entry, "terminals", &prefix)?, &terminals_key)?.iter().enumerate() {
             let terminal_key = format!("{terminals_key}[{j}]");
             let mut nodes = Vec::new();
             for (k, value) in array(value, &terminal_key)?.iter().enumerate() {
@@ -205,15 +181,7 @@ fn read_case(table: &Table) -> Result<Case, String> {
         nets.push(NetRequest { name, terminals });
     }
 
-    Ok(Case {
-        cell,
-        columns,
-        tracks,
-        met1_off_tracks,
-        blocked,
-        owned,
-        nets,
-    })
+    Ok(Case { cell, columns, tracks, met1_off_tracks, blocked, owned, nets })
 }
 
 fn check_keys(table: &Table, allowed: &[&str], prefix: &str) -> Result<(), String> {
@@ -232,9 +200,7 @@ fn dotted(prefix: &str, key: &str) -> String {
 }
 
 fn required<'a>(table: &'a Table, key: &str, prefix: &str) -> Result<&'a Value, String> {
-    table
-        .get(key)
-        .ok_or_else(|| format!("missing key `{}`", dotted(prefix, key)))
+    table.get(key).ok_or_else(|| format!("missing key `{}`", dotted(prefix, key)))
 }
 
 fn optional_array<'a>(table: &'a Table, key: &str) -> Result<&'a [Value], String> {
@@ -249,17 +215,11 @@ fn wrong(key: &str, wanted: &str, value: &Value) -> String {
 }
 
 fn string(value: &Value, key: &str) -> Result<String, String> {
-    value
-        .as_str()
-        .map(str::to_string)
-        .ok_or_else(|| wrong(key, "a string", value))
+    value.as_str().map(str::to_string).ok_or_else(|| wrong(key, "a string", value))
 }
 
 fn array<'a>(value: &'a Value, key: &str) -> Result<&'a [Value], String> {
-    value
-        .as_array()
-        .map(Vec::as_slice)
-        .ok_or_else(|| wrong(key, "an array", value))
+    value.as_array().map(Vec::as_slice).ok_or_else(|| wrong(key, "an array", value))
 }
 
 fn sub_table<'a>(value: &'a Value, key: &str) -> Result<&'a Table, String> {
@@ -267,24 +227,18 @@ fn sub_table<'a>(value: &'a Value, key: &str) -> Result<&'a Table, String> {
 }
 
 fn integer(value: &Value, key: &str) -> Result<i32, String> {
-    let number = value
-        .as_integer()
-        .ok_or_else(|| wrong(key, "an integer", value))?;
+    let number = value.as_integer().ok_or_else(|| wrong(key, "an integer", value))?;
     i32::try_from(number).map_err(|_| format!("key `{key}` = {number} is out of range"))
 }
 
 /// A grid size from 1 up to `bound`.
 fn size(value: &Value, key: &str, bound: i32) -> Result<i32, String> {
-    let number = value
-        .as_integer()
-        .ok_or_else(|| wrong(key, "an integer", value))?;
+    let number = value.as_integer().ok_or_else(|| wrong(key, "an integer", value))?;
     if number < 1 {
         return Err(format!("key `{key}` must be at least 1, found {number}"));
     }
     if number > i64::from(bound) {
-        return Err(format!(
-            "key `{key}` = {number} is over the bound of {bound}"
-        ));
+        return Err(format!("key `{key}` = {number} is over the bound of {bound}"));
     }
     Ok(number as i32)
 }
@@ -292,15 +246,9 @@ fn size(value: &Value, key: &str, bound: i32) -> Result<i32, String> {
 /// A node written as [layer, col, track], layer 0 for li1 and 1 for met1.
 fn node(value: &Value, key: &str) -> Result<Node, String> {
     let wanted = "[layer, col, track]";
-    let items = value
-        .as_array()
-        .filter(|items| items.len() == 3)
-        .ok_or_else(|| format!("key `{key}` must be {wanted}"))?;
-    let layer_number = items[0]
-        .as_integer()
-        .ok_or_else(|| format!("key `{key}` must be {wanted} of integers"))?;
-    let layer = Layer::from_number(layer_number)
-        .ok_or_else(|| format!("key `{key}` has layer {layer_number}, not 0 (li1) or 1 (met1)"))?;
+    let items = value.as_array().filter(|items| items.len() == 3).ok_or_else(|| format!("key `{key}` must be {wanted}"))?;
+    let layer_number = items[0].as_integer().ok_or_else(|| format!("key `{key}` must be {wanted} of integers"))?;
+    let layer = Layer::from_number(layer_number).ok_or_else(|| format!("key `{key}` has layer {layer_number}, not 0 (li1) or 1 (met1)"))?;
     let col = integer(&items[1], key)?;
     let track = integer(&items[2], key)?;
     Ok(Node::new(layer, col, track))
@@ -333,10 +281,7 @@ terminals = [[[0, 0, 0]], [[0, 3, 2]]]
         let garbled = PLAIN.replace("columns = 4", "columns = \"four\"");
         assert!(parse(&garbled).err().unwrap().contains("`columns`"));
         let bad_layer = PLAIN.replace("[[0, 3, 2]]", "[[2, 3, 2]]");
-        assert!(parse(&bad_layer)
-            .err()
-            .unwrap()
-            .contains("`net[0].terminals[1][0]`"));
+        assert!(parse(&bad_layer).err().unwrap().contains("`net[0].terminals[1][0]`"));
         let unknown = format!("colums = 4\n{PLAIN}");
         assert!(parse(&unknown).err().unwrap().contains("`colums`"));
         let off_grid = format!("blocked = [[0, 4, 0]]\n{PLAIN}");
@@ -360,20 +305,12 @@ terminals = [[[0, 0, 0]], [[0, 3, 2]]]
     #[test]
     fn sizes_past_the_bound_name_the_key_and_the_bound() {
         let wide = PLAIN.replace("columns = 4", "columns = 65536");
-        assert_eq!(
-            parse(&wide).err().unwrap(),
-            "key `columns` = 65536 is over the bound of 1024"
-        );
+        assert_eq!(parse(&wide).err().unwrap(), "key `columns` = 65536 is over the bound of 1024");
         let tall = PLAIN.replace("tracks = 3", "tracks = 65");
-        assert_eq!(
-            parse(&tall).err().unwrap(),
-            "key `tracks` = 65 is over the bound of 64"
-        );
+        assert_eq!(parse(&tall).err().unwrap(), "key `tracks` = 65 is over the bound of 64");
         let huge = PLAIN.replace("tracks = 3", "tracks = 9999999999");
         assert!(parse(&huge).err().unwrap().contains("over the bound of 64"));
-        let at_bound = PLAIN
-            .replace("columns = 4", "columns = 1024")
-            .replace("tracks = 3", "tracks = 64");
+        let at_bound = PLAIN.replace("columns = 4", "columns = 1024").replace("tracks = 3", "tracks = 64");
         assert!(parse(&at_bound).is_ok());
     }
 

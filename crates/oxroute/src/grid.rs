@@ -68,20 +68,14 @@ impl fmt::Display for Node {
 /// named by its li1 node. Sites off the grid are returned too; callers skip
 /// them.
 pub fn via_keepout(col: i32, track: i32) -> Vec<Node> {
-    vec![
-        Node::new(Layer::Li1, col, track - 1),
-        Node::new(Layer::Li1, col, track + 1),
-    ]
+    vec![Node::new(Layer::Li1, col, track - 1), Node::new(Layer::Li1, col, track + 1)]
 }
 
 /// The nodes that the li1 and met1 landings of a via at (`col`, `track`)
 /// cover. They become the via's net's own, so other nets keep off them. In
 /// the present geometry each landing stays inside the via's own node.
 pub fn landing_nodes(col: i32, track: i32) -> Vec<Node> {
-    vec![
-        Node::new(Layer::Li1, col, track),
-        Node::new(Layer::Met1, col, track),
-    ]
+    vec![Node::new(Layer::Li1, col, track), Node::new(Layer::Met1, col, track)]
 }
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -134,17 +128,11 @@ impl fmt::Display for GridError {
             GridError::Columns(columns) if columns < 1 => {
                 write!(f, "the grid needs at least one column, got {columns}")
             }
-            GridError::Columns(columns) => write!(
-                f,
-                "the grid has {columns} columns, over the bound of {MAX_COLUMNS}"
-            ),
+            GridError::Columns(columns) => write!(f, "the grid has {columns} columns, over the bound of {MAX_COLUMNS}"),
             GridError::Tracks(tracks) if tracks < 1 => {
                 write!(f, "the grid needs at least one track, got {tracks}")
             }
-            GridError::Tracks(tracks) => write!(
-                f,
-                "the grid has {tracks} tracks, over the bound of {MAX_TRACKS}"
-            ),
+            GridError::Tracks(tracks) => write!(f, "the grid has {tracks} tracks, over the bound of {MAX_TRACKS}"),
             GridError::Met1OffTrack { track, tracks } => {
                 write!(f, "met1 off track {track} is outside 0..{tracks}")
             }
@@ -192,19 +180,9 @@ impl Grid {
         // The bounds keep these products small. They are checked all the same,
         // because a wrapped product would leave every vector short.
         let too_large = GridError::TooLarge { columns, tracks };
-        let sites = (columns as usize)
-            .checked_mul(tracks as usize)
-            .ok_or(too_large.clone())?;
+        let sites = (columns as usize).checked_mul(tracks as usize).ok_or(too_large.clone())?;
         let nodes = sites.checked_mul(2).ok_or(too_large)?;
-        Ok(Grid {
-            columns,
-            tracks,
-            sites,
-            met1_off,
-            claims: vec![Claim::Free; nodes],
-            owners: Vec::new(),
-            via_barred: vec![false; sites],
-        })
+        Ok(Grid { columns, tracks, sites, met1_off, claims: vec![Claim::Free; nodes], owners: Vec::new(), via_barred: vec![false; sites] })
     }
 
     pub fn columns(&self) -> i32 {
@@ -322,11 +300,7 @@ impl Grid {
     }
 
     pub(crate) fn node_at(&self, index: usize) -> Node {
-        let layer = if index < self.sites {
-            Layer::Li1
-        } else {
-            Layer::Met1
-        };
+        let layer = if index < self.sites { Layer::Li1 } else { Layer::Met1 };
         let site = (index % self.sites) as i32;
         Node::new(layer, site / self.tracks, site % self.tracks)
     }
@@ -336,12 +310,7 @@ impl Grid {
     }
 
     fn checked_index(&self, node: Node) -> usize {
-        assert!(
-            self.contains(node),
-            "{node} is off the {} x {} grid",
-            self.columns,
-            self.tracks
-        );
+        assert!(self.contains(node), "{node} is off the {} x {} grid", self.columns, self.tracks);
         self.index(node)
     }
 }
@@ -365,10 +334,7 @@ mod tests {
     fn landing_stays_in_the_via_node() {
         let mut nodes = landing_nodes(2, 7);
         nodes.sort();
-        assert_eq!(
-            nodes,
-            vec![Node::new(Layer::Li1, 2, 7), Node::new(Layer::Met1, 2, 7)]
-        );
+        assert_eq!(nodes, vec![Node::new(Layer::Li1, 2, 7), Node::new(Layer::Met1, 2, 7)]);
     }
 
     #[test]
@@ -377,21 +343,12 @@ mod tests {
         let strip = Node::new(Layer::Li1, 1, 2);
         grid.own(strip, "A");
         assert!(grid.usable(strip, "A"));
-        assert_eq!(
-            grid.obstacle(strip, "B"),
-            Some(Obstacle::TakenBy("A".into()))
-        );
+        assert_eq!(grid.obstacle(strip, "B"), Some(Obstacle::TakenBy("A".into())));
         grid.own(strip, "B");
         assert_eq!(grid.obstacle(strip, "A"), Some(Obstacle::Blocked));
-        assert_eq!(
-            grid.obstacle(Node::new(Layer::Met1, 1, 3), "A"),
-            Some(Obstacle::Absent)
-        );
+        assert_eq!(grid.obstacle(Node::new(Layer::Met1, 1, 3), "A"), Some(Obstacle::Absent));
         assert!(grid.usable(Node::new(Layer::Li1, 1, 3), "A"));
-        assert_eq!(
-            grid.obstacle(Node::new(Layer::Li1, 3, 0), "A"),
-            Some(Obstacle::OffGrid)
-        );
+        assert_eq!(grid.obstacle(Node::new(Layer::Li1, 3, 0), "A"), Some(Obstacle::OffGrid));
     }
 
     #[test]
@@ -401,34 +358,16 @@ mod tests {
         assert_eq!(grid.index(last), grid.node_count() - 1);
 
         for (columns, tracks, message) in [
-            (
-                MAX_COLUMNS + 1,
-                16,
-                "the grid has 1025 columns, over the bound of 1024",
-            ),
-            (
-                6,
-                MAX_TRACKS + 1,
-                "the grid has 65 tracks, over the bound of 64",
-            ),
-            (
-                65536,
-                65536,
-                "the grid has 65536 columns, over the bound of 1024",
-            ),
+            (MAX_COLUMNS + 1, 16, "the grid has 1025 columns, over the bound of 1024"),
+            (6, MAX_TRACKS + 1, "the grid has 65 tracks, over the bound of 64"),
+            (65536, 65536, "the grid has 65536 columns, over the bound of 1024"),
             (0, 4, "the grid needs at least one column, got 0"),
             (4, -3, "the grid needs at least one track, got -3"),
         ] {
             let error = Grid::new(columns, tracks, &[]).unwrap_err();
             assert_eq!(error.to_string(), message);
         }
-        assert_eq!(
-            Grid::new(4, 4, &[4]).unwrap_err(),
-            GridError::Met1OffTrack {
-                track: 4,
-                tracks: 4
-            }
-        );
+        assert_eq!(Grid::new(4, 4, &[4]).unwrap_err(), GridError::Met1OffTrack { track: 4, tracks: 4 });
     }
 
     #[test]

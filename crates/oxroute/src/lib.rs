@@ -7,7 +7,5 @@ pub mod case;
 mod grid;
 mod route;
 
-pub use grid::{
-    landing_nodes, via_keepout, Grid, GridError, Layer, Node, Obstacle, MAX_COLUMNS, MAX_TRACKS,
-};
+pub use grid::{landing_nodes, via_keepout, Grid, GridError, Layer, Node, Obstacle, MAX_COLUMNS, MAX_TRACKS};
 pub use route::{route, Connection, NetRequest, RouteError, RoutedNet};

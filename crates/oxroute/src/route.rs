@@ -69,18 +69,11 @@ impl std::error::Error for RouteError {}
 /// become its own and its vias keep later vias off their neighbouring
 /// tracks. On success the grid holds all of that; on an error it is left as
 /// it was and nothing is returned for the nets already routed.
-pub fn route(
-    grid: &mut Grid,
-    cell: &str,
-    nets: &[NetRequest],
-) -> Result<Vec<RoutedNet>, RouteError> {
+pub fn route(grid: &mut Grid, cell: &str, nets: &[NetRequest]) -> Result<Vec<RoutedNet>, RouteError> {
     let mut work = grid.clone();
     let mut routed = Vec::with_capacity(nets.len());
     for (position, request) in nets.iter().enumerate() {
-        if nets[..position]
-            .iter()
-            .any(|earlier| earlier.name == request.name)
-        {
+        if nets[..position].iter().any(|earlier| earlier.name == request.name) {
             return Err(RouteError {
                 cell: cell.to_string(),
                 net: request.name.clone(),
@@ -94,11 +87,8 @@ pub fn route(
 }
 
 fn route_net(grid: &mut Grid, cell: &str, request: &NetRequest) -> Result<RoutedNet, RouteError> {
-    let fail = |message: String| RouteError {
-        cell: cell.to_string(),
-        net: request.name.clone(),
-        message: format!("cannot be routed: {message}"),
-    };
+    let fail =
+        |message: String| RouteError { cell: cell.to_string(), net: request.name.clone(), message: format!("cannot be routed: {message}") };
     let terminals = &request.terminals;
     if terminals.is_empty() {
         return Err(fail("it has no terminals".to_string()));
@@ -115,18 +105,9 @@ fn route_net(grid: &mut Grid, cell: &str, request: &NetRequest) -> Result<Routed
             match grid.obstacle(node, &request.name) {
                 None => usable.push(node),
                 Some(Obstacle::OffGrid) => {
-                    return Err(fail(format!(
-                        "terminal {number} node {node} is off the {} x {} grid",
-                        grid.columns(),
-                        grid.tracks()
-                    )))
+                    return Err(fail(format!("terminal {number} node {node} is off the {} x {} grid", grid.columns(), grid.tracks())))
                 }
-                Some(Obstacle::Absent) => {
-                    return Err(fail(format!(
-                        "terminal {number} node {node} is {}",
-                        Obstacle::Absent
-                    )))
-                }
+                Some(Obstacle::Absent) => return Err(fail(format!("terminal {number} node {node} is {}", Obstacle::Absent))),
                 Some(obstacle) => passed_over.push(format!("{node} is {obstacle}")),
             }
         }
@@ -151,31 +132,18 @@ fn route_net(grid: &mut Grid, cell: &str, request: &NetRequest) -> Result<Routed
     while !remaining.is_empty() {
         let Some((terminal, path)) = connect(grid, net, &in_tree, &candidates, &remaining) else {
             let numbers: Vec<String> = remaining.iter().map(|k| (k + 1).to_string()).collect();
-            let noun = if numbers.len() == 1 {
-                "terminal"
-            } else {
-                "terminals"
-            };
-            return Err(fail(format!(
-                "{noun} {} of {} unreachable",
-                numbers.join(", "),
-                terminals.len()
-            )));
+            let noun = if numbers.len() == 1 { "terminal" } else { "terminals" };
+            return Err(fail(format!("{noun} {} of {} unreachable", numbers.join(", "), terminals.len())));
         };
-        let path_vias: Vec<(i32, i32)> = path
-            .windows(2)
-            .filter(|pair| pair[0].layer != pair[1].layer)
-            .map(|pair| (pair[0].col, pair[0].track))
-            .collect();
+        let path_vias: Vec<(i32, i32)> =
+            path.windows(2).filter(|pair| pair[0].layer != pair[1].layer).map(|pair| (pair[0].col, pair[0].track)).collect();
         // With unit costs and node obstacles, a shortest path never holds two
         // vias that keep each other out: the two would sit on neighbouring
         // free nodes of both layers, and a single step would have been
         // shorter. A wider keep-out would need the search to track them.
         debug_assert!(path_vias.iter().all(|&(col, track)| {
             let barred = via_keepout(col, track);
-            path_vias
-                .iter()
-                .all(|&(c, t)| !barred.contains(&Node::new(Layer::Li1, c, t)))
+            path_vias.iter().all(|&(c, t)| !barred.contains(&Node::new(Layer::Li1, c, t)))
         }));
         for &(col, track) in &path_vias {
             place_via(grid, net, col, track);
@@ -187,19 +155,10 @@ fn route_net(grid: &mut Grid, cell: &str, request: &NetRequest) -> Result<Routed
             grid.take(node, net);
         }
         remaining.retain(|&k| k != terminal);
-        connections.push(Connection {
-            terminal,
-            length: (path.len() - 1) as u32,
-            path,
-        });
+        connections.push(Connection { terminal, length: (path.len() - 1) as u32, path });
     }
 
-    Ok(RoutedNet {
-        name: request.name.clone(),
-        connections,
-        nodes: tree.into_iter().collect(),
-        vias: vias.into_iter().collect(),
-    })
+    Ok(RoutedNet { name: request.name.clone(), connections, nodes: tree.into_iter().collect(), vias: vias.into_iter().collect() })
 }
 
 /// The message for a terminal whose every candidate was passed over. A long
@@ -231,9 +190,7 @@ fn place_via(grid: &mut Grid, net: usize, col: i32, track: i32) {
 fn via_allowed(grid: &Grid, net: usize, node: Node) -> bool {
     grid.via_site_free(node.col, node.track)
         && grid.usable_by(Node::new(node.layer.other(), node.col, node.track), net)
-        && landing_nodes(node.col, node.track)
-            .into_iter()
-            .all(|landing| grid.contains(landing) && grid.usable_by(landing, net))
+        && landing_nodes(node.col, node.track).into_iter().all(|landing| grid.contains(landing) && grid.usable_by(landing, net))
 }
 
 /// The admissible, consistent lower bound on the cost from every node to the
@@ -275,13 +232,7 @@ type Key = Reverse<(u32, u32, Layer, i32, i32)>;
 /// Finds the nearest remaining terminal and a shortest path to it from the
 /// tree. Among terminals at the same distance the lowest numbered wins, and
 /// among its nodes at that distance the lowest `Node`.
-fn connect(
-    grid: &Grid,
-    net: usize,
-    in_tree: &[bool],
-    terminals: &[Vec<Node>],
-    remaining: &[usize],
-) -> Option<(usize, Vec<Node>)> {
+fn connect(grid: &Grid, net: usize, in_tree: &[bool], terminals: &[Vec<Node>], remaining: &[usize]) -> Option<(usize, Vec<Node>)> {
     let count = grid.node_count();
     let mut target_of: Vec<Option<usize>> = vec![None; count];
     let mut targets = Vec::new();
@@ -371,10 +322,7 @@ mod tests {
     }
 
     fn net(name: &str, terminals: Vec<Vec<Node>>) -> NetRequest {
-        NetRequest {
-            name: name.to_string(),
-            terminals,
-        }
+        NetRequest { name: name.to_string(), terminals }
     }
 
     fn lengths(net: &RoutedNet) -> Vec<u32> {
@@ -416,19 +364,8 @@ mod tests {
         let mut grid = Grid::new(3, 5, &[]).unwrap();
         let routed = route(&mut grid, "t", std::slice::from_ref(&a)).unwrap();
         assert_eq!(routed[0].vias, vec![(1, 2)]);
-        for (col, track, free) in [
-            (1, 1, false),
-            (1, 3, false),
-            (1, 0, true),
-            (1, 4, true),
-            (0, 2, true),
-            (2, 2, true),
-        ] {
-            assert_eq!(
-                grid.via_site_free(col, track),
-                free,
-                "site ({col}, {track})"
-            );
+        for (col, track, free) in [(1, 1, false), (1, 3, false), (1, 0, true), (1, 4, true), (0, 2, true), (2, 2, true)] {
+            assert_eq!(grid.via_site_free(col, track), free, "site ({col}, {track})");
         }
         // B climbs where it stands if it may, else it steps aside first.
         for (track, length) in [(0, 1), (1, 3), (3, 3), (4, 1)] {
@@ -444,10 +381,7 @@ mod tests {
     /// (1, 2) keeps it off (1, 3).
     #[test]
     fn a_net_keeps_its_own_vias_apart() {
-        let a = net(
-            "A",
-            vec![vec![li(1, 2), li(1, 3)], vec![m1(1, 2)], vec![m1(1, 3)]],
-        );
+        let a = net("A", vec![vec![li(1, 2), li(1, 3)], vec![m1(1, 2)], vec![m1(1, 3)]]);
         let routed = route(&mut Grid::new(3, 6, &[]).unwrap(), "t", &[a]).unwrap();
         assert_eq!(lengths(&routed[0]), vec![1, 1]);
         assert_eq!(routed[0].vias, vec![(1, 2)]);
@@ -464,10 +398,7 @@ mod tests {
         }
         // Terminals at equal distance: the lower numbered is connected
         // first, though the search meets terminal 2 first.
-        let request = [net(
-            "A",
-            vec![vec![li(2, 2)], vec![li(4, 2)], vec![li(0, 2)]],
-        )];
+        let request = [net("A", vec![vec![li(2, 2)], vec![li(4, 2)], vec![li(0, 2)]])];
         let routed = route(&mut Grid::new(5, 4, &[]).unwrap(), "t", &request).unwrap();
         let order: Vec<usize> = routed[0].connections.iter().map(|c| c.terminal).collect();
         assert_eq!(order, vec![1, 2]);
@@ -475,21 +406,9 @@ mod tests {
 
     #[test]
     fn nearest_terminal_goes_first_and_touching_costs_nothing() {
-        let request = [net(
-            "A",
-            vec![
-                vec![li(0, 0), li(0, 1)],
-                vec![li(5, 0)],
-                vec![li(2, 1)],
-                vec![li(0, 1), li(0, 2)],
-            ],
-        )];
+        let request = [net("A", vec![vec![li(0, 0), li(0, 1)], vec![li(5, 0)], vec![li(2, 1)], vec![li(0, 1), li(0, 2)]])];
         let routed = route(&mut Grid::new(6, 3, &[]).unwrap(), "t", &request).unwrap();
-        let order: Vec<(usize, u32)> = routed[0]
-            .connections
-            .iter()
-            .map(|c| (c.terminal, c.length))
-            .collect();
+        let order: Vec<(usize, u32)> = routed[0].connections.iter().map(|c| (c.terminal, c.length)).collect();
         assert_eq!(order, vec![(3, 0), (2, 2), (1, 4)]);
         assert_eq!(routed[0].connections[0].path, vec![li(0, 1)]);
     }
@@ -500,24 +419,15 @@ mod tests {
         for node in [li(1, 2), li(3, 2), li(2, 1), li(2, 3), m1(2, 2)] {
             grid.block(node);
         }
-        let nets = [
-            net("A", vec![vec![li(0, 0)], vec![li(4, 0)]]),
-            net("Y", vec![vec![li(0, 4)], vec![li(2, 2)]]),
-        ];
+        let nets = [net("A", vec![vec![li(0, 0)], vec![li(4, 0)]]), net("Y", vec![vec![li(0, 4)], vec![li(2, 2)]])];
         let error = route(&mut grid, "ox_inv_4", &nets).unwrap_err();
         assert_eq!(error.cell, "ox_inv_4");
         assert_eq!(error.net, "Y");
-        assert_eq!(
-            error.to_string(),
-            "cell ox_inv_4: net Y cannot be routed: terminal 2 of 2 unreachable"
-        );
+        assert_eq!(error.to_string(), "cell ox_inv_4: net Y cannot be routed: terminal 2 of 2 unreachable");
         // The failed call left the grid as it was, A's route included.
         assert!(grid.usable(li(1, 0), "Z"));
 
-        let nets = [
-            net("A", vec![vec![li(0, 0)], vec![li(4, 0)]]),
-            net("Y", vec![vec![li(2, 0)], vec![li(4, 4)]]),
-        ];
+        let nets = [net("A", vec![vec![li(0, 0)], vec![li(4, 0)]]), net("Y", vec![vec![li(2, 0)], vec![li(4, 4)]])];
         let error = route(&mut grid, "ox_inv_4", &nets).unwrap_err();
         assert_eq!(error.net, "Y");
         assert!(error.message.contains("is taken by net A"), "{error}");
@@ -530,10 +440,7 @@ mod tests {
         let error = route(&mut grid, "cell_x", &nets).unwrap_err();
         let text = error.to_string();
         assert!(text.starts_with("cell cell_x: net B "), "{text}");
-        assert!(
-            text.contains("terminal 2 node li1 col 4 track 1 is off the 4 x 4 grid"),
-            "{text}"
-        );
+        assert!(text.contains("terminal 2 node li1 col 4 track 1 is off the 4 x 4 grid"), "{text}");
 
         let nets = [net("B", vec![vec![li(0, -1)], vec![li(2, 1)]])];
         assert!(route(&mut grid, "cell_x", &nets).is_err());
@@ -550,23 +457,12 @@ mod tests {
         let mut grid = Grid::new(6, 4, &[]).unwrap();
         grid.block(li(0, 1));
         grid.own(li(2, 0), "C");
-        let a = net(
-            "A",
-            vec![
-                vec![li(0, 1), li(0, 0)],
-                vec![li(2, 0), li(5, 0)],
-                vec![li(3, 3), li(0, 3)],
-            ],
-        );
+        let a = net("A", vec![vec![li(0, 1), li(0, 0)], vec![li(2, 0), li(5, 0)], vec![li(3, 3), li(0, 3)]]);
         let b = net("B", vec![vec![li(1, 3)], vec![li(3, 3)]]);
         let routed = route(&mut grid, "t", &[b, a]).unwrap();
         let a = &routed[1];
         assert_eq!(a.connections[0].path[0], li(0, 0));
-        let ends: Vec<(usize, Node, u32)> = a
-            .connections
-            .iter()
-            .map(|c| (c.terminal, *c.path.last().unwrap(), c.length))
-            .collect();
+        let ends: Vec<(usize, Node, u32)> = a.connections.iter().map(|c| (c.terminal, *c.path.last().unwrap(), c.length)).collect();
         assert_eq!(ends, vec![(2, li(0, 3), 5), (1, li(5, 0), 5)]);
         assert!(!a.nodes.contains(&li(0, 1)));
         assert!(!a.nodes.contains(&li(2, 0)));
@@ -591,12 +487,7 @@ mod tests {
         }
         let a = net("A", vec![vec![li(0, 2)], strip]);
         let error = route(&mut grid, "t", &[a]).unwrap_err();
-        assert!(
-            error
-                .message
-                .ends_with("li1 col 4 track 3 is blocked and 1 more"),
-            "{error}"
-        );
+        assert!(error.message.ends_with("li1 col 4 track 3 is blocked and 1 more"), "{error}");
 
         // An off-grid candidate is a mistake in the request, even beside a
         // free one.
@@ -631,12 +522,7 @@ mod tests {
         let a = net("A", vec![vec![li(0, 1)], vec![li(4, 1)]]);
         let b = net("B", vec![vec![li(2, 0)], vec![li(2, 2)]]);
 
-        let routed = route(
-            &mut Grid::new(5, 3, &[]).unwrap(),
-            "t",
-            &[a.clone(), b.clone()],
-        )
-        .unwrap();
+        let routed = route(&mut Grid::new(5, 3, &[]).unwrap(), "t", &[a.clone(), b.clone()]).unwrap();
         assert_eq!(lengths(&routed[0]), vec![4]);
         assert_eq!(lengths(&routed[1]), vec![4]);
         assert!(routed[0].vias.is_empty());
@@ -663,21 +549,11 @@ mod tests {
         assert_eq!(lengths(&routed[0]), vec![6]);
         let routed = route(&mut build(&[0]), "t", &nets).unwrap();
         assert_eq!(lengths(&routed[0]), vec![8]);
-        assert!(routed[0]
-            .nodes
-            .iter()
-            .all(|n| n.layer == Layer::Li1 || n.track != 0));
+        assert!(routed[0].nodes.iter().all(|n| n.layer == Layer::Li1 || n.track != 0));
     }
 
     /// Plain breadth-first search over the same rules, for comparison.
-    fn breadth_first(
-        blocked: &[Node],
-        off: &[i32],
-        columns: i32,
-        tracks: i32,
-        from: Node,
-        to: Node,
-    ) -> Option<u32> {
+    fn breadth_first(blocked: &[Node], off: &[i32], columns: i32, tracks: i32, from: Node, to: Node) -> Option<u32> {
         let free = |n: Node| {
             (0..columns).contains(&n.col)
                 && (0..tracks).contains(&n.track)
@@ -716,9 +592,7 @@ mod tests {
     fn lengths_match_breadth_first_search_on_scattered_obstacles() {
         let mut state: u64 = 0x5eed;
         let mut draw = |below: u64| {
-            state = state
-                .wrapping_mul(6364136223846793005)
-                .wrapping_add(1442695040888963407);
+            state = state.wrapping_mul(6364136223846793005).wrapping_add(1442695040888963407);
             ((state >> 33) % below) as i32
         };
         let (columns, tracks) = (6, 5);
@@ -746,11 +620,7 @@ mod tests {
             let want = breadth_first(&blocked, &off, columns, tracks, from, to);
             match route(&mut grid, "t", &nets) {
                 Ok(routed) => {
-                    assert_eq!(
-                        Some(routed[0].connections[0].length),
-                        want,
-                        "{from} to {to}"
-                    );
+                    assert_eq!(Some(routed[0].connections[0].length), want, "{from} to {to}");
                     routed_count += 1;
                 }
                 Err(error) => assert_eq!(want, None, "{error}"),
@@ -765,9 +635,7 @@ mod tests {
     fn lengths_match_breadth_first_search_with_blocked_candidates() {
         let mut state: u64 = 0xca4d;
         let mut draw = |below: u64| {
-            state = state
-                .wrapping_mul(6364136223846793005)
-                .wrapping_add(1442695040888963407);
+            state = state.wrapping_mul(6364136223846793005).wrapping_add(1442695040888963407);
             ((state >> 33) % below) as i32
         };
         let (columns, tracks) = (6, 5);
@@ -785,9 +653,7 @@ mod tests {
             }
             let from = li(draw(columns as u64), draw(tracks as u64));
             blocked.retain(|&n| n != from);
-            let candidates: Vec<Node> = (0..3)
-                .map(|_| li(draw(columns as u64), draw(tracks as u64)))
-                .collect();
+            let candidates: Vec<Node> = (0..3).map(|_| li(draw(columns as u64), draw(tracks as u64))).collect();
             let mut grid = Grid::new(columns, tracks, &[]).unwrap();
             for &n in &blocked {
                 grid.block(n);
@@ -810,10 +676,7 @@ mod tests {
             }
         }
         assert!(routed_count > 100, "only {routed_count} of 300 routed");
-        assert!(
-            passed_over > 20,
-            "only {passed_over} routed past a blocked candidate"
-        );
+        assert!(passed_over > 20, "only {passed_over} routed past a blocked candidate");
     }
 
     #[test]

@@ -12,10 +12,7 @@ use serde_json::Value;
 
 /// Cases that are not valid TOML, with the error each must give. Their
 /// expectation cannot be read from the file, so it is kept here.
-const NOT_TOML: &[(&str, &str)] = &[(
-    "case_toml_line",
-    "not valid TOML at line 7: duplicate key `columns`",
-)];
+const NOT_TOML: &[(&str, &str)] = &[("case_toml_line", "not valid TOML at line 7: duplicate key `columns`")];
 
 /// (terminal, length) of each connection of one net, in the order made.
 type NetLengths = (&'static str, &'static [(u64, u64)]);
@@ -24,26 +21,11 @@ type NetLengths = (&'static str, &'static [(u64, u64)]);
 const LENGTHS: &[(&str, &[NetLengths])] = &[
     ("case_plain", &[("A", &[(1, 10)])]),
     ("case_detour", &[("A", &[(1, 15)])]),
-    (
-        "case_order",
-        &[("A", &[(1, 4)]), ("B", &[(1, 6)]), ("C", &[(1, 10)])],
-    ),
+    ("case_order", &[("A", &[(1, 4)]), ("B", &[(1, 6)]), ("C", &[(1, 10)])]),
     ("case_multi", &[("Y", &[(4, 0), (3, 4), (2, 2), (1, 6)])]),
-    (
-        "case_rails",
-        &[
-            ("VGND", &[(1, 3)]),
-            ("VPWR", &[(1, 3)]),
-            ("B", &[(1, 9)]),
-            ("Y", &[(1, 6)]),
-            ("A", &[(1, 7)]),
-        ],
-    ),
+    ("case_rails", &[("VGND", &[(1, 3)]), ("VPWR", &[(1, 3)]), ("B", &[(1, 9)]), ("Y", &[(1, 6)]), ("A", &[(1, 7)])]),
     ("case_gap_open", &[("A", &[(1, 14)])]),
-    (
-        "case_candidates",
-        &[("B", &[(1, 5)]), ("A", &[(2, 4), (1, 7)])],
-    ),
+    ("case_candidates", &[("B", &[(1, 5)]), ("A", &[(2, 4), (1, 7)])]),
     ("case_at_bound", &[("A", &[(1, 1087)])]),
 ];
 
@@ -92,11 +74,7 @@ fn every_case_routes_as_recorded_or_fails_as_expected() {
         let case: toml::Table = std::fs::read_to_string(path).unwrap().parse().unwrap();
         let cell = case["cell"].as_str().unwrap();
         if let Some(expected) = case.get("expect_error") {
-            let mut wanted = vec![
-                format!("{name}.toml: "),
-                format!("cell {cell}"),
-                expected.as_str().unwrap().to_string(),
-            ];
+            let mut wanted = vec![format!("{name}.toml: "), format!("cell {cell}"), expected.as_str().unwrap().to_string()];
             if let Some(net) = case.get("expect_error_net") {
                 wanted.push(format!("net {}", net.as_str().unwrap()));
             }
@@ -113,9 +91,7 @@ fn every_case_routes_as_recorded_or_fails_as_expected() {
         let columns = case["columns"].as_integer().unwrap();
         let tracks = case["tracks"].as_integer().unwrap();
         if columns > i64::from(MAX_COLUMNS) || tracks > i64::from(MAX_TRACKS) {
-            misses.push(format!(
-                "{name}: {columns} x {tracks} is past the bound but not expected to fail"
-            ));
+            misses.push(format!("{name}: {columns} x {tracks} is past the bound but not expected to fail"));
             continue;
         }
         let Some((_, nets)) = LENGTHS.iter().find(|(case_name, _)| *case_name == name) else {
@@ -139,20 +115,12 @@ fn every_case_routes_as_recorded_or_fails_as_expected() {
                     .as_array()
                     .unwrap()
                     .iter()
-                    .map(|c| {
-                        (
-                            c["terminal"].as_u64().unwrap(),
-                            c["length"].as_u64().unwrap(),
-                        )
-                    })
+                    .map(|c| (c["terminal"].as_u64().unwrap(), c["length"].as_u64().unwrap()))
                     .collect();
                 (net["name"].as_str().unwrap().to_string(), connections)
             })
             .collect();
-        let want: Vec<(String, Vec<(u64, u64)>)> = nets
-            .iter()
-            .map(|(net, connections)| (net.to_string(), connections.to_vec()))
-            .collect();
+        let want: Vec<(String, Vec<(u64, u64)>)> = nets.iter().map(|(net, connections)| (net.to_string(), connections.to_vec())).collect();
         if got != want {
             misses.push(format!("{name}: got {got:?}"));
         }

@@ -112,10 +112,7 @@ impl<'a> Reader<'a> {
     }
 
     fn string(&self, key: &str) -> Result<String, RulesError> {
-        self.get(key)?
-            .as_str()
-            .map(str::to_string)
-            .ok_or_else(|| self.error(key, "must be a string"))
+        self.get(key)?.as_str().map(str::to_string).ok_or_else(|| self.error(key, "must be a string"))
     }
 
     fn number(&self, key: &str, value: &Value) -> Result<f64, RulesError> {
@@ -136,7 +133,9 @@ impl<'a> Reader<'a> {
             return Err(self.error(key, format!("must be positive, found {value}")));
         }
         if value > LENGTH_LIMIT_UM {
-            return Err(self.error(key, format!("{value} um is more than the {LENGTH_LIMIT_UM} um that any rule or template length may be")));
+            return Err(
+                self.error(key, format!("{value} um is more than the {LENGTH_LIMIT_UM} um that any rule or template length may be"))
+            );
         }
         to_nm(value).ok_or_else(|| self.error(key, format!("{value} um is off the 5 nm grid")))
     }
@@ -165,11 +164,7 @@ impl<'a> Reader<'a> {
 
 impl Rules {
     pub fn load(path: &Path) -> Result<Rules, RulesError> {
-        let fail = |message: String| RulesError {
-            file: path.to_path_buf(),
-            key: "(file)".into(),
-            message,
-        };
+        let fail = |message: String| RulesError { file: path.to_path_buf(), key: "(file)".into(), message };
         let text = std::fs::read_to_string(path).map_err(|e| fail(format!("cannot read: {e}")))?;
         let root: Value = text.parse().map_err(|e| fail(format!("not valid TOML: {e}")))?;
         Rules::from_value(path, &root)
@@ -205,16 +200,17 @@ impl Rules {
             substrate_pin: reader.string("template.substrate_pin")?,
         };
         if template.tracks > TRACK_LIMIT {
-            return Err(reader.error("template.tracks", format!("{} is more than the {TRACK_LIMIT} tracks a template may have", template.tracks)));
+            return Err(
+                reader.error("template.tracks", format!("{} is more than the {TRACK_LIMIT} tracks a template may have", template.tracks))
+            );
         }
         let last = template.first_track + template.track_pitch * (template.tracks - 1);
         if template.tracks < 2 || last >= template.height {
             return Err(reader.error("template.tracks", "the tracks do not fit in the cell height"));
         }
-        for (key, list) in [
-            ("template.li1_rail_tracks", &template.li1_rail_tracks),
-            ("template.met1_off_tracks", &template.met1_off_tracks),
-        ] {
+        for (key, list) in
+            [("template.li1_rail_tracks", &template.li1_rail_tracks), ("template.met1_off_tracks", &template.met1_off_tracks)]
+        {
             if list.iter().any(|track| *track >= template.tracks) {
                 return Err(reader.error(key, "names a track past the last one"));
             }
@@ -234,9 +230,8 @@ impl Rules {
         for (name, value) in reader.table("layers")? {
             let key = format!("layers.{name}");
             let pair = value.as_array().filter(|pair| pair.len() == 2);
-            let numbers: Option<Vec<i16>> = pair.map(|pair| {
-                pair.iter().filter_map(|x| x.as_integer()).filter_map(|x| i16::try_from(x).ok()).collect()
-            });
+            let numbers: Option<Vec<i16>> =
+                pair.map(|pair| pair.iter().filter_map(|x| x.as_integer()).filter_map(|x| i16::try_from(x).ok()).collect());
             match numbers {
                 Some(numbers) if numbers.len() == 2 => {
                     layers.insert(name.clone(), (numbers[0], numbers[1]));
@@ -268,16 +263,7 @@ impl Rules {
             }
         }
 
-        Ok(Rules {
-            file: path.to_path_buf(),
-            kit,
-            name: reader.string("name")?,
-            template,
-            devices,
-            layers,
-            magic,
-            values,
-        })
+        Ok(Rules { file: path.to_path_buf(), kit, name: reader.string("name")?, template, devices, layers, magic, values })
     }
 
     fn missing(&self, key: String) -> RulesError {

@@ -17,20 +17,12 @@ pub(crate) fn finish(builder: &mut Builder, source: &Source, subckt: &Subckt, wi
     let mut pins = Vec::new();
     for spec in &source.pins {
         let x = template.column_x(spec.column);
-        let strip = Rect::new(
-            x - half_li,
-            template.track_y(spec.first_track) - half_li,
-            x + half_li,
-            template.track_y(spec.last_track) + half_li,
-        );
+        let strip =
+            Rect::new(x - half_li, template.track_y(spec.first_track) - half_li, x + half_li, template.track_y(spec.last_track) + half_li);
         builder.add(Kind::Li1, strip, Some(&spec.name));
         let middle = (spec.first_track + spec.last_track) / 2;
-        let mut shapes: Vec<Rect> = builder
-            .shapes
-            .iter()
-            .filter(|s| s.kind == Kind::Li1 && s.net.as_deref() == Some(spec.name.as_str()))
-            .map(|s| s.rect)
-            .collect();
+        let mut shapes: Vec<Rect> =
+            builder.shapes.iter().filter(|s| s.kind == Kind::Li1 && s.net.as_deref() == Some(spec.name.as_str())).map(|s| s.rect).collect();
         shapes.sort();
         shapes.dedup();
         pins.push(Pin {

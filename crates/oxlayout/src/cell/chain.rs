@@ -112,9 +112,7 @@ fn oriented(device: &Transistor, start: &str) -> Vec<String> {
 }
 
 fn fingers_of(device: &Transistor) -> Vec<Finger> {
-    (0..device.fingers)
-        .map(|_| Finger { device: device.name.clone(), gate: device.gate.clone(), width: device.finger_width })
-        .collect()
+    (0..device.fingers).map(|_| Finger { device: device.name.clone(), gate: device.gate.clone(), width: device.finger_width }).collect()
 }
 
 /// Chains devices in the order given, joining each to the strip before it where they share
@@ -401,7 +399,8 @@ pub(crate) fn placements(builder: &Builder, source: &Source, devices: &[Transist
     }
     for pin in source.pins.iter().filter(|p| !p.placed) {
         if pin.column >= COLUMN_LIMIT {
-            return Err(builder.net_error(&pin.name, format!("the pin's column {} is past the {COLUMN_LIMIT} columns the generator draws", pin.column)));
+            return Err(builder
+                .net_error(&pin.name, format!("the pin's column {} is past the {COLUMN_LIMIT} columns the generator draws", pin.column)));
         }
     }
     let n_devices = row_devices(builder, devices, Row::N, &source.n_row)?;
@@ -632,11 +631,7 @@ mod tests {
 
     #[test]
     fn a_stack_leaves_its_inner_nodes_uncontacted() {
-        let stack = [
-            transistor("MA", "Y", "A", "M1", 1),
-            transistor("MB", "M1", "B", "M2", 1),
-            transistor("MC", "M2", "C", "VGND", 1),
-        ];
+        let stack = [transistor("MA", "Y", "A", "M1", 1), transistor("MB", "M1", "B", "M2", 1), transistor("MC", "M2", "C", "VGND", 1)];
         let placement = &place_row(&stack).unwrap()[0];
         let strip = &placement.n_strips[0];
         let inner: Vec<bool> = strip.contacted.clone();

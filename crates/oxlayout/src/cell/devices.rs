@@ -66,7 +66,11 @@ pub(crate) fn transistors(builder: &Builder, subckt: &Subckt) -> Result<Vec<Tran
         let param = |key: &str| device.params.get(key).copied();
         let length = length_nm("l", param("l").ok_or_else(|| fail("has no l".into()))?).map_err(fail)?;
         if length != rules.devices.length {
-            return Err(fail(format!("l is {} um, the template draws only {} um", length as f64 / 1000.0, rules.devices.length as f64 / 1000.0)));
+            return Err(fail(format!(
+                "l is {} um, the template draws only {} um",
+                length as f64 / 1000.0,
+                rules.devices.length as f64 / 1000.0
+            )));
         }
         if let Some(m) = param("m").or(param("mult")) {
             if m != 1.0 {

@@ -40,9 +40,8 @@ pub(crate) struct Drawn {
 fn span(builder: &Builder, limits: &RowLimits, row: Row, finger: &Finger) -> Result<(i64, i64), GenError> {
     let template = &builder.rules.template;
     let margin = limits.half_cut + limits.diff_end_enclosure;
-    let fits = |low: i64, high: i64| {
-        (0..template.tracks).any(|t| template.track_y(t) - margin >= low && template.track_y(t) + margin <= high)
-    };
+    let fits =
+        |low: i64, high: i64| (0..template.tracks).any(|t| template.track_y(t) - margin >= low && template.track_y(t) + margin <= high);
     let (n_top, p_bottom) = (limits.n_top, limits.p_bottom);
     let (mut low, mut high) = match row {
         Row::N => (n_top - finger.width, n_top),
@@ -89,12 +88,8 @@ pub(crate) fn draw(builder: &mut Builder, limits: &RowLimits, placement: &Placem
             for (index, finger) in strip.fingers.iter().enumerate() {
                 let column = strip.first_column + index as i64;
                 let (low, high) = span(builder, limits, row, finger)?;
-                let diff = Rect::new(
-                    template.column_x(column) - limits.overhang,
-                    low,
-                    template.column_x(column + 1) + limits.overhang,
-                    high,
-                );
+                let diff =
+                    Rect::new(template.column_x(column) - limits.overhang, low, template.column_x(column + 1) + limits.overhang, high);
                 builder.add(if row == Row::N { Kind::Ndiff } else { Kind::Pdiff }, diff, None);
                 diffusion.push((row, diff));
                 let x = template.column_x(column) + pitch / 2;
@@ -108,11 +103,8 @@ pub(crate) fn draw(builder: &mut Builder, limits: &RowLimits, placement: &Placem
                     continue;
                 }
                 let column = strip.first_column + index as i64;
-                let touching: Vec<&Finger> = [index.checked_sub(1), Some(index)]
-                    .into_iter()
-                    .flatten()
-                    .filter_map(|i| strip.fingers.get(i))
-                    .collect();
+                let touching: Vec<&Finger> =
+                    [index.checked_sub(1), Some(index)].into_iter().flatten().filter_map(|i| strip.fingers.get(i)).collect();
                 let mut low = i64::MIN;
                 let mut high = i64::MAX;
                 for finger in &touching {
@@ -127,10 +119,8 @@ pub(crate) fn draw(builder: &mut Builder, limits: &RowLimits, placement: &Placem
                     })
                     .collect();
                 let (Some(first), Some(last)) = (tracks.first(), tracks.last()) else {
-                    return Err(builder.error(format!(
-                        "device {}: the diffusion at column {column} takes no contact on a track",
-                        touching[0].device
-                    )));
+                    return Err(builder
+                        .error(format!("device {}: the diffusion at column {column} takes no contact on a track", touching[0].device)));
                 };
                 let x = template.column_x(column);
                 let cut_kind = if row == Row::N { Kind::Ndiffc } else { Kind::Pdiffc };

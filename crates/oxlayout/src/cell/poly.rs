@@ -87,7 +87,8 @@ pub(crate) fn clusters(gates: &[Gate], pitch: i64, merge: bool) -> Vec<Cluster> 
                 if ga.net != gb.net {
                     continue;
                 }
-                let neighbours = ga.row == gb.row && (ga.x - gb.x).abs() == pitch && ga.channel.y0 == gb.channel.y0 && ga.channel.y1 == gb.channel.y1;
+                let neighbours =
+                    ga.row == gb.row && (ga.x - gb.x).abs() == pitch && ga.channel.y0 == gb.channel.y0 && ga.channel.y1 == gb.channel.y1;
                 let stacked = ga.row != gb.row && ga.x == gb.x;
                 if neighbours || stacked {
                     group.join(a, b);
@@ -177,12 +178,7 @@ impl Field<'_> {
                     }
                 }
                 let pad = pad(*x);
-                let bar = Rect::new(
-                    pad.x0.min(low_x - limits.half_gate),
-                    pad.y0,
-                    pad.x1.max(high_x + limits.half_gate),
-                    pad.y1,
-                );
+                let bar = Rect::new(pad.x0.min(low_x - limits.half_gate), pad.y0, pad.x1.max(high_x + limits.half_gate), pad.y1);
                 let mut poly = vec![bar];
                 for gate in &members {
                     if bar.y0 >= gate.poly.y1 {
@@ -196,7 +192,8 @@ impl Field<'_> {
                 let npc = Rect::centred(*x, y, limits.half_cut + limits.npc_enclosure, limits.half_cut + limits.npc_enclosure);
                 let offset = *x - self.first_column;
                 let column = offset.div_euclid(self.pitch);
-                let nodes = if offset.rem_euclid(self.pitch) == 0 { vec![(column, track)] } else { vec![(column, track), (column + 1, track)] };
+                let nodes =
+                    if offset.rem_euclid(self.pitch) == 0 { vec![(column, track)] } else { vec![(column, track), (column + 1, track)] };
                 let site = Site { track, x: *x, poly, cut, li, npc, nodes, rank: (region, reach, *position_rank) };
                 if self.fits(&site, cluster) {
                     out.push(site);
@@ -219,7 +216,11 @@ impl Field<'_> {
                 if cluster.gates.contains(&index) {
                     continue;
                 }
-                let clear = if gate.net == cluster.net { joined_or_apart(rect, &gate.poly, limits.poly_gap) } else { apart(rect, &gate.poly, limits.poly_gap) };
+                let clear = if gate.net == cluster.net {
+                    joined_or_apart(rect, &gate.poly, limits.poly_gap)
+                } else {
+                    apart(rect, &gate.poly, limits.poly_gap)
+                };
                 if !clear {
                     return false;
                 }
@@ -274,12 +275,7 @@ fn compatible(a: &Site, b: &Site, same_net: bool, limits: &RowLimits, cut_gap: i
 
 /// Picks a site for every cluster so that no two clash, by depth-first search with the
 /// most constrained cluster first. Gives the chosen site of each cluster.
-pub(crate) fn search(
-    builder: &Builder,
-    field: &Field,
-    clusters: &[Cluster],
-    options: &[Vec<Site>],
-) -> Result<Vec<usize>, GenError> {
+pub(crate) fn search(builder: &Builder, field: &Field, clusters: &[Cluster], options: &[Vec<Site>]) -> Result<Vec<usize>, GenError> {
     for (cluster, sites) in clusters.iter().zip(options) {
         if sites.is_empty() {
             let gate = &field.gates[cluster.gates[0]];

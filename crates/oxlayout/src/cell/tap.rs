@@ -11,10 +11,7 @@ pub(crate) fn draw(builder: &mut Builder, subckt: &Subckt, command: &str) -> Res
     let expected: BTreeSet<&str> = [template.power.as_str(), template.ground.as_str()].into();
     let ports: BTreeSet<&str> = subckt.ports.iter().map(String::as_str).collect();
     if ports != expected || !subckt.devices.is_empty() {
-        return Err(builder.error(format!(
-            "a tap has exactly the ports {} and {} and no devices",
-            template.ground, template.power
-        )));
+        return Err(builder.error(format!("a tap has exactly the ports {} and {} and no devices", template.ground, template.power)));
     }
 
     let width = template.site_width;
@@ -60,10 +57,8 @@ pub(crate) fn draw(builder: &mut Builder, subckt: &Subckt, command: &str) -> Res
         n_first -= 1;
     }
 
-    let taps = [
-        (Kind::Ptap, Kind::Ptapc, Kind::Psdm, &template.ground, p_first),
-        (Kind::Ntap, Kind::Ntapc, Kind::Nsdm, &template.power, n_first),
-    ];
+    let taps =
+        [(Kind::Ptap, Kind::Ptapc, Kind::Psdm, &template.ground, p_first), (Kind::Ntap, Kind::Ntapc, Kind::Nsdm, &template.power, n_first)];
     for (tap_kind, cut_kind, implant, net, first) in taps {
         let tracks = [first, first + 1];
         let (low, high) = cuts(first);
@@ -96,12 +91,7 @@ pub(crate) fn draw(builder: &mut Builder, subckt: &Subckt, command: &str) -> Res
         }
     }
 
-    let obstructions = builder
-        .shapes
-        .iter()
-        .filter(|shape| shape.kind == Kind::Li1)
-        .map(|shape| (PinLayer::Li1, shape.rect))
-        .collect();
+    let obstructions = builder.shapes.iter().filter(|shape| shape.kind == Kind::Li1).map(|shape| (PinLayer::Li1, shape.rect)).collect();
     Ok(Layout {
         name: builder.cell.clone(),
         class: CellClass::WellTap,

@@ -70,7 +70,8 @@ pub(crate) fn reserved(builder: &Builder, source: &Source, contact_columns: &[Co
         for track in pin.first_track..=pin.last_track {
             nodes.entry((pin.column, track)).or_insert_with(|| pin.name.clone());
         }
-        let strip = Rect::new(x - half_li, template.track_y(pin.first_track) - half_li, x + half_li, template.track_y(pin.last_track) + half_li);
+        let strip =
+            Rect::new(x - half_li, template.track_y(pin.first_track) - half_li, x + half_li, template.track_y(pin.last_track) + half_li);
         li.push((pin.name.clone(), strip));
     }
     Ok(Reserved { nodes, li })
@@ -188,10 +189,9 @@ pub(crate) fn route(
         let nodes: Vec<Node> = (pin.first_track..=pin.last_track).map(|t| li1_node(pin.column, t)).collect();
         for node in &nodes {
             if let Some(oxroute::Obstacle::TakenBy(other)) = grid.obstacle(*node, &pin.name) {
-                return Err(builder.net_error(
-                    &pin.name,
-                    format!("the pin at column {} track {} overlaps net {other}", node.col, node.track),
-                ));
+                return Err(
+                    builder.net_error(&pin.name, format!("the pin at column {} track {} overlaps net {other}", node.col, node.track))
+                );
             }
             grid.own(*node, &pin.name);
         }
