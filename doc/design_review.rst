@@ -2,8 +2,9 @@ Design review findings
 ======================
 
 The findings below come from the design review of the plan, made before any design work, and
-from a second reading of the plan and the specification, which added one case. Rows G1 to G4
-are cases that probes of the generator and a trial block found later. This table keeps each
+from a second reading of the plan and the specification, which added one case. Rows G1 to G5
+are cases that probes of the generator, a trial block and the characterisation probe found
+later. This table keeps each
 finding with what we did about it and which test or run covers it now. "Not covered yet" means
 the part is still on ``signoff/pending``, and the steps are those of the plan's order of work.
 
@@ -160,3 +161,14 @@ the part is still on ``signoff/pending``, and the steps are those of the plan's 
      - The LEF writer puts a space before every semicolon that lef21 glues to its statement.
      - ``tests/python/test_lef_openroad.py`` reads every committed LEF with OpenROAD and fails
        on any line from its LEF parser other than the read notices.
+   * - G5
+     - A side state chosen once, at the stated point, can lose at one end of the slew axis. In
+       ox_dcvsao22_2 one state holds the falling rail longest at slow ramps while another adds
+       charge to the other rail at fast ones, so a table swept in the state chosen at 50 ps
+       fails ``signoff``'s re-simulation at the other end.
+     - major
+     - The characteriser picks the slowest side state for every input slew at the stated load,
+       separately for the rising and the falling table, and sweeps the loads in that state.
+     - The picker's test with the slowest value first, last and in the middle
+       (``crates/oxchar/src/lib.rs``). No drawn cell has an arc with more than one side state
+       yet, so the tables of ox_dcvsao22_2 will be the first to exercise it (step 8).

@@ -135,8 +135,67 @@ rows:
 | schematic | tt | 0.99999 | 1.00000 | 0 |
 | schematic | ss | 0.99989 | 1.00000 | 0 |
 
-The fault is meant for the logic check, so it is listed under `[[fault]]` only once the xor has
-its Verilog and Liberty (`plan:fault:cut_gate`).
+The fault is listed under `[[fault]]` for the logic check, which simulates the patched cell
+against its Verilog and Liberty function and fails it. The build of the fault copy regenerates and
+extracts only that cell, with the `target/release/oxcade` that the copy already holds.
+
+## Characterisation
+
+`oxcade char <cell> --corner tt|ss` characterises the netlist that `signoff extract` writes to
+`build/extracted/<cell>.spice`, with the kit's combined models, in one ngspice process with one
+thread in `build/char/<corner>/<cell>/`. The process loads the models once and loops over the
+points with `alterparam` and `reset`. `oxcade lib` gathers the cells of a corner into
+`build/lib/oxcade__tt_025C_1v80.lib` or `build/lib/oxcade__ss_100C_1v60.lib`, and at tt `oxcade char`
+also writes the Verilog model `build/verilog/<cell>.v`. `make views` copies these to `lib/` and
+to each cell's folder, where they are committed, and `signoff`'s rebuilt check compares them with
+the ones just built.
+
+The arcs come from the function in the generator source and its `pairs` (the dual-rail inputs).
+A group of inputs (a pin, or a pin with its complement) is switched while the others are held in
+each legal state. An output that follows the group's first pin makes a positive arc of that pin,
+and one that opposes it a positive arc of the complement where there is one, else a negative arc
+of the pin. The xor therefore has eight positive arcs, each with a `when` (A to Q when BN, AN to Q
+when B, and so on). Where an arc has several side states, the slowest at the stated load is found
+for every input slew, separately for the rising and the falling table, and the loads are swept
+in that state. No drawn cell has such an arc yet.
+
+| item | value |
+|---|---|
+| input | a straight ramp, both pins of a pair switching together in opposite directions |
+| delay, slew | 50 percent, 20 to 80 percent |
+| input slews (ns) | 0.01, 0.025, 0.05, 0.1, 0.25, 0.6, 1.5 (`max_transition`) |
+| loads | 0.1, 0.25, 0.5, 1, 2, 4 and 8 times 5 fF per drive unit (the last is `max_capacitance`) |
+| time step | at most the window over 1000, where a window is the ramp plus 1 ns plus 50 ps per fF of load per drive unit |
+| other outputs | carry the same load, and are measured in the same transient |
+| internal energy | from the supply over each edge's window, less the C VDD^2 of each load it charges and the leakage of the state |
+| capacitance | the largest charge a pin draws on its rising edge at the stated point, over VDD |
+| leakage | the supply current at each legal input state |
+
+A point whose measure is missing or garbled, or whose output has not settled within 5 percent of
+its rail before the next edge, stops the run with an error that names the cell, corner, switching
+group, outputs and point. Loading both outputs of the xor together moved its tables by at most
+1.3 percent against a run that loaded only the measured output, and halved the run.
+
+The Verilog models keep their supply ports under `USE_POWER_PINS`, as the kit's do, and carry a
+`specify` path for every arc whose delays are the tt tables' values at the stated load and slew.
+
+| cell (stated load) | corner | worst arc (ps) | C per input (fF) | leakage (nW) |
+|---|---|---|---|---|
+| ox_inv_4 (20 fF) | tt | 67.3 (A falling, Y rising) | A 9.35 | 0.66 |
+| ox_inv_4 | ss | 80.6 | | |
+| ox_buf_8 (40 fF) | tt | 112.8 (A falling) | A 6.98 | 1.96 |
+| ox_buf_8 | ss | 146.3 | | |
+| ox_dcvsxor2_2 (10 fF) | tt | 251.0 (B falling with AN high, Q falling) | A 5.62, AN 5.54, B 3.35, BN 3.14 | 1.04 |
+| ox_dcvsxor2_2 | ss | 368.4 | | |
+
+These are the committed Liberty's values, from the run of the commit "Characterisation in the
+build ...". ox_inv_4's stated delays agree with `benches/size_inv_4.py --extracted` within 0.01 ps,
+and its capacitance, leakage and energy within 2 percent, which a test checks. ox_dcvsxor2_2 is far
+slower drawn than on paper: the same characteriser run on its CDL gives a worst arc of 127.7 ps
+and output slews of 26 ps falling and 104 ps rising, against 251.0, 42 and 150 ps extracted. Its
+rails R1 and R2 cross the 9.66 um cell and reach the trees, loads and inverters through about
+600 ohm each, and its feet reach VGND through about 225 ohm. Its layout, and not only its widths,
+must change to meet a target near 150 ps, which `plan:size:loop` records.
 
 ## Layout generator
 
