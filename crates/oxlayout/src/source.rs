@@ -23,6 +23,24 @@ pub struct PinSpec {
     pub placed: bool,
 }
 
+/// Devices whose finger widths are the sizing scale times one ratio.
+#[derive(Clone, Debug, PartialEq)]
+pub struct SizingGroup {
+    pub devices: Vec<String>,
+    pub ratio: f64,
+}
+
+/// The delay target of a cell and how its widths scale to meet it.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Sizing {
+    pub target_ps: f64,
+    pub reason: String,
+    pub load_ff: f64,
+    pub slew_ps: f64,
+    pub max_input_ff: BTreeMap<String, f64>,
+    pub groups: Vec<SizingGroup>,
+}
+
 /// A cell's generator source: what the CDL does not say about the layout.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Source {
@@ -38,6 +56,7 @@ pub struct Source {
     pub route: Option<Vec<String>>,
     /// dual-rail inputs: a pin and its complement, which switch together
     pub pairs: Vec<(String, String)>,
+    pub sizing: Option<Sizing>,
 }
 
 #[derive(Clone, Debug, PartialEq)]
@@ -186,6 +205,11 @@ pub fn parse(path: &Path, root: &toml::Table) -> Result<Source, SourceError> {
         }
     }
 
+    let sizing = match root.get("sizing") {
+        None => None,
+        Some(value) => Some(sizing(value).map_err(|(key, message)| fail(&key, &message))?),
+    };
+
     Ok(Source {
         file: path.to_path_buf(),
         cell: cell.to_string(),
@@ -198,6 +222,66 @@ pub fn parse(path: &Path, root: &toml::Table) -> Result<Source, SourceError> {
         poly_contacts,
         route,
         pairs,
+        sizing,
+    })
+}
+
+fn positive(table: &toml::Table, key: &str) -> Result<f64, (String, String)> {
+    let value = table.get(key).ok_or_else(|| (format!("sizing.{key}"), "missing".to_string()))?;
+    let number = value.as_float().or_else(|| value.as_integer().map(|x| x as f64));
+    match number {
+        Some(x) if x.is_finite() && x > 0.0 => Ok(x),
+        _ => Err((format!("sizing.{key}"), "must be a positive number".to_string())),
+    }
+}
+
+fn sizing(value: &Value) -> Result<Sizing, (String, String)> {
+    let table = value.as_table().ok_or_else(|| ("sizing".to_string(), "must be a table".to_string()))?;
+    for key in table.keys() {
+        if !["target_ps", "reason", "load_ff", "slew_ps", "max_input_ff", "groups"].contains(&key.as_str()) {
+            return Err((format!("sizing.{key}"), "unknown key".to_string()));
+        }
+    }
+    let reason = match table.get("reason").and_then(Value::as_str) {
+        Some(text) if !text.trim().is_empty() => text.to_string(),
+        _ => return Err(("sizing.reason".to_string(), "every target needs its reason".to_string())),
+    };
+    let mut max_input_ff = BTreeMap::new();
+    if let Some(limits) = table.get("max_input_ff") {
+        let limits = limits.as_table().ok_or_else(|| ("sizing.max_input_ff".to_string(), "must be a table of pins".to_string()))?;
+        for pin in limits.keys() {
+            max_input_ff.insert(
+                pin.clone(),
+                positive(limits, pin).map_err(|_| (format!("sizing.max_input_ff.{pin}"), "must be a positive number".to_string()))?,
+            );
+        }
+    }
+    let list = table
+        .get("groups")
+        .and_then(Value::as_array)
+        .ok_or_else(|| ("sizing.groups".to_string(), "must be a list of { devices, ratio }".to_string()))?;
+    let mut groups = Vec::new();
+    for (index, item) in list.iter().enumerate() {
+        let key = format!("sizing.groups[{index}]");
+        let item = item.as_table().ok_or_else(|| (key.clone(), "must be { devices, ratio }".to_string()))?;
+        let devices = item
+            .get("devices")
+            .and_then(names)
+            .filter(|d| !d.is_empty())
+            .ok_or_else(|| (format!("{key}.devices"), "must be a list of device names".to_string()))?;
+        let ratio = positive(item, "ratio").map_err(|_| (format!("{key}.ratio"), "must be a positive number".to_string()))?;
+        groups.push(SizingGroup { devices, ratio });
+    }
+    if groups.is_empty() {
+        return Err(("sizing.groups".to_string(), "names no device".to_string()));
+    }
+    Ok(Sizing {
+        target_ps: positive(table, "target_ps")?,
+        reason,
+        load_ff: positive(table, "load_ff")?,
+        slew_ps: positive(table, "slew_ps")?,
+        max_input_ff,
+        groups,
     })
 }
 
@@ -228,6 +312,23 @@ mod tests {
         assert_eq!(source(half).unwrap_err().key, "pins.A");
         let garbled = "cell = \"inv\"\n[pins.A]\ncolumn = \"left\"\ntracks = [5, 9]\ndirection = \"input\"\n";
         assert_eq!(source(garbled).unwrap_err().key, "pins.A.column");
+    }
+
+    #[test]
+    fn reads_sizing() {
+        let text = "cell = \"x\"\n[sizing]\nreason = \"beats the kit\"\ntarget_ps = 66\nload_ff = 20\nslew_ps = 50\ngroups = [{ devices = [\"MN\"], ratio = 1.0 }, { devices = [\"MP\"], ratio = 1.275 }]\n";
+        let sizing = source(text).unwrap().sizing.unwrap();
+        assert_eq!(sizing.target_ps, 66.0);
+        assert_eq!(sizing.groups[1].ratio, 1.275);
+        for (from, to, key) in [
+            ("reason = \"beats the kit\"\n", "", "sizing.reason"),
+            ("target_ps = 66", "target_ps = -66", "sizing.target_ps"),
+            ("ratio = 1.275", "ratio = 0", "sizing.groups[1].ratio"),
+            ("devices = [\"MN\"]", "devices = []", "sizing.groups[0].devices"),
+            ("slew_ps = 50", "slew = 50", "sizing.slew"),
+        ] {
+            assert_eq!(source(&text.replace(from, to)).unwrap_err().key, key, "{to}");
+        }
     }
 
     #[test]

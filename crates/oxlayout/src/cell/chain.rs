@@ -613,6 +613,7 @@ mod tests {
             poly_contacts: BTreeMap::new(),
             route: None,
             pairs: Vec::new(),
+            sizing: None,
         };
         placements(&builder, &source, devices, &[])
     }
