@@ -1,8 +1,7 @@
-* ox_inv_4 schematic. First sizing: benches/size_inv_4.py --search at tt gave 2 x 1.02 and 2 x 1.47 um,
-* whose extracted output slews at 20 fF were 17 to 21 percent slower than sky130_fd_sc_hd__inv_4's.
-* The fingers were widened until the extracted slews matched the kit cell's (--extracted, tt).
+* ox_inv_4 schematic, widths written by oxcade size ox_inv_4 --write
+* target 66.0 ps, worst arc 65.9 ps (A falling, Y rising) at tt, 20 fF and 50 ps on the schematic with the generator's junctions and 0.5 fF per net
 .SUBCKT ox_inv_4 A VGND VNB VPB VPWR Y
 *.PININFO A:I VGND:I VNB:I VPB:I VPWR:I Y:O
-MN Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=2.90 l=0.15 nf=2
-MP Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=3.70 l=0.15 nf=2
+MN Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=2.360 l=0.15 nf=2
+MP Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=3.010 l=0.15 nf=2
 .ENDS ox_inv_4

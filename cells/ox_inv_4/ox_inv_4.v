@@ -27,7 +27,7 @@ module ox_inv_4 (
 `endif
     assign Y = !A;
     specify
-        (A -=> Y) = (0.0672753, 0.0371334);
+        (A -=> Y) = (0.0746277, 0.0411760);
     endspecify
 endmodule
 `endcelldefine

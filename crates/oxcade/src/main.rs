@@ -1,3 +1,4 @@
+use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
@@ -12,6 +13,8 @@ const USAGE: &str = "usage:
   oxcade char CELL... --corner C    characterise each cell's extracted netlist at corner tt or ss into
                                     build/char/C/CELL, and at tt write its Verilog model to build/verilog
   oxcade lib CELL... --corner C     gather the characterised cells into build/lib/oxcade__C_*.lib
+  oxcade size CELL [--write]        size the cell's device groups on its schematic at tt until its worst arc
+                                    meets the target in its generator source; --write puts the widths in its CDL
   oxcade route CASE                 route a symbolic case file and print the routes as JSON
 options:
   --root DIR             project folder (default: the current one)
@@ -158,6 +161,11 @@ fn cell_spec(root: &Path, build_dir: &Path, extracted: &Path, rules: &Rules, nam
         return Ok((spec, netlist));
     }
     let ports = subckt_ports(&netlist, name)?;
+    let spec = logic_spec(name, &source, ports, area, supplies)?;
+    Ok((spec, netlist))
+}
+
+fn logic_spec(name: &str, source: &source::Source, ports: Vec<String>, area: f64, supplies: Supplies) -> Result<CellSpec, String> {
     let outputs = oxchar::logic::functions(&source.function).map_err(|e| format!("cell {name}: function: {e}"))?;
     let inputs: Vec<&String> = source.pins.iter().filter(|p| p.direction == oxlayout::geom::Direction::Input).map(|p| &p.name).collect();
     for (output, function) in &outputs {
@@ -183,8 +191,151 @@ fn cell_spec(root: &Path, build_dir: &Path, extracted: &Path, rules: &Rules, nam
         }
         groups.push(Group { pin: pin.to_string(), complement });
     }
-    let spec = CellSpec { name: name.into(), kind: Kind::Logic, area, ports, groups, outputs, supplies, drive: drive(name)? };
-    Ok((spec, netlist))
+    Ok(CellSpec { name: name.into(), kind: Kind::Logic, area, ports, groups, outputs, supplies, drive: drive(name)? })
+}
+
+fn size(root: &Path, build_dir: &Path, rules: &Rules, name: &str, write: bool, ngspice: &str) -> Result<(), String> {
+    use oxchar::size::{Device, Junctions, Target};
+
+    check_name(name)?;
+    let folder = root.join("cells").join(name);
+    let cdl_path = folder.join(format!("{name}.cdl"));
+    let source = source::read(&folder.join(format!("{name}.toml"))).map_err(|e| format!("cell {name}: {e}"))?;
+    let sizing = source.sizing.clone().ok_or_else(|| format!("cell {name}: its generator source has no [sizing] table"))?;
+    let subckt = cdl::read(&cdl_path, name).map_err(|e| format!("cell {name}: {e}"))?;
+    let template = &rules.template;
+    let supplies = Supplies {
+        power: template.power.clone(),
+        ground: template.ground.clone(),
+        nwell: template.nwell_pin.clone(),
+        substrate: template.substrate_pin.clone(),
+    };
+    let spec = logic_spec(name, &source, subckt.ports.clone(), 0.0, supplies)?;
+
+    // the fingers as the generator places them
+    let (_, _, fingers) = cell::generate_with_fingers(rules, &source, &subckt, "oxcade size").map_err(|e| e.to_string())?;
+    let (n_room, p_room) = cell::row_room(rules).map_err(|e| e.to_string())?;
+    let minimum = rules.devices.min_width as f64 / 1000.0;
+    let mut devices = Vec::new();
+    let mut largest = f64::MAX;
+    for device in &subckt.devices {
+        let group = sizing.groups.iter().position(|g| g.devices.contains(&device.name));
+        let number = |key: &str| device.params.get(key).copied();
+        let count = number("nf").unwrap_or(1.0) as usize;
+        let total = number("w").ok_or_else(|| format!("cell {name}: device {} has no w", device.name))?;
+        let total = if total < 1e-3 { total * 1e6 } else { total };
+        let ends = fingers
+            .iter()
+            .filter(|f| f.device == device.name)
+            .map(|f| (f.drain == cell::Side::End, f.source == cell::Side::End))
+            .collect::<Vec<_>>();
+        if ends.len() != count {
+            return Err(format!("cell {name}: device {} has {count} fingers in the CDL and {} in the layout", device.name, ends.len()));
+        }
+        if let Some(group) = group {
+            let room = if device.model == rules.devices.nmos { n_room } else { p_room } as f64 / 1000.0;
+            largest = largest.min(room / sizing.groups[group].ratio);
+        }
+        devices.push(Device {
+            name: device.name.clone(),
+            drain: device.drain.clone(),
+            gate: device.gate.clone(),
+            source: device.source.clone(),
+            body: device.body.clone(),
+            model: device.model.clone(),
+            fingers: count,
+            width: total / count as f64,
+            group,
+            ends,
+        });
+    }
+    for group in &sizing.groups {
+        for member in &group.devices {
+            if !devices.iter().any(|d| &d.name == member) {
+                return Err(format!("cell {name}: sizing.groups names {member}, which is no device of the CDL"));
+            }
+        }
+    }
+    let ratios: Vec<f64> = sizing.groups.iter().map(|g| g.ratio).collect();
+    let smallest = ratios.iter().map(|r| minimum / r).fold(0.0, f64::max);
+    if smallest > largest {
+        return Err(format!(
+            "cell {name}: the group ratios leave no scale at which every finger lies between {minimum} um and its row's room"
+        ));
+    }
+    let shared = (template.column_pitch - rules.devices.length) as f64 / 2000.0;
+    let overhang =
+        (rules.rule("licon.1").map_err(|e| e.to_string())? / 2 + rules.rule("licon.5a").map_err(|e| e.to_string())?) as f64 / 1000.0;
+    let target =
+        Target { delay: sizing.target_ps * 1e-12, load: sizing.load_ff * 1e-15, slew: sizing.slew_ps * 1e-12, ratios, smallest, largest };
+    let corner = oxchar::sim::corner("tt")?;
+    let models = models()?;
+    let run_folder = build_dir.join("size").join(name);
+    let sized =
+        oxchar::size::size(&spec, &devices, Junctions { shared, end: shared + overhang }, &target, corner, &models, &run_folder, ngspice)?;
+
+    println!("{name}: target {:.1} ps at {} fF and {} ps, scale {:.4} um", sizing.target_ps, sizing.load_ff, sizing.slew_ps, sized.scale);
+    let mut widths = BTreeMap::new();
+    for device in &devices {
+        let finger = device.group.map(|g| sized.widths[g]).unwrap_or(device.width);
+        widths.insert(device.name.clone(), finger * device.fingers as f64);
+        println!("  {} {} x {:.3} um", device.name, device.fingers, finger);
+    }
+    for (arc, delay) in &sized.arcs {
+        println!("  {arc}: {:.1} ps", delay * 1e12);
+    }
+    println!("  worst arc {:.1} ps ({})", sized.worst * 1e12, sized.worst_arc);
+    let mut over = Vec::new();
+    for (pin, capacitance) in &sized.capacitance {
+        let limit = sizing.max_input_ff.get(pin);
+        println!("  C({pin}) {:.2} fF{}", capacitance * 1e15, limit.map(|l| format!(" of at most {l} fF")).unwrap_or_default());
+        if let Some(limit) = limit {
+            if capacitance * 1e15 > *limit {
+                over.push(format!("{pin} loads {:.2} fF, more than its {limit} fF", capacitance * 1e15));
+            }
+        }
+    }
+    if !over.is_empty() {
+        return Err(format!("cell {name}: at the widths that meet the target, {}", over.join(" and ")));
+    }
+    if write {
+        let command = format!("oxcade size {name} --write");
+        let summary = format!(
+            "target {:.1} ps, worst arc {:.1} ps ({}) at tt, {} fF and {} ps on the schematic with the generator's junctions and 0.5 fF per net",
+            sizing.target_ps,
+            sized.worst * 1e12,
+            sized.worst_arc,
+            sizing.load_ff,
+            sizing.slew_ps
+        );
+        let text = std::fs::read_to_string(&cdl_path).map_err(|e| format!("cell {name}: {e}"))?;
+        put_text(&cdl_path, &resized(&text, name, &widths, &command, &summary))?;
+        eprintln!("oxcade size: {} written", cdl_path.display());
+    }
+    Ok(())
+}
+
+/// The CDL with new total widths and a header that names the command; comments are replaced.
+fn resized(text: &str, name: &str, widths: &BTreeMap<String, f64>, command: &str, summary: &str) -> String {
+    let mut out = format!("* {name} schematic, widths written by {command}\n* {summary}\n");
+    for line in text.lines() {
+        if line.starts_with('*') && !line.starts_with("*.") {
+            continue;
+        }
+        let words: Vec<&str> = line.split_whitespace().collect();
+        match words.first().and_then(|device| widths.get(*device)) {
+            Some(width) => {
+                let replaced: Vec<String> = words
+                    .iter()
+                    .map(|w| if w.to_ascii_lowercase().starts_with("w=") { format!("w={width:.3}") } else { w.to_string() })
+                    .collect();
+                out.push_str(&replaced.join(" "));
+            }
+            None => out.push_str(line),
+        }
+        out.push('\n');
+    }
+    out
 }
 
 fn models() -> Result<PathBuf, String> {
@@ -245,6 +396,7 @@ fn run(args: &[String]) -> Result<(), String> {
     let mut extracted: Option<PathBuf> = None;
     let mut corner: Option<String> = None;
     let mut ngspice = "ngspice".to_string();
+    let mut write = false;
     let mut words = Vec::new();
     let mut iter = args.iter();
     while let Some(arg) = iter.next() {
@@ -255,6 +407,7 @@ fn run(args: &[String]) -> Result<(), String> {
             "--extracted" => extracted = Some(PathBuf::from(iter.next().ok_or("--extracted needs a folder")?)),
             "--corner" => corner = Some(iter.next().ok_or("--corner needs tt or ss")?.clone()),
             "--ngspice" => ngspice = iter.next().ok_or("--ngspice needs a program")?.clone(),
+            "--write" => write = true,
             "-h" | "--help" | "help" => {
                 println!("{USAGE}");
                 return Ok(());
@@ -286,6 +439,13 @@ fn run(args: &[String]) -> Result<(), String> {
             let rules = Rules::load(&rules_path).map_err(|e| e.to_string())?;
             let extracted = extracted.unwrap_or_else(|| build_dir.join("extracted"));
             characterise(&root, &build_dir, &extracted, &rules, rest, &corner, &ngspice)
+        }
+        Some((command, rest)) if command == "size" => {
+            let [cell] = rest else { return Err(format!("size needs one cell\n{USAGE}")) };
+            let rules_path = rules_file.unwrap_or_else(|| root.join("rules").join("sky130_ox16.toml"));
+            let rules = Rules::load(&rules_path).map_err(|e| e.to_string())?;
+            let build_dir = out.unwrap_or_else(|| root.join("build"));
+            size(&root, &build_dir, &rules, cell, write, &ngspice)
         }
         Some((command, rest)) if command == "route" => {
             let [case] = rest else { return Err(format!("route needs one case file\n{USAGE}")) };

@@ -82,3 +82,43 @@ fn a_broken_simulator_fails_naming_cell_and_corner() {
     assert!(!ok);
     assert!(stderr.contains("cell ox_inv_4, corner ss, A switching Y") && stderr.contains("no result for"), "{stderr}");
 }
+
+/// A copy of ox_inv_4's sources under a scratch root, with one line of its generator source changed.
+fn sized_copy(tag: &str, from: &str, to: &str) -> PathBuf {
+    let root = std::env::temp_dir().join(format!("oxcade-size-{}-{tag}", std::process::id()));
+    let _ = std::fs::remove_dir_all(&root);
+    let folder = root.join("cells/ox_inv_4");
+    std::fs::create_dir_all(&folder).unwrap();
+    std::fs::create_dir_all(root.join("rules")).unwrap();
+    std::fs::copy(project().join("rules/sky130_ox16.toml"), root.join("rules/sky130_ox16.toml")).unwrap();
+    std::fs::copy(project().join("cells/ox_inv_4/ox_inv_4.cdl"), folder.join("ox_inv_4.cdl")).unwrap();
+    let source = std::fs::read_to_string(project().join("cells/ox_inv_4/ox_inv_4.toml")).unwrap();
+    assert!(source.contains(from), "{from}");
+    std::fs::write(folder.join("ox_inv_4.toml"), source.replace(from, to)).unwrap();
+    root
+}
+
+fn size_run(root: &Path, extra: &[&str]) -> (bool, String) {
+    let result = Command::new(env!("CARGO_BIN_EXE_oxcade")).args(["size", "ox_inv_4", "--root"]).arg(root).args(extra).output().unwrap();
+    (result.status.success(), String::from_utf8_lossy(&result.stderr).into_owned())
+}
+
+#[test]
+fn a_target_past_the_widest_fingers_is_an_error_that_says_so() {
+    let root = sized_copy("unreachable", "target_ps = 66", "target_ps = 5");
+    let before = std::fs::read_to_string(root.join("cells/ox_inv_4/ox_inv_4.cdl")).unwrap();
+    let (ok, stderr) = size_run(&root, &["--write"]);
+    assert!(!ok);
+    assert!(stderr.contains("cell ox_inv_4: the target of 5.0 ps cannot be met within the template"), "{stderr}");
+    assert_eq!(std::fs::read_to_string(root.join("cells/ox_inv_4/ox_inv_4.cdl")).unwrap(), before);
+}
+
+#[test]
+fn a_sizing_table_without_its_reason_or_with_a_stranger_fails() {
+    let root = sized_copy("reason", "reason = ", "because = ");
+    let (ok, stderr) = size_run(&root, &[]);
+    assert!(!ok && stderr.contains("sizing.because"), "{stderr}");
+    let root = sized_copy("stranger", "devices = [\"MP\"]", "devices = [\"MX\"]");
+    let (ok, stderr) = size_run(&root, &[]);
+    assert!(!ok && stderr.contains("MX, which is no device of the CDL"), "{stderr}");
+}

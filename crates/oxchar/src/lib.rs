@@ -7,6 +7,7 @@ pub mod arcs;
 pub mod liberty;
 pub mod logic;
 pub mod sim;
+pub mod size;
 pub mod verilog;
 
 use arcs::{Arc, Group};

@@ -104,11 +104,11 @@ pub fn timing(slew: f64, load: f64, drive: f64) -> Timing {
     Timing { ramp, first: FIRST_EDGE, second: FIRST_EDGE + window, stop: FIRST_EDGE + 2.0 * window, step }
 }
 
-fn ps(seconds: f64) -> String {
+pub(crate) fn ps(seconds: f64) -> String {
     format!("{:.4}p", seconds * 1e12)
 }
 
-fn node(name: &str) -> String {
+pub(crate) fn node(name: &str) -> String {
     name.to_ascii_lowercase()
 }
 
@@ -121,7 +121,7 @@ impl Bench<'_> {
         self.groups.iter().flat_map(|g| g.levels(false).into_iter().map(|(pin, _)| pin)).collect()
     }
 
-    fn header(&self) -> Result<Vec<String>, String> {
+    pub(crate) fn header(&self) -> Result<Vec<String>, String> {
         let vdd = self.corner.vdd;
         let mut lines = vec![
             format!("* oxcade char {} {}", self.cell, self.corner.name),
@@ -173,7 +173,7 @@ impl Bench<'_> {
 
     /// Holds every input at the levels of `values`, or ramps `group` from its low level up and
     /// back, its complement the other way.
-    fn levels(&self, values: &[bool], group: Option<usize>, out: &mut String) {
+    pub(crate) fn levels(&self, values: &[bool], group: Option<usize>, out: &mut String) {
         let vdd = self.corner.vdd;
         for (index, g) in self.groups.iter().enumerate() {
             for (pin, level) in g.levels(values[index]) {

@@ -68,21 +68,76 @@ impl<'a> Builder<'a> {
     }
 }
 
+/// How one side of a finger's diffusion is drawn: shared with the next finger, or the end of
+/// its strip.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Side {
+    Shared,
+    End,
+}
+
+/// One drawn finger of a device, with the sides on its drain and its source.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct FingerSides {
+    pub device: String,
+    pub drain: Side,
+    pub source: Side,
+}
+
 /// Builds a row cell from its CDL and generator source, routes it, and returns its layout
 /// and the routed nets.
 pub fn generate(rules: &Rules, source: &Source, subckt: &Subckt, command: &str) -> Result<(Layout, Vec<RoutedNet>), GenError> {
+    generate_with_fingers(rules, source, subckt, command).map(|(layout, routed, _)| (layout, routed))
+}
+
+/// The same, with the sides of every finger of the placement that was kept.
+pub fn generate_with_fingers(
+    rules: &Rules,
+    source: &Source,
+    subckt: &Subckt,
+    command: &str,
+) -> Result<(Layout, Vec<RoutedNet>, Vec<FingerSides>), GenError> {
     let mut builder = Builder { rules, cell: source.cell.clone(), shapes: Vec::new() };
     crate::template::check(rules).map_err(|e| builder.error(e.to_string()))?;
     if subckt.name != source.cell {
         return Err(builder.error(format!("the CDL's subcircuit is {}", subckt.name)));
     }
     match source.kind {
-        CellKind::Tap => tap::draw(&mut builder, subckt, command).map(|layout| (layout, Vec::new())),
+        CellKind::Tap => tap::draw(&mut builder, subckt, command).map(|layout| (layout, Vec::new(), Vec::new())),
         CellKind::Logic => logic(&mut builder, source, subckt, command),
     }
 }
 
-fn logic(builder: &mut Builder, source: &Source, subckt: &Subckt, command: &str) -> Result<(Layout, Vec<RoutedNet>), GenError> {
+/// The widest finger each row holds, n row first, in nm.
+pub fn row_room(rules: &Rules) -> Result<(i64, i64), GenError> {
+    let builder = Builder { rules, cell: String::new(), shapes: Vec::new() };
+    let limits = rows::RowLimits::new(&builder)?;
+    Ok((limits.room(Row::N), limits.room(Row::P)))
+}
+
+fn finger_sides(placement: &chain::Placement, devices: &[devices::Transistor]) -> Vec<FingerSides> {
+    let mut out = Vec::new();
+    for (_, strips) in placement.rows() {
+        for strip in strips {
+            let last = strip.fingers.len();
+            for (index, finger) in strip.fingers.iter().enumerate() {
+                let device = devices.iter().find(|d| d.name == finger.device).expect("a placed device");
+                let left = if index == 0 { Side::End } else { Side::Shared };
+                let right = if index + 1 == last { Side::End } else { Side::Shared };
+                let (drain, source) = if strip.nets[index] == device.drain { (left, right) } else { (right, left) };
+                out.push(FingerSides { device: finger.device.clone(), drain, source });
+            }
+        }
+    }
+    out
+}
+
+fn logic(
+    builder: &mut Builder,
+    source: &Source,
+    subckt: &Subckt,
+    command: &str,
+) -> Result<(Layout, Vec<RoutedNet>, Vec<FingerSides>), GenError> {
     let template = builder.rules.template.clone();
     let devices = devices::transistors(builder, subckt)?;
     if devices.is_empty() {
@@ -113,7 +168,7 @@ fn logic(builder: &mut Builder, source: &Source, subckt: &Subckt, command: &str)
         for variant in &variants {
             let mut trial = Builder { rules: builder.rules, cell: builder.cell.clone(), shapes: Vec::new() };
             match attempt(&mut trial, source, subckt, &limits, placement, variant, command) {
-                Ok(done) => return Ok(done),
+                Ok((layout, routed)) => return Ok((layout, routed, finger_sides(placement, &devices))),
                 Err(error) => {
                     first_error.get_or_insert(error);
                 }

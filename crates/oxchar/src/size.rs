@@ -1,0 +1,379 @@
+use std::collections::BTreeMap;
+use std::fmt::Write;
+use std::path::Path;
+
+use crate::arcs::{self, Group};
+use crate::sim::{self, node, ps, Bench, Corner, Job};
+use crate::CellSpec;
+
+/// Bisection steps of the scale; past them the upper end is taken.
+pub const STEPS: usize = 14;
+
+/// The grid of a finger width, in um.
+const GRID_UM: f64 = 0.005;
+
+/// One device of the schematic, as the generator draws it.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Device {
+    pub name: String,
+    pub drain: String,
+    pub gate: String,
+    pub source: String,
+    pub body: String,
+    pub model: String,
+    pub fingers: usize,
+    /// finger width in um
+    pub width: f64,
+    /// the group whose ratio sets its width, if any
+    pub group: Option<usize>,
+    /// for each drawn finger, whether its drain and source sides end a strip
+    pub ends: Vec<(bool, bool)>,
+}
+
+/// Diffusion lengths beside a gate, in um: half the space between gates where a side is
+/// shared, and that plus the overhang past the last contact where it ends a strip.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Junctions {
+    pub shared: f64,
+    pub end: f64,
+}
+
+/// What the sizing run asks for.
+#[derive(Clone, Debug)]
+pub struct Target {
+    pub delay: f64,
+    pub load: f64,
+    pub slew: f64,
+    pub ratios: Vec<f64>,
+    pub smallest: f64,
+    pub largest: f64,
+}
+
+/// The outcome: the scale, each group's finger width and the figures at those widths.
+#[derive(Clone, Debug)]
+pub struct Sized {
+    pub scale: f64,
+    pub widths: Vec<f64>,
+    pub worst: f64,
+    pub worst_arc: String,
+    pub arcs: Vec<(String, f64)>,
+    pub capacitance: BTreeMap<String, f64>,
+    pub steps: Vec<(f64, f64)>,
+}
+
+/// A scale meets the target when its worst arc is no slower; exactly equal counts as met.
+pub fn meets(worst: f64, target: f64) -> bool {
+    worst <= target
+}
+
+/// The smallest scale among the bisection's steps whose worst arc meets the target.
+pub fn pick(steps: &[(f64, f64)], target: f64) -> Option<f64> {
+    steps.iter().filter(|(_, worst)| meets(*worst, target)).map(|(scale, _)| *scale).fold(None, |best, scale| match best {
+        Some(b) if b <= scale => Some(b),
+        _ => Some(scale),
+    })
+}
+
+/// A finger width rounded up to the grid, so that rounding never slows the cell.
+pub fn on_grid(width: f64) -> f64 {
+    (width / GRID_UM - 1e-9).ceil() * GRID_UM
+}
+
+fn diffusion(width: String, length: f64, end: bool) -> (String, String) {
+    let area = format!("{{{width}*{length}}}");
+    let perimeter = if end { format!("{{2*{length}+2*{width}}}") } else { format!("{{2*{length}+{width}}}") };
+    (area, perimeter)
+}
+
+/// The schematic with every finger drawn as the generator places it, its junctions, and
+/// 0.5 fF of wire on every net that is no supply.
+pub fn schematic(spec: &CellSpec, devices: &[Device], junctions: Junctions, ratios: &[f64]) -> String {
+    let mut out = String::new();
+    let params: Vec<String> = ratios.iter().enumerate().map(|(g, r)| format!("w{g}={{s*{r}}}")).collect();
+    let _ = writeln!(out, ".param s=1\n.param {}", params.join(" "));
+    let _ = writeln!(out, ".subckt {} {}", spec.name, spec.ports.join(" "));
+    let mut nets: Vec<&String> = Vec::new();
+    for device in devices {
+        let width = match device.group {
+            Some(group) => format!("w{group}"),
+            None => format!("{}", device.width),
+        };
+        for (finger, (drain_end, source_end)) in device.ends.iter().enumerate() {
+            let (ad, pd) = diffusion(width.clone(), if *drain_end { junctions.end } else { junctions.shared }, *drain_end);
+            let (area, perimeter) = diffusion(width.clone(), if *source_end { junctions.end } else { junctions.shared }, *source_end);
+            let _ = writeln!(
+                out,
+                "X{}_{finger} {} {} {} {} {} w={{{width}}} l=0.15 ad={ad} pd={pd} as={area} ps={perimeter}",
+                device.name, device.drain, device.gate, device.source, device.body, device.model
+            );
+        }
+        for net in [&device.drain, &device.gate, &device.source] {
+            if !nets.contains(&net) {
+                nets.push(net);
+            }
+        }
+    }
+    let supplies = [&spec.supplies.power, &spec.supplies.ground, &spec.supplies.nwell, &spec.supplies.substrate];
+    for net in nets.into_iter().filter(|n| !supplies.contains(n)) {
+        let _ = writeln!(out, "cwire_{} {net} {} 0.5f", node(net), spec.supplies.ground);
+    }
+    let _ = writeln!(out, ".ends {}", spec.name);
+    out
+}
+
+/// Every job that switches an output at the stated point: its group held in each side state.
+pub fn jobs(spec: &CellSpec) -> Result<Vec<Job>, String> {
+    let mut out: Vec<Job> = Vec::new();
+    for arc in arcs::arcs(&spec.groups, &spec.outputs)? {
+        for state in &arc.states {
+            let values = sim::job_values(&spec.groups, arc.group, state);
+            if out.iter().any(|j| j.group == arc.group && j.values == values) {
+                continue;
+            }
+            let mut outputs = Vec::new();
+            for (output, function) in &spec.outputs {
+                let mut low = values.clone();
+                low[arc.group] = false;
+                let before = function.eval(&arcs::pin_levels(&spec.groups, &low))?;
+                let after = sim::follows(&spec.groups, function, arc.group, &values)?;
+                if before != after {
+                    outputs.push((output.clone(), after));
+                }
+            }
+            out.push(Job { group: arc.group, values, outputs });
+        }
+    }
+    Ok(out)
+}
+
+fn arc_name(groups: &[Group], job: &Job, output: &str, edge: usize, rises: bool) -> String {
+    let pin = &groups[job.group].pin;
+    let side: Vec<String> =
+        groups.iter().enumerate().filter(|(i, _)| *i != job.group).map(|(i, g)| format!("{}={}", g.pin, u8::from(job.values[i]))).collect();
+    let side = if side.is_empty() { String::new() } else { format!(" with {}", side.join(" ")) };
+    format!("{pin} {}{side}, {output} {}", if edge == 0 { "rising" } else { "falling" }, if rises { "rising" } else { "falling" })
+}
+
+/// One evaluation of every job at the stated point: sets `worst` to the slowest arc and
+/// `failed` where a measure is missing.
+fn evaluate(bench: &Bench, jobs: &[Job], target: &Target, detail: bool, out: &mut String) {
+    let vdd = bench.corner.vdd;
+    let half = vdd / 2.0;
+    let time = sim::timing(target.slew, target.load, target.load / sim::LOAD_PER_DRIVE);
+    out.push_str("let worst = 0\nlet failed = 0\n");
+    for (number, job) in jobs.iter().enumerate() {
+        bench.levels(&job.values, Some(job.group), out);
+        for (output, _) in bench.outputs {
+            let _ = writeln!(out, "alterparam cl_{}={}", node(output), target.load);
+        }
+        let _ = writeln!(out, "alterparam ramp={}\nalterparam t2={}\nreset", ps(time.ramp), ps(time.second));
+        let _ = writeln!(out, "tran {} {} 0 {}", ps(time.step), ps(time.stop), ps(time.step));
+        let group = &bench.groups[job.group];
+        for edge in 0..2 {
+            let start = if edge == 0 { time.first } else { time.second };
+            let end = if edge == 0 { time.second } else { time.stop - 2.0 * time.step };
+            for (index, (output, follows)) in job.outputs.iter().enumerate() {
+                let rises = *follows == (edge == 0);
+                let sense = if rises { "rise" } else { "fall" };
+                let name = format!("d{edge}_{index}_{number}");
+                let _ = writeln!(out, "let {name} = -1");
+                let _ = writeln!(
+                    out,
+                    "meas tran {name} trig at={} targ v(out_{}) val={half} {sense}=1 td={}",
+                    ps(start + time.ramp / 2.0),
+                    node(output),
+                    ps(start)
+                );
+                let _ = writeln!(out, "if {name} < 0\nlet failed = 1\nend\nif {name} > worst\nlet worst = {name}\nend");
+                if detail {
+                    let _ = writeln!(out, "echo \"arc {number} {index} {edge} $&{name}\"");
+                }
+            }
+            if detail {
+                let rising_pin = if edge == 0 { Some(&group.pin) } else { group.complement.as_ref() };
+                if let Some(pin) = rising_pin {
+                    let name = format!("q{edge}_{number}");
+                    let _ = writeln!(out, "let {name} = 1");
+                    let _ = writeln!(out, "meas tran {name} integ i(vin_{}) from={} to={}", node(pin), ps(start), ps(end));
+                    let _ = writeln!(out, "echo \"charge {pin} $&{name}\"");
+                }
+            }
+        }
+        out.push_str("destroy all\n");
+    }
+}
+
+/// The deck: the largest widths first, then the bisection, then the chosen widths in detail.
+pub fn deck(bench: &Bench, jobs: &[Job], target: &Target, widths: Option<&[f64]>) -> Result<String, String> {
+    let mut out = bench.header()?.join("\n");
+    out.push_str("\n.control\nset num_threads=1\n");
+    match widths {
+        None => {
+            let _ = writeln!(out, "let target = {:e}\nlet lo = {}\nlet hi = {}", target.delay, target.smallest, target.largest);
+            let _ = writeln!(out, "alterparam s={}", target.largest);
+            evaluate(bench, jobs, target, false, &mut out);
+            out.push_str("echo \"largest $&worst $&failed\"\n");
+            let _ = writeln!(out, "repeat {STEPS}\nlet mid = (lo + hi) / 2\nalterparam s = $&mid");
+            evaluate(bench, jobs, target, false, &mut out);
+            out.push_str("echo \"step $&mid $&worst $&failed\"\nif worst > target\nlet lo = mid\nelse\nlet hi = mid\nend\nend\n");
+        }
+        Some(widths) => {
+            for (group, width) in widths.iter().enumerate() {
+                let _ = writeln!(out, "alterparam w{group}={width}");
+            }
+            evaluate(bench, jobs, target, true, &mut out);
+            out.push_str("echo \"chosen $&worst $&failed\"\n");
+        }
+    }
+    out.push_str(".endc\n.end\n");
+    Ok(out)
+}
+
+fn lines<'a>(log: &'a str, key: &str) -> Vec<Vec<&'a str>> {
+    log.lines().map(|l| l.split_whitespace().collect::<Vec<_>>()).filter(|w| w.first() == Some(&key)).collect()
+}
+
+fn number(text: &str, what: &str) -> Result<f64, String> {
+    text.parse::<f64>().ok().filter(|v| v.is_finite()).ok_or_else(|| format!("garbled {what} '{text}' in the sizing log"))
+}
+
+/// Sizes a cell to its target in one ngspice process, then simulates the chosen widths.
+#[allow(clippy::too_many_arguments)]
+pub fn size(
+    spec: &CellSpec,
+    devices: &[Device],
+    junctions: Junctions,
+    target: &Target,
+    corner: Corner,
+    models: &Path,
+    folder: &Path,
+    ngspice: &str,
+) -> Result<Sized, String> {
+    let cell = &spec.name;
+    std::fs::create_dir_all(folder).map_err(|e| format!("{}: {e}", folder.display()))?;
+    let netlist = folder.join(format!("{cell}_schematic.spice"));
+    std::fs::write(&netlist, schematic(spec, devices, junctions, &target.ratios)).map_err(|e| format!("{}: {e}", netlist.display()))?;
+    let netlist = std::fs::canonicalize(&netlist).map_err(|e| format!("{}: {e}", netlist.display()))?;
+    let bench = Bench {
+        cell,
+        netlist: &netlist,
+        ports: &spec.ports,
+        groups: &spec.groups,
+        outputs: &spec.outputs,
+        supplies: &spec.supplies,
+        corner,
+        stated_load: target.load,
+        models,
+    };
+    let jobs = jobs(spec).map_err(|e| format!("{cell}: {e}"))?;
+
+    let log = sim::run(folder, &format!("{cell}_bisect"), &deck(&bench, &jobs, target, None)?, ngspice)
+        .map_err(|e| format!("cell {cell}: {e}"))?;
+    let (top, steps) = parse_steps(&log).map_err(|e| format!("cell {cell}: {e}"))?;
+    if !meets(top, target.delay) {
+        return Err(format!(
+            "cell {cell}: the target of {:.1} ps cannot be met within the template: the widest fingers that fit give {:.1} ps",
+            target.delay * 1e12,
+            top * 1e12
+        ));
+    }
+    let scale = pick(&steps, target.delay).unwrap_or(target.largest);
+    let widths: Vec<f64> = target.ratios.iter().map(|r| on_grid(scale * r)).collect();
+
+    let log = sim::run(folder, &format!("{cell}_chosen"), &deck(&bench, &jobs, target, Some(&widths))?, ngspice)
+        .map_err(|e| format!("cell {cell}: {e}"))?;
+    let chosen = lines(&log, "chosen");
+    let [line] = chosen.as_slice() else { return Err(format!("cell {cell}: the sizing log has no result for the chosen widths")) };
+    if line.len() != 3 || number(line[2], "failure flag")? != 0.0 {
+        return Err(format!("cell {cell}: a measure failed at the chosen widths"));
+    }
+    let worst = number(line[1], "delay")?;
+    let mut arcs = Vec::new();
+    for words in lines(&log, "arc") {
+        let [_, job, output, edge, value] = words.as_slice() else {
+            return Err(format!("cell {cell}: garbled arc line in the sizing log"));
+        };
+        let (job, output, edge): (usize, usize, usize) = (
+            job.parse().map_err(|_| format!("cell {cell}: garbled arc line"))?,
+            output.parse().map_err(|_| format!("cell {cell}: garbled arc line"))?,
+            edge.parse().map_err(|_| format!("cell {cell}: garbled arc line"))?,
+        );
+        let job = jobs.get(job).ok_or_else(|| format!("cell {cell}: an arc line names no job"))?;
+        let (name, follows) = job.outputs.get(output).ok_or_else(|| format!("cell {cell}: an arc line names no output"))?;
+        arcs.push((arc_name(&spec.groups, job, name, edge, *follows == (edge == 0)), number(value, "delay")?));
+    }
+    if arcs.is_empty() {
+        return Err(format!("cell {cell}: the sizing log has no arcs"));
+    }
+    let (worst_arc, _) = arcs.iter().cloned().fold((String::new(), f64::MIN), |best, arc| if arc.1 > best.1 { arc } else { best });
+    let mut capacitance = BTreeMap::new();
+    for words in lines(&log, "charge") {
+        let [_, pin, value] = words.as_slice() else { return Err(format!("cell {cell}: garbled charge line in the sizing log")) };
+        let value = -number(value, "charge")? / corner.vdd;
+        let entry = capacitance.entry(pin.to_string()).or_insert(value);
+        *entry = f64::max(*entry, value);
+    }
+    Ok(Sized { scale, widths, worst, worst_arc, arcs, capacitance, steps })
+}
+
+/// The bisection's steps from the first run's log.
+pub fn parse_steps(log: &str) -> Result<(f64, Vec<(f64, f64)>), String> {
+    let largest = lines(log, "largest");
+    let [line] = largest.as_slice() else { return Err("the sizing log has no result for the largest widths".into()) };
+    if line.len() != 3 || number(line[2], "failure flag")? != 0.0 {
+        return Err("a measure failed at the largest widths".into());
+    }
+    let top = number(line[1], "delay")?;
+    let mut out = Vec::new();
+    for words in lines(log, "step") {
+        if words.len() != 4 {
+            return Err("garbled step line in the sizing log".into());
+        }
+        if number(words[3], "failure flag")? != 0.0 {
+            return Err(format!("a measure failed in the bisection step at scale {}", words[1]));
+        }
+        out.push((number(words[1], "scale")?, number(words[2], "delay")?));
+    }
+    if out.len() != STEPS {
+        return Err(format!("the sizing log holds {} of its {STEPS} bisection steps", out.len()));
+    }
+    Ok((top, out))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn a_target_met_exactly_is_met_and_one_step_over_is_not() {
+        assert!(meets(66e-12, 66e-12));
+        assert!(!meets(66e-12 + 1e-16, 66e-12));
+        assert_eq!(pick(&[(1.0, 70e-12), (1.5, 66e-12), (1.25, 66.0001e-12)], 66e-12), Some(1.5));
+        assert_eq!(pick(&[(1.5, 60e-12), (1.25, 64e-12)], 66e-12), Some(1.25));
+        assert_eq!(pick(&[(1.25, 64e-12), (1.5, 60e-12)], 66e-12), Some(1.25));
+        assert_eq!(pick(&[(1.25, 67e-12)], 66e-12), None);
+    }
+
+    #[test]
+    fn widths_round_up_to_the_grid() {
+        assert_eq!(on_grid(1.452), 1.455);
+        assert!((on_grid(1.45) - 1.45).abs() < 1e-12);
+        assert!((on_grid(0.4201) - 0.425).abs() < 1e-12);
+    }
+
+    #[test]
+    fn a_log_without_its_steps_or_with_a_failed_measure_fails() {
+        let mut log = String::from("largest 5.0e-11 0\n");
+        for step in 0..STEPS {
+            let _ = writeln!(log, "step {} 6.0e-11 0", 1.0 + step as f64 / 10.0);
+        }
+        let (top, steps) = parse_steps(&log).unwrap();
+        assert_eq!(top, 5.0e-11);
+        assert_eq!(steps.len(), STEPS);
+        assert!(parse_steps(&log.replace("largest 5.0e-11 0", "largest 5.0e-11 1")).is_err());
+        assert!(parse_steps(&log.replace("step 1 6.0e-11 0", "step 1 6.0e-11 1")).is_err());
+        assert!(parse_steps(&log.replace("step 1 6.0e-11 0\n", "")).is_err());
+        assert!(parse_steps(&log.replace("largest 5.0e-11 0", "largest garbled 0")).is_err());
+        assert!(parse_steps("").is_err());
+    }
+}
