@@ -91,8 +91,12 @@ the part is still on ``signoff/pending``, and the steps are those of the plan's 
      - Junctions and wiring use most of the 15 percent delay tolerance.
      - minor
      - The sizing netlist carries the generator's junction areas and 0.5 fF on every net.
-     - Partly: ``benches/size_inv_4.py`` sizes ox_inv_4 with both. The delay rows are pending
-       (step 5).
+     - ``benches/delay.py`` under the rows ``inv_4_delay_target``, ``buf_8_delay_target`` and
+       ``xor2_delay_target``, which hold each cell's extracted worst arc at tt between 0.85 and
+       1.15 of its target, and the stretch rows ``*_kit_ratio``, which print it against the
+       nearest kit cell's extracted worst arc at tt and ss. ox_inv_4 (1.02) and ox_buf_8 (0.89)
+       meet their targets. ox_dcvsxor2_2 misses at 1.68 and stays pending until the sizing loop
+       and a tighter layout (step 5).
    * - 13
      - The decode NAND fails its logic check without a precharge statement.
      - major

@@ -1,0 +1,363 @@
+#!/usr/bin/env python3
+"""Worst-arc delay of a logic cell against its target, or against the nearest kit cell."""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+REPO = Path(__file__).resolve().parent.parent
+
+CORNERS = {
+    "tt": {"process": "tt", "vdd": 1.80, "temp": 25},
+    "ss": {"process": "ss", "vdd": 1.60, "temp": 100},
+}
+MODEL_LIB = "sky130A/libs.tech/combined/sky130.lib.spice"
+
+FIRST_EDGE = 200e-12
+SLOT = 2000e-12
+MAX_STEP = 0.5e-12
+SETTLED = 0.05
+
+# nearest kit cell of each logic cell, and its function in the kit's pin names
+KIT = {
+    "ox_inv_4": ("sky130_fd_sc_hd__inv_4", "Y = !A"),
+    "ox_buf_8": ("sky130_fd_sc_hd__buf_8", "X = A"),
+    "ox_dcvsxor2_2": ("sky130_fd_sc_hd__xor2_2", "X = A ^ B"),
+}
+SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
+
+
+class BenchError(Exception):
+    pass
+
+
+def functions(text, inputs):
+    """{output: f(values)} from a Liberty-style function such as "Q = (A & BN) | (AN & B), QN = ..."."""
+    found = {}
+    for part in text.split(","):
+        output, equals, expression = part.partition("=")
+        output = output.strip()
+        if not equals or not re.fullmatch(r"\w+", output) or not re.fullmatch(r"[\w\s&|^!()]+", expression):
+            raise BenchError(f"cannot read the function {part.strip()!r}")
+
+        # Python's ~ & ^ | bind in the same order as Liberty's ! & ^ |, and bit 0 of the
+        # two's complement result is the logic value.
+        try:
+            code = compile(expression.replace("!", "~").strip(), output, "eval")
+        except SyntaxError:
+            raise BenchError(f"cannot read the function {part.strip()!r}") from None
+        unknown = sorted(set(code.co_names) - set(inputs))
+        if unknown:
+            raise BenchError(f"the function of {output} names {' '.join(unknown)}, which are not inputs")
+        found[output] = lambda values, code=code: eval(code, {"__builtins__": {}}, dict(values)) & 1
+    if not found:
+        raise BenchError("the function names no output")
+    return found
+
+
+def walk(count):
+    """The groups to switch, in order from all low, so that every group switches both ways
+    once from every state of the others (an Euler circuit of the directed hypercube)."""
+    unused = {state: list(range(count)) for state in range(2 ** count)}
+    stack, order = [(0, None)], []
+    while stack:
+        state, group = stack[-1]
+        if unused[state]:
+            flip = unused[state].pop(0)
+            stack.append((state ^ (1 << flip), flip))
+        else:
+            stack.pop()
+            if group is not None:
+                order.append(group)
+    return order[::-1]
+
+
+class Cell:
+    """A logic cell as the bench drives it: its input groups (a pin, or a pin and its
+    complement), its outputs' functions and its stated point."""
+
+    def __init__(self, name):
+        path = REPO / "cells" / name / f"{name}.toml"
+        try:
+            data = tomllib.loads(path.read_text())
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise BenchError(f"cannot read {path}: {error}") from None
+        sizing = data.get("sizing", {})
+        missing = [key for key in ("target_ps", "load_ff", "slew_ps") if not isinstance(sizing.get(key), (int, float))]
+        if missing:
+            raise BenchError(f"{path}: [sizing] has no {' '.join(missing)}")
+        self.name = name
+        self.target = sizing["target_ps"] * 1e-12
+        self.load = sizing["load_ff"] * 1e-15
+        self.slew = sizing["slew_ps"] * 1e-12
+
+        pins = data.get("pins", {})
+        inputs = [pin for pin, entry in pins.items() if entry.get("direction") == "input"]
+        pairs = dict(data.get("pairs", []))
+        self.groups = [(pin, pairs.get(pin)) for pin in inputs if pin not in pairs.values()]
+        if not self.groups:
+            raise BenchError(f"{path}: no input pins")
+        self.outputs = functions(data.get("function", ""), inputs)
+        if name in KIT:
+            self.kit, kit_function = KIT[name]
+            self.kit_outputs = functions(kit_function, [pin for pin, _ in self.groups])
+
+
+def events(cell):
+    """(group, start, values of the true pins after it) for every input change."""
+    values = {pin: 0 for pin, _ in cell.groups}
+    found = []
+    for number, group in enumerate(walk(len(cell.groups))):
+        values = dict(values)
+        pin = cell.groups[group][0]
+        values[pin] = 1 - values[pin]
+        found.append((group, FIRST_EDGE + number * SLOT, values))
+    return found
+
+
+def ps(seconds):
+    return f"{seconds * 1e12:.4f}p"
+
+
+def ramp(cell):
+    # a straight ramp, so its full swing is the 20 to 80 percent slew over 0.6
+    return cell.slew / 0.6
+
+
+def pwl(times, start, vdd, cell):
+    level, points = start, [(0.0, start)]
+    for time in times:
+        points += [(time, level), (time + ramp(cell), vdd - level)]
+        level = vdd - level
+    return " ".join(f"{ps(time)} {value:g}" for time, value in points)
+
+
+def instance(tag, cell, subckt, ports, outputs, vdd):
+    """The cell's own supply and input sources, its loads and the instance."""
+    nodes = {port: (f"vdd_{tag}" if node == "vdd" else node) for port, node in SUPPLIES.items()}
+    lines = [f"vs_{tag} vdd_{tag} 0 {vdd:g}"]
+    changes = events(cell)
+    for index, (pin, complement) in enumerate(cell.groups):
+        times = [start for group, start, _ in changes if group == index]
+        for name, start in ((pin, 0.0), (complement, vdd)):
+            if name is None or name not in ports:
+                continue
+            node = f"{name.lower()}_{tag}"
+            lines.append(f"v{name.lower()}_{tag} {node} 0 PWL({pwl(times, start, vdd, cell)})")
+            nodes[name] = node
+    for output in outputs:
+        nodes[output] = f"{output.lower()}_{tag}"
+        lines.append(f"cl{output.lower()}_{tag} {nodes[output]} 0 {cell.load * 1e15:g}f")
+    missing = [port for port in ports if port not in nodes]
+    if missing:
+        raise BenchError(f"{subckt}: ports {' '.join(missing)} are neither supply, input nor output")
+    absent = [pin for pin, _ in cell.groups if pin not in ports]
+    if absent:
+        raise BenchError(f"{subckt} has no port {' '.join(absent)}")
+    lines.append(f"x{tag} {' '.join(nodes[port] for port in ports)} {subckt}")
+    return lines
+
+
+def levels(cell, values):
+    """The true pins' values with their complements."""
+    return values | {complement: 1 - values[pin] for pin, complement in cell.groups if complement}
+
+
+def arcs_of(cell, outputs):
+    """(measure number, arc name, output, sense) of every output change."""
+    found, previous = [], {pin: 0 for pin, _ in cell.groups}
+    for number, (group, _, now) in enumerate(events(cell), 1):
+        pin = cell.groups[group][0]
+        side = ",".join(f"{other}={now[other]}" for other, _ in cell.groups if other != pin)
+        for output, function in outputs.items():
+            before, after = function(levels(cell, previous)), function(levels(cell, now))
+            if before != after:
+                name = f"{pin}{'+' if now[pin] else '-'}{'(' + side + ')' if side else ''} {output} {'rise' if after else 'fall'}"
+                found.append((number, name, output, after))
+        previous = now
+    return found
+
+
+def measures(tag, cell, outputs, vdd):
+    lines, starts = [], [start for _, start, _ in events(cell)]
+    for number, _, output, after in arcs_of(cell, outputs):
+        start = starts[number - 1]
+        node = f"v({output.lower()}_{tag})"
+        lines.append(f"meas tran d_{tag}_{output.lower()}_{number} trig at={ps(start + ramp(cell) / 2)} "
+                     f"targ {node} val={vdd / 2:g} {'rise' if after else 'fall'}=1 td={ps(start)}")
+        lines.append(f"meas tran l_{tag}_{output.lower()}_{number} find {node} at={ps(start + SLOT - 10e-12)}")
+    return lines
+
+
+def subckt_ports(path, name):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise BenchError(f"cannot read the netlist {path}: {error}") from None
+    for line in re.sub(r"\n\+", " ", text).splitlines():
+        words = line.split()
+        if len(words) > 2 and words[0].lower() == ".subckt" and words[1].lower() == name.lower():
+            return [word for word in words[2:] if "=" not in word]
+    raise BenchError(f"{path} holds no .subckt {name}")
+
+
+def deck_text(title, header, parts, cell, vdd):
+    """One deck with every (tag, subckt, ports, outputs) in parts on the same stimulus."""
+    lines, controls = [f"* {title}", header.rstrip(), ""], []
+    for tag, subckt, ports, outputs in parts:
+        lines += instance(tag, cell, subckt, ports, outputs, vdd) + [""]
+        controls += measures(tag, cell, outputs, vdd)
+    stop = FIRST_EDGE + len(events(cell)) * SLOT
+    lines += [".control", "set num_threads=1", f"tran 1p {ps(stop)} 0 {ps(MAX_STEP)}", *controls, ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def parse_values(text):
+    values = {}
+    for match in re.finditer(r"^\s*(\w+)\s*=\s*(\S+)", text, re.MULTILINE):
+        try:
+            values[match.group(1).lower()] = float(match.group(2))
+        except ValueError:
+            values[match.group(1).lower()] = math.nan
+    return values
+
+
+def worst(arcs):
+    """The slowest arc, as (name, delay)."""
+    if not arcs:
+        raise BenchError("no arcs to compare")
+    name = max(arcs, key=lambda key: (arcs[key], key))
+    return name, arcs[name]
+
+
+def results(text, tag, cell, outputs, vdd, log):
+    """{arc: delay} of one instance, after checking that every output settled."""
+    values = parse_values(text)
+
+    def value(key):
+        if key not in values or not math.isfinite(values[key]):
+            raise BenchError(f"no result for {key} in {log}")
+        return values[key]
+
+    arcs = {}
+    for number, name, output, after in arcs_of(cell, outputs):
+        level = value(f"l_{tag}_{output.lower()}_{number}")
+        if abs(level - after * vdd) > SETTLED * vdd:
+            raise BenchError(f"{tag}: {output} settles at {level:.3f} V, not {after * vdd:g} V, after {name} in {log}")
+        delay = value(f"d_{tag}_{output.lower()}_{number}")
+        if delay <= 0:
+            raise BenchError(f"{tag}: {name} has a delay of {delay:g} s in {log}")
+        arcs[name] = delay
+    return arcs
+
+
+def simulate(deck, run_dir, name, ngspice):
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    path, log = run_dir / f"{name}.spice", run_dir / f"{name}.log"
+    path.write_text(deck)
+    try:
+        done = subprocess.run([ngspice, "-b", path.name], cwd=run_dir, capture_output=True, text=True)
+    except OSError as error:
+        raise BenchError(f"cannot run {ngspice}: {error}") from None
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    if done.returncode != 0:
+        raise BenchError(f"ngspice exit status {done.returncode}, see {log}")
+    return text, log
+
+
+def setting(kind, cell, extracted, corner):
+    """Header, netlists, supply and folder: signoff's under `signoff`, else the models and
+    DIR/<cell>.spice for a corner of CORNERS."""
+    names = [cell.name] + ([cell.kit] if kind == "kit" else [])
+    if extracted is None:
+        try:
+            header = Path(os.environ["SIGNOFF_HEADER"])
+            netlist = Path(os.environ["SIGNOFF_NETLIST"])
+            vdd = float(os.environ["SIGNOFF_VDD"])
+            corner = os.environ["SIGNOFF_CORNER"]
+            run_dir = Path(os.environ["SIGNOFF_DIR"])
+        except (KeyError, ValueError) as error:
+            raise BenchError(f"outside signoff, give --extracted DIR ({error})") from None
+        if not header.is_file():
+            raise BenchError(f"missing header {header}")
+        ports = {name: subckt_ports(netlist, name) for name in names}
+        text = f'.include "{header}"\n.include "{netlist}"'
+        return text, ports, vdd, corner, run_dir
+
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise BenchError("PDK_ROOT is not set")
+    models = Path(root) / MODEL_LIB
+    if not models.is_file():
+        raise BenchError(f"missing PDK file {models}")
+    paths = {name: (Path(extracted) / f"{name}.spice").resolve() for name in names}
+    ports = {name: subckt_ports(path, name) for name, path in paths.items()}
+    settings = CORNERS[corner]
+    text = "\n".join([f'.lib "{models}" {settings["process"]}', f".temp {settings['temp']}",
+                      *(f'.include "{path}"' for path in paths.values())])
+    return text, ports, settings["vdd"], corner, None
+
+
+def run(kind, name, extracted=None, corner="tt", run_dir=None, ngspice="ngspice"):
+    """The figures of one bench as {name: value}, the worst arc of each cell and every arc."""
+    cell = Cell(name)
+    if kind == "kit" and not hasattr(cell, "kit"):
+        raise BenchError(f"{name} has no nearest kit cell")
+    header, ports, vdd, corner, signoff_dir = setting(kind, cell, extracted, corner)
+    run_dir = signoff_dir or run_dir or REPO / "build" / "delay" / kind / corner / name
+
+    parts = [("ox", name, ports[name], cell.outputs)]
+    if kind == "kit":
+        parts.append(("kit", cell.kit, ports[cell.kit], cell.kit_outputs))
+    title = f"{kind} delay of {name}, {corner}, {cell.load * 1e15:g} fF, {cell.slew * 1e12:g} ps"
+    text, log = simulate(deck_text(title, header, parts, cell, vdd), run_dir, f"{kind}_{name}", ngspice)
+    arcs = {tag: results(text, tag, cell, outputs, vdd, log) for tag, _, _, outputs in parts}
+
+    ox_arc, ox = worst(arcs["ox"])
+    if kind == "target":
+        figures = {"worst_ps": ox * 1e12, "target_ps": cell.target * 1e12, "ratio": ox / cell.target}
+        return figures, {name: ox_arc}, arcs
+    kit_arc, kit = worst(arcs["kit"])
+    figures = {"ox_ps": ox * 1e12, "kit_ps": kit * 1e12, "ratio": ox / kit}
+    return figures, {name: ox_arc, cell.kit: kit_arc}, arcs
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        description="Worst-arc delay at the stated load and slew, over the target in the generator "
+                    "source (target) or over the nearest kit cell's in the same deck (kit).")
+    parser.add_argument("kind", choices=["target", "kit"])
+    parser.add_argument("cell", choices=sorted(KIT))
+    parser.add_argument("--extracted", type=Path, metavar="DIR",
+                        help="simulate DIR/<cell>.spice (and the kit cell's) instead of the netlist that signoff hands over")
+    parser.add_argument("--corner", choices=sorted(CORNERS), default="tt", help="with --extracted")
+    parser.add_argument("--run-dir", type=Path)
+    parser.add_argument("--ngspice", default="ngspice")
+    parser.add_argument("--arcs", action="store_true", help="print every arc")
+    args = parser.parse_args(argv)
+    try:
+        figures, worst_arcs, arcs = run(args.kind, args.cell, args.extracted, args.corner, args.run_dir, args.ngspice)
+    except BenchError as error:
+        print(f"delay: {error}", file=sys.stderr)
+        return 1
+
+    for subckt, arc in worst_arcs.items():
+        print(f"{subckt}: worst arc {arc}", file=sys.stderr)
+    if args.arcs:
+        for tag, found in arcs.items():
+            for arc, delay in sorted(found.items()):
+                print(f"# {tag} {arc}: {delay * 1e12:.2f} ps")
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,347 @@
+"""The delay bench against the Liberty views, on stand-ins with known answers, and its failures."""
+
+import importlib.util
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[2]
+BENCH = ROOT / "benches" / "delay.py"
+EXTRACTED = ROOT / "build" / "extracted"
+TT_LIB = ROOT / "lib" / "oxcade__tt_025C_1v80.lib"
+KIT_LIB = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
+
+spec = importlib.util.spec_from_file_location("delay", BENCH)
+delay = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(delay)
+
+LOGIC = sorted(delay.KIT)
+
+
+# Liberty reader
+
+def group_body(text, opening):
+    """The text between the brace that ends `opening` and its partner."""
+    depth, index = 1, opening.end()
+    while depth:
+        if index >= len(text):
+            raise ValueError("unclosed group")
+        depth += {"{": 1, "}": -1}.get(text[index], 0)
+        index += 1
+    return text[opening.end():index - 1]
+
+
+def cell_body(path, cell):
+    text = Path(path).read_text()
+    opening = re.search(rf'\bcell\s*\(\s*"?{re.escape(cell)}"?\s*\)\s*\{{', text)
+    if opening is None:
+        raise ValueError(f"no cell {cell} in {path}")
+    return group_body(text, opening)
+
+
+def numbers(body, key):
+    found = re.search(rf'\b{key}\s*\(\s*"([^"]*)"\s*\)', body)
+    if found is None:
+        raise ValueError(f"no {key}")
+    return [float(value) for value in found.group(1).split(",")]
+
+
+def delay_tables(body):
+    """(slews, loads, values) of every cell_rise and cell_fall table of a cell."""
+    found = []
+    for opening in re.finditer(r"\b(cell_rise|cell_fall)\s*\([^)]*\)\s*\{", body):
+        table = group_body(body, opening)
+        slews, loads = numbers(table, "index_1"), numbers(table, "index_2")
+        rows = re.findall(r'"([^"]*)"', re.search(r"\bvalues\s*\((.*?)\)\s*;", table, re.S).group(1))
+        values = [[float(value) for value in row.split(",")] for row in rows]
+        if len(values) != len(slews) or any(len(row) != len(loads) for row in values):
+            raise ValueError("a table does not fit its indexes")
+        found.append((slews, loads, values))
+    if not found:
+        raise ValueError("no delay tables")
+    return found
+
+
+def segment(index, value):
+    """The grid interval that holds value, or the end one past either end."""
+    for number in range(len(index) - 2):
+        if value <= index[number + 1]:
+            return number
+    return len(index) - 2
+
+
+def interpolate(slews, loads, values, slew, load):
+    """Bilinear in the table's own index, as a timer reads it."""
+    i, j = segment(slews, slew), segment(loads, load)
+    u = (slew - slews[i]) / (slews[i + 1] - slews[i])
+    v = (load - loads[j]) / (loads[j + 1] - loads[j])
+    return ((1 - u) * (1 - v) * values[i][j] + u * (1 - v) * values[i + 1][j]
+            + (1 - u) * v * values[i][j + 1] + u * v * values[i + 1][j + 1])
+
+
+def liberty_worst_ps(path, cell, slew_ps, load_ff):
+    """The slowest cell_rise or cell_fall of the cell at one slew and load, in ps."""
+    tables = delay_tables(cell_body(path, cell))
+    return max(interpolate(*table, slew_ps * 1e-3, load_ff * 1e-3) for table in tables) * 1e3
+
+
+def test_the_interpolation_meets_the_grid_and_is_exact_on_a_plane():
+    slews, loads = [0.01, 0.05, 0.2], [0.001, 0.004, 0.016]
+    plane = [[2 + 3 * s + 5 * c for c in loads] for s in slews]
+    assert interpolate(slews, loads, plane, 0.05, 0.004) == pytest.approx(plane[1][1])
+    assert interpolate(slews, loads, plane, 0.2, 0.016) == pytest.approx(plane[2][2])
+    for slew, load in [(0.03, 0.002), (0.1, 0.01), (0.3, 0.02), (0.005, 0.0005)]:
+        assert interpolate(slews, loads, plane, slew, load) == pytest.approx(2 + 3 * slew + 5 * load)
+
+
+def test_the_liberty_reader_refuses_garbled_text(tmp_path):
+    with pytest.raises(ValueError):
+        delay_tables('cell_rise ("t") { index_1 ("1, 2"); index_2 ("1"); values ("1", "2", "3"); }')
+    with pytest.raises(ValueError):
+        delay_tables("pin (A) { capacitance : 0.01; }")
+    with pytest.raises(ValueError):
+        group_body("cell (x) { pin (A) {", re.search(r"\{", "cell (x) { pin (A) {"))
+    library = tmp_path / "some.lib"
+    library.write_text('library (x) { cell ("a") { } }')
+    with pytest.raises(ValueError):
+        cell_body(library, "b")
+
+
+# second simulations on the extracted netlists
+
+def figures(text):
+    return {match.group(1): float(match.group(2)) for match in re.finditer(r"^(\w+) = (\S+)$", text, re.M)}
+
+
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory):
+    """Both benches on every logic cell at tt, all started at once with one thread each."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    for cell in LOGIC:
+        for name in (cell, delay.KIT[cell][0]):
+            if not (EXTRACTED / f"{name}.spice").is_file():
+                pytest.fail(f"no extracted netlist of {name}; run make first")
+    started = {}
+    for kind in ("target", "kit"):
+        for cell in LOGIC:
+            folder = tmp_path_factory.mktemp(f"{kind}_{cell}")
+            started[kind, cell] = subprocess.Popen(
+                [sys.executable, str(BENCH), kind, cell, "--extracted", str(EXTRACTED), "--corner", "tt",
+                 "--run-dir", str(folder)], stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    found = {}
+    for key, process in started.items():
+        out, err = process.communicate()
+        assert process.returncode == 0, err
+        found[key] = figures(out)
+    return found
+
+
+@pytest.mark.parametrize("cell", LOGIC)
+def test_the_delay_bench_gives_the_tt_liberty_worst_arc_within_2_percent(runs, cell):
+    stated = delay.Cell(cell)
+    figure = runs["target", cell]
+    liberty = liberty_worst_ps(TT_LIB, cell, stated.slew * 1e12, stated.load * 1e15)
+    assert figure["worst_ps"] == pytest.approx(liberty, rel=0.02)
+    assert figure["target_ps"] == pytest.approx(stated.target * 1e12)
+    assert figure["ratio"] == pytest.approx(figure["worst_ps"] / figure["target_ps"], rel=1e-4)
+
+
+@pytest.mark.parametrize("cell", LOGIC)
+def test_the_kit_side_gives_the_kit_liberty_worst_arc_within_10_percent(runs, cell):
+    # The kit's Liberty comes from its own extraction, which differs from the one that signoff makes.
+    if not KIT_LIB.is_file():
+        pytest.fail(f"missing the kit's Liberty {KIT_LIB}")
+    stated = delay.Cell(cell)
+    figure = runs["kit", cell]
+    liberty = liberty_worst_ps(KIT_LIB, delay.KIT[cell][0], stated.slew * 1e12, stated.load * 1e15)
+    assert figure["kit_ps"] == pytest.approx(liberty, rel=0.10)
+    assert figure["ox_ps"] == pytest.approx(runs["target", cell]["worst_ps"], rel=0.005)
+    assert figure["ratio"] == pytest.approx(figure["ox_ps"] / figure["kit_ps"], rel=1e-4)
+
+
+# stand-ins with known answers
+
+PULL_UP = 4e3
+PULL_DOWN = 2e3
+
+# Switches turn exactly as the input crosses VDD/2 at tt, where the bench starts its delays,
+# so each output edge is a plain RC step into the stated load.
+INVERTER = f"""\
+* ideal-switch inverter
+.subckt ox_inv_4 A VGND VNB VPB VPWR Y
+SUP Y VPWR VPWR A up
+SDOWN Y VGND A VGND down
+.model up sw vt=0.9 vh=0 ron={PULL_UP:g} roff=1e12
+.model down sw vt=0.9 vh=0 ron={PULL_DOWN:g} roff=1e12
+.ends
+"""
+
+
+@pytest.fixture
+def ngspice():
+    path = shutil.which("ngspice")
+    if path is None:
+        pytest.fail("ngspice is not on PATH")
+    return path
+
+
+def test_an_inverter_stand_in_gives_its_rc_delays(ngspice, tmp_path):
+    (tmp_path / "ox_inv_4.spice").write_text(INVERTER)
+    found, worst_arcs, arcs = delay.run("target", "ox_inv_4", tmp_path, "tt", tmp_path / "run", ngspice)
+    load = delay.Cell("ox_inv_4").load
+    rise, fall = math.log(2) * PULL_UP * load, math.log(2) * PULL_DOWN * load
+    assert arcs["ox"]["A- Y rise"] == pytest.approx(rise, rel=0.02)
+    assert arcs["ox"]["A+ Y fall"] == pytest.approx(fall, rel=0.02)
+    assert worst_arcs["ox_inv_4"] == "A- Y rise"
+    assert found["worst_ps"] == pytest.approx(rise * 1e12, rel=0.02)
+
+
+def test_a_stuck_output_fails_and_prints_no_figure(tmp_path):
+    (tmp_path / "ox_inv_4.spice").write_text(INVERTER.replace("SUP Y VPWR VPWR A up", "SUP Y VGND VPWR A up"))
+    done = subprocess.run([sys.executable, str(BENCH), "target", "ox_inv_4", "--extracted", str(tmp_path),
+                           "--run-dir", str(tmp_path / "run")], capture_output=True, text=True)
+    assert done.returncode != 0
+    assert done.stdout == ""
+    assert "delay:" in done.stderr
+
+
+def test_dual_rail_pairs_ramp_together_in_opposite_directions():
+    cell = delay.Cell("ox_dcvsxor2_2")
+    ports = ["A", "AN", "B", "BN", "Q", "QN", "VGND", "VNB", "VPB", "VPWR"]
+    lines = delay.instance("ox", cell, "ox_dcvsxor2_2", ports, cell.outputs, 1.8)
+
+    def points(pin):
+        line = next(line for line in lines if line.startswith(f"v{pin}_ox "))
+        words = re.search(r"PWL\((.*)\)", line).group(1).split()
+        return [(float(time.rstrip("p")), float(level)) for time, level in zip(words[::2], words[1::2])]
+
+    for pin, complement in [("a", "an"), ("b", "bn")]:
+        true, other = points(pin), points(complement)
+        assert [time for time, _ in true] == [time for time, _ in other]
+        assert all(level + opposite == pytest.approx(1.8) for (_, level), (_, opposite) in zip(true, other))
+        assert len(true) == 1 + 2 * 4
+
+
+@pytest.mark.parametrize("count", [1, 2, 3])
+def test_the_walk_switches_every_group_both_ways_from_every_state_once(count):
+    state, seen = 0, []
+    for group in delay.walk(count):
+        seen.append((group, state))
+        state ^= 1 << group
+    assert state == 0
+    assert sorted(seen) == sorted((group, start) for group in range(count) for start in range(2 ** count))
+
+
+def test_the_xor_function_comes_from_its_generator_source():
+    cell = delay.Cell("ox_dcvsxor2_2")
+    assert cell.groups == [("A", "AN"), ("B", "BN")]
+    for a in (0, 1):
+        for b in (0, 1):
+            values = delay.levels(cell, {"A": a, "B": b})
+            assert cell.outputs["Q"](values) == a ^ b
+            assert cell.outputs["QN"](values) == 1 - (a ^ b)
+            assert cell.kit_outputs["X"](values) == a ^ b
+
+
+@pytest.mark.parametrize("text", ["Y = A +", "Y = A & C", "= A", "Y A", "Y = __import__('os')"])
+def test_a_garbled_function_fails(text):
+    with pytest.raises(delay.BenchError):
+        delay.functions(text, ["A", "B"])
+
+
+# the worst pick and the log reader
+
+@pytest.mark.parametrize("arcs", [{"a": 2e-12, "b": 3e-12}, {"b": 3e-12, "a": 2e-12}])
+def test_the_worst_arc_is_the_slowest_in_either_order(arcs):
+    assert delay.worst(arcs) == ("b", 3e-12)
+
+
+def test_no_arcs_is_an_error():
+    with pytest.raises(delay.BenchError):
+        delay.worst({})
+
+
+GOOD_LOG = "d_ox_y_1 = 3.7e-11\nl_ox_y_1 = 0.001\nd_ox_y_2 = 6.7e-11\nl_ox_y_2 = 1.799\n"
+
+
+def read(text):
+    cell = delay.Cell("ox_inv_4")
+    return delay.results(text, "ox", cell, cell.outputs, 1.8, "log")
+
+
+def test_a_clean_log_gives_both_arcs():
+    assert read(GOOD_LOG) == {"A+ Y fall": 3.7e-11, "A- Y rise": 6.7e-11}
+
+
+@pytest.mark.parametrize("text", [
+    GOOD_LOG.replace("d_ox_y_2 = 6.7e-11\n", ""),
+    GOOD_LOG.replace("l_ox_y_1 = 0.001\n", ""),
+    GOOD_LOG.replace("6.7e-11", "garbled"),
+    GOOD_LOG.replace("6.7e-11", "nan"),
+    GOOD_LOG.replace("3.7e-11", "-3.7e-11"),
+    "",
+])
+def test_a_missing_or_garbled_measure_fails(text):
+    with pytest.raises(delay.BenchError):
+        read(text)
+
+
+def test_an_unsettled_output_fails():
+    with pytest.raises(delay.BenchError, match="settles"):
+        read(GOOD_LOG.replace("1.799", "1.5"))
+
+
+# missing pieces
+
+def bench(tmp_path, *arguments, environment=None):
+    return subprocess.run([sys.executable, str(BENCH), *arguments, "--run-dir", str(tmp_path / "run")],
+                          capture_output=True, text=True, env=environment)
+
+
+def test_a_missing_netlist_fails(tmp_path):
+    done = bench(tmp_path, "target", "ox_inv_4", "--extracted", str(tmp_path))
+    assert done.returncode != 0 and done.stdout == ""
+    assert "ox_inv_4.spice" in done.stderr
+
+
+def test_a_missing_kit_netlist_fails(tmp_path):
+    (tmp_path / "ox_inv_4.spice").write_text(INVERTER)
+    done = bench(tmp_path, "kit", "ox_inv_4", "--extracted", str(tmp_path))
+    assert done.returncode != 0 and done.stdout == ""
+    assert "sky130_fd_sc_hd__inv_4.spice" in done.stderr
+
+
+def test_a_netlist_without_the_cell_fails(tmp_path):
+    (tmp_path / "ox_inv_4.spice").write_text(INVERTER.replace("ox_inv_4", "other"))
+    done = bench(tmp_path, "target", "ox_inv_4", "--extracted", str(tmp_path))
+    assert done.returncode != 0 and done.stdout == ""
+    assert "no .subckt ox_inv_4" in done.stderr
+
+
+def test_a_missing_signoff_netlist_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* nothing\n")
+    environment = os.environ | {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
+                                "SIGNOFF_VDD": "1.8", "SIGNOFF_CORNER": "tt", "SIGNOFF_DIR": str(tmp_path)}
+    done = bench(tmp_path, "target", "ox_inv_4", environment=environment)
+    assert done.returncode != 0 and done.stdout == ""
+    assert "cells.spice" in done.stderr
+
+
+def test_no_netlist_at_all_fails(tmp_path):
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    done = bench(tmp_path, "target", "ox_inv_4", environment=environment)
+    assert done.returncode != 0 and done.stdout == ""
+
+
+def test_a_missing_simulator_fails(tmp_path):
+    (tmp_path / "ox_inv_4.spice").write_text(INVERTER)
+    with pytest.raises(delay.BenchError, match="cannot run"):
+        delay.run("target", "ox_inv_4", tmp_path, "tt", tmp_path / "run", str(tmp_path / "no-ngspice"))

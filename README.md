@@ -197,6 +197,69 @@ rails R1 and R2 cross the 9.66 um cell and reach the trees, loads and inverters 
 600 ohm each, and its feet reach VGND through about 225 ohm. Its layout, and not only its widths,
 must change to meet a target near 150 ps, which `plan:size:loop` records.
 
+## Delay
+
+`benches/delay.py` times every arc of a logic cell at its stated point and keeps the slowest.
+The stated point is the `load_ff` and `slew_ps` of the `[sizing]` table in the cell's generator
+source (5 fF per drive unit and 50 ps), and the same table gives `target_ps`. The script has two
+kinds, and each logic cell has a `[[bench]]` of each kind in `signoff/oxcade.toml`, which
+`signoff` runs through `command` on the extracted netlists.
+
+| bench | what the deck holds | figures |
+|---|---|---|
+| `delay_inv_4`, `delay_buf_8`, `delay_xor2` | our extracted cell | `worst_ps`, `target_ps`, `ratio` (worst over target) |
+| `kit_inv_4`, `kit_buf_8`, `kit_xor2` | our extracted cell and the nearest kit cell's, on the same stimulus and loads | `ox_ps`, `kit_ps`, `ratio` (ours over the kit cell's) |
+
+The inputs are straight ramps, as in characterisation, and the two pins of a dual-rail pair
+ramp together in opposite directions. Starting from all inputs low, the inputs walk so that
+every input (or pair) switches both ways once from every state of the others, which is 2
+changes for ox_inv_4 and 8 for the xor, one 2 ns slot each. A delay runs from the input's 50
+percent point to the output's, and every output must lie within 5 percent of its rail 10 ps
+before its slot ends. Every output carries the stated load, so the kit xor's X gets the same
+10 fF as our Q and QN.
+
+Under `signoff` the script includes `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, works in
+`$SIGNOFF_DIR` and takes the supply from `SIGNOFF_VDD`. A kit bench lists the kit cell in its
+`cell` key next to ours, so `signoff` extracts that cell too (with capacitance only) and hands
+both over in one netlist. By hand, `--extracted build/extracted --corner tt` (or `ss`) includes
+the kit's models and `build/extracted/<cell>.spice` instead, and `make` extracts the three kit
+cells there for that reason. A missing, garbled or non-positive measure, an output that has not
+settled, a missing netlist or subcircuit and a failed ngspice all stop the script with exit code
+1 before it prints any figure. `--arcs` prints every arc.
+
+The row `<cell>_delay_target` (for example `inv_4_delay_target`) bounds the target ratio between
+0.85 and 1.15 at tt only, because each target was set against the kit's tt Liberty. The row
+`<cell>_kit_ratio` is a stretch row that prints the kit ratio at tt and ss and gates nothing.
+The figures below are from `signoff run signoff/oxcade.toml --only spec` on the commit "Delay
+benches against each cell's target and the nearest kit cell, with their rows and tests".
+
+| cell | target (ps) | worst arc at tt (ps) | ratio | row |
+|---|---|---|---|---|
+| ox_inv_4 | 66 | 67.3 (A falling, Y rising) | 1.019 | met |
+| ox_buf_8 | 127 | 112.8 (A falling, X falling) | 0.888 | met |
+| ox_dcvsxor2_2 | 150 | 251.3 (B falling with A low, Q falling) | 1.675 | missed, on `signoff/pending` |
+
+| cell | kit cell | corner | ours (ps) | kit cell (ps) | ratio |
+|---|---|---|---|---|---|
+| ox_inv_4 | sky130_fd_sc_hd__inv_4 | tt | 67.3 | 74.1 | 0.908 |
+| ox_inv_4 | sky130_fd_sc_hd__inv_4 | ss | 80.6 | 96.9 | 0.832 |
+| ox_buf_8 | sky130_fd_sc_hd__buf_8 | tt | 112.8 | 133.1 | 0.847 |
+| ox_buf_8 | sky130_fd_sc_hd__buf_8 | ss | 146.3 | 187.3 | 0.781 |
+| ox_dcvsxor2_2 | sky130_fd_sc_hd__xor2_2 | tt | 251.3 | 178.6 | 1.407 |
+| ox_dcvsxor2_2 | sky130_fd_sc_hd__xor2_2 | ss | 369.4 | 254.4 | 1.452 |
+
+The kit inverter and buffer are slowest on the same arcs as ours. The kit xor is slowest on A
+falling with B high at tt and on B rising with A low at ss, both with X rising. Note that the kit's
+extracted buf_8 and xor2_2 are 5 and 8 percent faster in this deck than in the kit's own
+Liberty (133.1 against 140.6 ps and 178.6 against 194.7 ps), while the targets were taken from
+that Liberty, so ox_buf_8 reads 0.888 of its target but 0.847 of the kit cell here.
+
+`tests/python/test_delay.py` simulates both kinds again on `build/extracted` at tt. Each cell's
+`worst_ps` must lie within 2 percent of the slowest `cell_rise` or `cell_fall` of the committed
+tt Liberty at the stated point (67.3, 112.8 and 251.3 ps against 67.3, 112.8 and 251.0 ps). The
+kit side must lie within 10 percent of the kit's own tt Liberty, read bilinearly in its index at
+50 ps and the stated load, because the kit characterised another extraction.
+
 ## Layout generator
 
 The rule file `rules/sky130_ox16.toml` holds the template, the layer numbers and Magic types, and
@@ -293,6 +356,7 @@ VGND rail), while the commit itself passed.
 | `tests/python/test_mag.py` | Magic reads each `.mag` and writes GDS, and the KLayout XOR with our GDS is empty on diff, tap, poly, licon, li1, mcon, met1 and nwell |
 | `tests/python/test_size_inv_4.py` | the sizing bench against a hand calculation on an ideal-switch stand-in |
 | `tests/python/test_first_sizing.py` | the first-sizing bench's delays and input capacitance against an RC hand calculation on ideal-switch stand-ins of a buffer and a dual-rail pair, the worst-arc pick in both orders, and a wrong output sense, an unsettled output, a missing or garbled measure and a missing simulator, which must fail |
+| `tests/python/test_delay.py` | the delay bench against the tt Liberty within 2 percent and its kit side against the kit's tt Liberty within 10 percent, an ideal-switch inverter against its RC delays, dual-rail pairs ramping together, the input walk over 1 to 3 groups, the worst-arc pick in both orders, and a missing or garbled measure, an unsettled or stuck output, a missing netlist or subcircuit and a missing simulator, which must fail |
 | `tests/python/test_swing_xor2.py` | the swing deck on behavioural stand-ins of the xor, whose known figures it must give: full swing, a high level at 0.9 VDD, a low level at 0.05 VDD, QN stuck low and the inverted function; a failed measure must fail the run, and the input sources must be complementary 50 ps ramps that make all twelve changes |
 
 ## CI
