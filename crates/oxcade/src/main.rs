@@ -267,14 +267,22 @@ fn size(root: &Path, build_dir: &Path, rules: &Rules, name: &str, write: bool, n
     let overhang =
         (rules.rule("licon.1").map_err(|e| e.to_string())? / 2 + rules.rule("licon.5a").map_err(|e| e.to_string())?) as f64 / 1000.0;
     let target =
-        Target { delay: sizing.target_ps * 1e-12, load: sizing.load_ff * 1e-15, slew: sizing.slew_ps * 1e-12, ratios, smallest, largest };
+        Target { delay: sizing.target_ps * 1e-12 / sizing.allowance, load: sizing.load_ff * 1e-15, slew: sizing.slew_ps * 1e-12, ratios, smallest, largest };
     let corner = oxchar::sim::corner("tt")?;
     let models = models()?;
     let run_folder = build_dir.join("size").join(name);
     let sized =
         oxchar::size::size(&spec, &devices, Junctions { shared, end: shared + overhang }, &target, corner, &models, &run_folder, ngspice)?;
 
-    println!("{name}: target {:.1} ps at {} fF and {} ps, scale {:.4} um", sizing.target_ps, sizing.load_ff, sizing.slew_ps, sized.scale);
+    println!(
+        "{name}: target {:.1} ps at {} fF and {} ps, sized to {:.1} ps for an extraction allowance of {}, scale {:.4} um",
+        sizing.target_ps,
+        sizing.load_ff,
+        sizing.slew_ps,
+        sizing.target_ps / sizing.allowance,
+        sizing.allowance,
+        sized.scale
+    );
     let mut widths = BTreeMap::new();
     for device in &devices {
         let finger = device.group.map(|g| sized.widths[g]).unwrap_or(device.width);
@@ -301,8 +309,9 @@ fn size(root: &Path, build_dir: &Path, rules: &Rules, name: &str, write: bool, n
     if write {
         let command = format!("oxcade size {name} --write");
         let summary = format!(
-            "target {:.1} ps, worst arc {:.1} ps ({}) at tt, {} fF and {} ps on the schematic with the generator's junctions and 0.5 fF per net",
+            "target {:.1} ps over an extraction allowance of {}, worst arc {:.1} ps ({}) at tt, {} fF and {} ps on the schematic with the generator's junctions and 0.5 fF per net",
             sizing.target_ps,
+            sizing.allowance,
             sized.worst * 1e12,
             sized.worst_arc,
             sizing.load_ff,

@@ -109,7 +109,7 @@ fn a_target_past_the_widest_fingers_is_an_error_that_says_so() {
     let before = std::fs::read_to_string(root.join("cells/ox_inv_4/ox_inv_4.cdl")).unwrap();
     let (ok, stderr) = size_run(&root, &["--write"]);
     assert!(!ok);
-    assert!(stderr.contains("cell ox_inv_4: the target of 5.0 ps cannot be met within the template"), "{stderr}");
+    assert!(stderr.contains("cell ox_inv_4: the target of") && stderr.contains("cannot be met within the template"), "{stderr}");
     assert_eq!(std::fs::read_to_string(root.join("cells/ox_inv_4/ox_inv_4.cdl")).unwrap(), before);
 }
 

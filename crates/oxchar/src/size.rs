@@ -272,7 +272,7 @@ pub fn size(
     let (top, steps) = parse_steps(&log).map_err(|e| format!("cell {cell}: {e}"))?;
     if !meets(top, target.delay) {
         return Err(format!(
-            "cell {cell}: the target of {:.1} ps cannot be met within the template: the widest fingers that fit give {:.1} ps",
+            "cell {cell}: the target of {:.1} ps on the sizing netlist cannot be met within the template: the widest fingers that fit give {:.1} ps",
             target.delay * 1e12,
             top * 1e12
         ));

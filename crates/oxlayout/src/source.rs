@@ -38,6 +38,9 @@ pub struct Sizing {
     pub load_ff: f64,
     pub slew_ps: f64,
     pub max_input_ff: BTreeMap<String, f64>,
+    /// the extracted worst arc over the sizing netlist's at the same widths, measured on the
+    /// drawn cell; the schematic is sized to the target over this
+    pub allowance: f64,
     pub groups: Vec<SizingGroup>,
 }
 
@@ -238,7 +241,7 @@ fn positive(table: &toml::Table, key: &str) -> Result<f64, (String, String)> {
 fn sizing(value: &Value) -> Result<Sizing, (String, String)> {
     let table = value.as_table().ok_or_else(|| ("sizing".to_string(), "must be a table".to_string()))?;
     for key in table.keys() {
-        if !["target_ps", "reason", "load_ff", "slew_ps", "max_input_ff", "groups"].contains(&key.as_str()) {
+        if !["target_ps", "reason", "load_ff", "slew_ps", "max_input_ff", "allowance", "groups"].contains(&key.as_str()) {
             return Err((format!("sizing.{key}"), "unknown key".to_string()));
         }
     }
@@ -281,6 +284,13 @@ fn sizing(value: &Value) -> Result<Sizing, (String, String)> {
         load_ff: positive(table, "load_ff")?,
         slew_ps: positive(table, "slew_ps")?,
         max_input_ff,
+        allowance: match table.get("allowance") {
+            None => 1.0,
+            Some(_) => match positive(table, "allowance")? {
+                value if value >= 1.0 => value,
+                _ => return Err(("sizing.allowance".to_string(), "must be 1 or more, because extraction only adds".to_string())),
+            },
+        },
         groups,
     })
 }
@@ -326,6 +336,8 @@ mod tests {
             ("ratio = 1.275", "ratio = 0", "sizing.groups[1].ratio"),
             ("devices = [\"MN\"]", "devices = []", "sizing.groups[0].devices"),
             ("slew_ps = 50", "slew = 50", "sizing.slew"),
+            ("slew_ps = 50", "slew_ps = 50\nallowance = 0.9", "sizing.allowance"),
+            ("slew_ps = 50", "slew_ps = 50\nallowance = \"wide\"", "sizing.allowance"),
         ] {
             assert_eq!(source(&text.replace(from, to)).unwrap_err().key, key, "{to}");
         }
