@@ -12,6 +12,8 @@ const USAGE: &str = "usage:
   oxcade char CELL... --corner C    characterise each cell's extracted netlist at corner tt or ss into
                                     build/char/C/CELL, and at tt write its Verilog model to build/verilog
   oxcade lib CELL... --corner C     gather the characterised cells into build/lib/oxcade__C_*.lib
+  oxcade sheet CELL...              write each cell's datasheet to build/sheet/CELL.rst from the Liberty of
+                                    both corners, its generator source and LEF, and the tap's rail figures
   oxcade route CASE                 route a symbolic case file and print the routes as JSON
 options:
   --root DIR             project folder (default: the current one)
@@ -238,6 +240,25 @@ fn gather(build_dir: &Path, cells: &[String], corner: &str) -> Result<(), String
     put_text(&build_dir.join("lib").join(format!("{}.lib", corner.library)), &text)
 }
 
+fn sheets(root: &Path, build_dir: &Path, cells: &[String]) -> Result<(), String> {
+    for name in cells {
+        check_name(name)?;
+    }
+    let commit = oxchar::sheet::commit(root)?;
+    let context = oxchar::sheet::Context::load(&build_dir.join("lib"), &commit)?;
+    for name in cells {
+        let files = oxchar::sheet::CellFiles {
+            source: root.join("cells").join(name).join(format!("{name}.toml")),
+            lef: build_dir.join("lef").join(format!("{name}.lef")),
+            tap_rails: build_dir.join("sheet").join("tap_rails.csv"),
+        };
+        let text = oxchar::sheet::sheet(name, &files, &context)?;
+        put_text(&build_dir.join("sheet").join(format!("{name}.rst")), &text)?;
+        eprintln!("oxcade sheet: {name} written");
+    }
+    Ok(())
+}
+
 fn run(args: &[String]) -> Result<(), String> {
     let mut root = PathBuf::from(".");
     let mut rules_file: Option<PathBuf> = None;
@@ -286,6 +307,13 @@ fn run(args: &[String]) -> Result<(), String> {
             let rules = Rules::load(&rules_path).map_err(|e| e.to_string())?;
             let extracted = extracted.unwrap_or_else(|| build_dir.join("extracted"));
             characterise(&root, &build_dir, &extracted, &rules, rest, &corner, &ngspice)
+        }
+        Some((command, rest)) if command == "sheet" => {
+            if rest.is_empty() {
+                return Err(format!("sheet needs at least one cell\n{USAGE}"));
+            }
+            let build_dir = out.unwrap_or_else(|| root.join("build"));
+            sheets(&root, &build_dir, rest)
         }
         Some((command, rest)) if command == "route" => {
             let [case] = rest else { return Err(format!("route needs one case file\n{USAGE}")) };

@@ -6,6 +6,7 @@ use std::path::Path;
 pub mod arcs;
 pub mod liberty;
 pub mod logic;
+pub mod sheet;
 pub mod sim;
 pub mod verilog;
 

@@ -6,7 +6,7 @@ schematic by our Rust generator on a 16-track template (5.44 um high, site `ox16
 0.46 um), and is judged by the sign-off command `signoff`.
 
 ```
-make          # build the generator and every cell's layout views
+make          # build the generator, every cell's layout views, its Liberty and its datasheet
 make test     # Rust tests, Python tests, the generator cases' drawn checks, then signoff run
               # signoff/oxcade.toml, and the open items
 ```
@@ -24,15 +24,16 @@ before then.
 
 | cell | function | size (um) | state |
 |---|---|---|---|
-| ox_inv_4 | Y = !A | 2.30 x 5.44 | drawn: drc, abutment, lvs, pex, lef, original and rebuilt pass |
-| ox_buf_8 | X = A | 5.06 x 5.44 | drawn, first sizing: the same checks pass |
-| ox_dcvsxor2_2 | Q = (A & BN) \| (AN & B), QN = (A & B) \| (AN & BN) | 9.66 x 5.44 | drawn, first sizing: the same checks pass, and the swing rows at tt and ss |
-| ox_tap | ties the n-well to VPWR and the substrate to VGND | 0.46 x 5.44 | drawn: the same checks pass |
+| [ox_inv_4](cells/ox_inv_4/ox_inv_4.rst) | Y = !A | 2.30 x 5.44 | drawn: drc, abutment, lvs, pex, lef, original and rebuilt pass |
+| [ox_buf_8](cells/ox_buf_8/ox_buf_8.rst) | X = A | 5.06 x 5.44 | drawn, first sizing: the same checks pass |
+| [ox_dcvsxor2_2](cells/ox_dcvsxor2_2/ox_dcvsxor2_2.rst) | Q = (A & BN) \| (AN & B), QN = (A & B) \| (AN & BN) | 9.66 x 5.44 | drawn, first sizing: the same checks pass, and the swing rows at tt and ss |
+| [ox_tap](cells/ox_tap/ox_tap.rst) | ties the n-well to VPWR and the substrate to VGND | 0.46 x 5.44 | drawn: the same checks pass |
 
-Every logic cell has the pins VPWR, VGND, VPB (n-well) and VNB (substrate). ox_tap has only VPWR
-and VGND, because its wells are tied inside. The cells still to come are listed under `plan:`
-in `signoff/pending`. ox_dcvsxor2_2 takes the dual-rail pairs A, AN and B, BN, which must be
-complementary and switch together (`legal = "(A ^ AN) & (B ^ BN)"` in its configuration).
+Each cell's name links its datasheet. Every logic cell has the pins VPWR, VGND, VPB (n-well) and
+VNB (substrate). ox_tap has only VPWR and VGND, because its wells are tied inside. The cells still
+to come are listed under `plan:` in `signoff/pending`. ox_dcvsxor2_2 takes the dual-rail pairs A,
+AN and B, BN, which must be complementary and switch together (`legal = "(A ^ AN) & (B ^ BN)"` in
+its configuration).
 
 ox_buf_8 and ox_dcvsxor2_2 have their widths from a first schematic run of
 `benches/first_sizing.py <cell>` at tt with the stated load and a 50 ps input slew. The deck
@@ -197,6 +198,33 @@ rails R1 and R2 cross the 9.66 um cell and reach the trees, loads and inverters 
 600 ohm each, and its feet reach VGND through about 225 ohm. Its layout, and not only its widths,
 must change to meet a target near 150 ps, which `plan:size:loop` records.
 
+## Datasheets
+
+Every cell has a one-page datasheet in reStructuredText, `cells/<cell>/<cell>.rst`. `oxcade sheet
+<cell>...` writes them to `build/sheet/` from the Liberty of both corners in `build/lib/`, the
+cell's generator source and its LEF, and `make views` copies them to the cell folders with the other
+views. A logic cell's sheet gives its function, its pins with their capacitance, its size, its
+sizing target with the reason, and at tt and ss the worst arc, the delays, output slews and energy
+of every arc at the stated point, and the leakage of every input state.
+
+The sheet also divides the worst arc by that of the nearest kit cell, which it takes from the name
+in the `[sizing]` reason of the generator source (`sky130_fd_sc_hd__inv_4`, `sky130_fd_sc_hd__buf_8`
+and `sky130_fd_sc_hd__xor2_2`). The kit's figure is interpolated bilinearly in the tables of the
+kit's own Liberty at the same slew and load, so the ratio is Liberty against Liberty and costs no
+simulation. At tt the kit figures agree with those quoted in the reasons (73.6, 140.6 and 194.7 ps).
+
+ox_tap's sheet gives its size, its pins and its rail current. The Makefile runs `signoff sim
+signoff/oxcade.toml tap_rails` at both corners and copies the figures to
+`build/sheet/tap_rails.csv`, which the sheet reads. The extracted tap holds only 0.52 fF between
+its rails, so the current reads exactly 0 nA.
+
+Each sheet ends with a table of the runs that made its figures, with their commands and the commit
+of the tree that built them (`git rev-parse --short HEAD`, followed by "with local changes" when the
+tree differs from that commit). A file, cell, table or bench row that is missing or garbled stops
+`oxcade sheet` with an error that names it. The only exception is the kit's ss Liberty, whose
+absence the sheet states in place of the ss ratio. The committed sheets are left out of the rebuilt
+check, because every rebuild names a new commit.
+
 ## Layout generator
 
 The rule file `rules/sky130_ox16.toml` holds the template, the layer numbers and Magic types, and
@@ -286,7 +314,7 @@ VGND rail), while the commit itself passed.
 
 | test | what it shows |
 |---|---|
-| `cargo test` | rule file, CDL and source readers, the template against the kit rule values, chaining (a stack, a parallel pair, a cross-coupled pair, 16 devices, and a row at and one past the bound), the router (with a grid at and one past its bound of 1024 columns and 64 tracks, and `oxcade route` on every router case, none of which may panic), and the generator on the cases in `tests/cases/gen`: cells that must generate, inputs that must fail with a message that names the device, pin, net or rule key and leave no views, and the listed misses of `tests/cases/gen/misses.txt`, which must still fail (the list is empty now; `make test` prints it after sign-off, because cargo hides what a passing test prints) |
+| `cargo test` | rule file, CDL and source readers, the template against the kit rule values, chaining (a stack, a parallel pair, a cross-coupled pair, 16 devices, and a row at and one past the bound), the router (with a grid at and one past its bound of 1024 columns and 64 tracks, and `oxcade route` on every router case, none of which may panic), and the generator on the cases in `tests/cases/gen`: cells that must generate, inputs that must fail with a message that names the device, pin, net or rule key and leave no views, and the listed misses of `tests/cases/gen/misses.txt`, which must still fail (the list is empty now; `make test` prints it after sign-off, because cargo hides what a passing test prints). It also runs the datasheet's Liberty reader on truncated and garbled files and on a missing cell or table, checks its bilinear interpolation against a hand calculation, and writes ox_inv_4's sheet from the committed Liberty, whose stated-point figures must equal the Liberty's |
 | `signoff run signoff/gen_cases.toml --only drc,lvs,abutment,lef` | the generator cases with ox_tap through the drawn checks |
 | `tests/python/test_lef_openroad.py` | OpenROAD reads every committed LEF over the kit's technology LEF with no warning or error from its LEF parser, and finds the site and every macro |
 | `tests/python/test_router.py` | every router case in `tests/cases/router` against a networkx breadth-first search on the same blocked grid, and every case that must fail on its message and a clean exit |
