@@ -15,6 +15,8 @@ const USAGE: &str = "usage:
   oxcade lib CELL... --corner C     gather the characterised cells into build/lib/oxcade__C_*.lib
   oxcade size CELL [--write]        size the cell's device groups on its schematic at tt until its worst arc
                                     meets the target in its generator source; --write puts the widths in its CDL
+  oxcade sheet CELL...              write each cell's datasheet to build/sheet/CELL.rst from the Liberty of
+                                    both corners, its generator source and LEF, and the tap's rail figures
   oxcade route CASE                 route a symbolic case file and print the routes as JSON
 options:
   --root DIR             project folder (default: the current one)
@@ -266,8 +268,14 @@ fn size(root: &Path, build_dir: &Path, rules: &Rules, name: &str, write: bool, n
     let shared = (template.column_pitch - rules.devices.length) as f64 / 2000.0;
     let overhang =
         (rules.rule("licon.1").map_err(|e| e.to_string())? / 2 + rules.rule("licon.5a").map_err(|e| e.to_string())?) as f64 / 1000.0;
-    let target =
-        Target { delay: sizing.target_ps * 1e-12 / sizing.allowance, load: sizing.load_ff * 1e-15, slew: sizing.slew_ps * 1e-12, ratios, smallest, largest };
+    let target = Target {
+        delay: sizing.target_ps * 1e-12 / sizing.allowance,
+        load: sizing.load_ff * 1e-15,
+        slew: sizing.slew_ps * 1e-12,
+        ratios,
+        smallest,
+        largest,
+    };
     let corner = oxchar::sim::corner("tt")?;
     let models = models()?;
     let run_folder = build_dir.join("size").join(name);
@@ -398,6 +406,25 @@ fn gather(build_dir: &Path, cells: &[String], corner: &str) -> Result<(), String
     put_text(&build_dir.join("lib").join(format!("{}.lib", corner.library)), &text)
 }
 
+fn sheets(root: &Path, build_dir: &Path, cells: &[String]) -> Result<(), String> {
+    for name in cells {
+        check_name(name)?;
+    }
+    let commit = oxchar::sheet::commit(root)?;
+    let context = oxchar::sheet::Context::load(&build_dir.join("lib"), &commit)?;
+    for name in cells {
+        let files = oxchar::sheet::CellFiles {
+            source: root.join("cells").join(name).join(format!("{name}.toml")),
+            lef: build_dir.join("lef").join(format!("{name}.lef")),
+            tap_rails: build_dir.join("sheet").join("tap_rails.csv"),
+        };
+        let text = oxchar::sheet::sheet(name, &files, &context)?;
+        put_text(&build_dir.join("sheet").join(format!("{name}.rst")), &text)?;
+        eprintln!("oxcade sheet: {name} written");
+    }
+    Ok(())
+}
+
 fn run(args: &[String]) -> Result<(), String> {
     let mut root = PathBuf::from(".");
     let mut rules_file: Option<PathBuf> = None;
@@ -455,6 +482,13 @@ fn run(args: &[String]) -> Result<(), String> {
             let rules = Rules::load(&rules_path).map_err(|e| e.to_string())?;
             let build_dir = out.unwrap_or_else(|| root.join("build"));
             size(&root, &build_dir, &rules, cell, write, &ngspice)
+        }
+        Some((command, rest)) if command == "sheet" => {
+            if rest.is_empty() {
+                return Err(format!("sheet needs at least one cell\n{USAGE}"));
+            }
+            let build_dir = out.unwrap_or_else(|| root.join("build"));
+            sheets(&root, &build_dir, rest)
         }
         Some((command, rest)) if command == "route" => {
             let [case] = rest else { return Err(format!("route needs one case file\n{USAGE}")) };
