@@ -27,7 +27,7 @@ module ox_buf_8 (
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.1274459, 0.1596163);
+        (A +=> X) = (0.1107079, 0.1228700);
     endspecify
 endmodule
 `endcelldefine

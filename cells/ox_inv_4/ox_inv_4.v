@@ -27,7 +27,7 @@ module ox_inv_4 (
 `endif
     assign Y = !A;
     specify
-        (A -=> Y) = (0.0746277, 0.0411760);
+        (A -=> Y) = (0.0668491, 0.0368949);
     endspecify
 endmodule
 `endcelldefine
