@@ -24,74 +24,72 @@ before then.
 
 | cell | function | size (um) | state |
 |---|---|---|---|
-| [ox_inv_4](cells/ox_inv_4/ox_inv_4.rst) | Y = !A | 2.30 x 5.44 | drawn: drc, abutment, lvs, pex, lef, original and rebuilt pass |
-| [ox_buf_8](cells/ox_buf_8/ox_buf_8.rst) | X = A | 5.06 x 5.44 | drawn, first sizing: the same checks pass |
-| [ox_dcvsxor2_2](cells/ox_dcvsxor2_2/ox_dcvsxor2_2.rst) | Q = (A & BN) \| (AN & B), QN = (A & B) \| (AN & BN) | 9.66 x 5.44 | drawn, first sizing: the same checks pass, and the swing rows at tt and ss |
-| [ox_tap](cells/ox_tap/ox_tap.rst) | ties the n-well to VPWR and the substrate to VGND | 0.46 x 5.44 | drawn: the same checks pass |
+| [ox_inv_4](cells/ox_inv_4/ox_inv_4.rst) | Y = !A | 2.30 x 5.44 | signed-off checks pass; meets its delay target |
+| [ox_buf_8](cells/ox_buf_8/ox_buf_8.rst) | X = A | 5.06 x 5.44 | signed-off checks pass; meets its delay target |
+| [ox_dcvsxor2_2](cells/ox_dcvsxor2_2/ox_dcvsxor2_2.rst) | Q = (A & BN) \| (AN & B), QN = (A & B) \| (AN & BN) | 9.66 x 5.44 | signed-off checks and swing rows pass; misses its delay target by 70 percent |
+| [ox_tap](cells/ox_tap/ox_tap.rst) | ties the n-well to VPWR and the substrate to VGND | 0.46 x 5.44 | signed-off checks pass |
 
-Each cell's name links its datasheet. Every logic cell has the pins VPWR, VGND, VPB (n-well) and
-VNB (substrate). ox_tap has only VPWR and VGND, because its wells are tied inside. The cells still
-to come are listed under `plan:` in `signoff/pending`. ox_dcvsxor2_2 takes the dual-rail pairs A,
-AN and B, BN, which must be complementary and switch together (`legal = "(A ^ AN) & (B ^ BN)"` in
-its configuration).
+Each cell's name links its datasheet. "Signed-off checks" are drc, abutment, lvs, pex, lef,
+original, rebuilt, logic, liberty and arcs. Every logic cell has the pins VPWR, VGND, VPB
+(n-well) and VNB (substrate). ox_tap has only VPWR and VGND, because its wells are tied inside.
+The cells still to come are listed under `plan:` in `signoff/pending`. ox_dcvsxor2_2 takes the
+dual-rail pairs A, AN and B, BN, which must be complementary and switch together
+(`legal = "(A ^ AN) & (B ^ BN)"` in its configuration).
 
-ox_buf_8 and ox_dcvsxor2_2 have their widths from a first schematic run of
-`benches/first_sizing.py <cell>` at tt with the stated load and a 50 ps input slew. The deck
-holds every candidate and the nearest kit cell's schematic, with 0.5 fF on every net of ours and
-no junction areas, so its delays read low against extraction. An xor arc is timed with both
-pins of its pair switching together, over every pair and direction with the other pair at 0 and
-at 1. C is the largest charge a pin draws on its rising edge over VDD. The widths in bold were
-chosen, and stay provisional until the sizing loop resizes them.
+### Sizing
 
-| cell | widths (um) | worst arc (ps) | C (fF) |
-|---|---|---|---|
-| sky130_fd_sc_hd__buf_8 (40 fF) | kit schematic | 116.2 (A falling, X falling) | A 6.17 |
-| ox_buf_8 | 2 x 0.65 / 1.0, then 8 x 0.65 / 1.0 | 110.9 | A 4.17 |
-| ox_buf_8 | 2 x 0.84 / 1.26, then 4 x 1.0 / 1.5 | 92.1 | A 5.33 |
-| ox_buf_8 | 2 x 0.84 / 1.26, then 4 x 1.3 / 2.0 | 97.3 | A 5.33 |
-| ox_buf_8 | **2 x 1.0 / 1.5, then 4 x 1.3 / 2.0** | **89.7** (A falling, X falling) | **A 6.35** |
-| ox_buf_8 | 2 x 1.0 / 1.5, then 4 x 1.5 / 2.2 | 91.3 | A 6.35 |
-| sky130_fd_sc_hd__xor2_2 (10 fF) | kit schematic | 152.8 (A falling with B high, X rising) | A 7.69, B 6.73 |
-| ox_dcvsxor2_2 | trees 1.0 / 1.5, loads 0.5, inverters 0.84 / 1.26 | 188.5 | A 1.97, B 2.12 |
-| ox_dcvsxor2_2 | trees 2.0 / 2.0, loads 1.5, inverters 0.84 / 1.26 | 141.0 | A 4.06, B 2.86 |
-| ox_dcvsxor2_2 | **trees 2.0 / 2.0, loads 1.5, inverters 1.3 / 0.84** | **130.7** (B rising with A high, QN rising) | **A 4.06, B 2.86** |
-| ox_dcvsxor2_2 | trees 3.0 / 3.0, loads 2.0, inverters 1.6 / 0.84 | 126.6 | A 6.14, B 4.35 |
+Each logic cell's generator source holds a `[sizing]` table: the target for the worst arc at tt,
+its reason, the stated load and slew, and groups of devices whose finger widths are one scale
+times a ratio each. `oxcade size <cell>` builds the cell's schematic with every finger as the
+generator places it, its drain and source junctions as drawn (0.155 um of diffusion where a side
+is shared, 0.28 um where it ends a strip) and 0.5 fF of wire on every net, and bisects the scale
+in one ngspice process over 14 steps until the worst arc at the stated point meets the target.
+The widths are rounded up to the 5 nm grid, simulated again and printed with every arc and each
+input's capacitance. `--write` puts them into the CDL under a header that names the command. A
+target that the widest fingers that fit cannot meet is an error that says so, and the CDL is left
+as it was.
 
-Tree widths are top / bottom, inverters n / p, buffer stages n / p per finger. As in the design
-probe, the slowest xor arcs belong to the B pair at the foot of the trees, and an output inverter
-skewed toward its nfet shortens them. The kit xor2_2's schematic gave 152.8 ps here, against
-153 ps in the probe's deck. The chosen xor costs 4.06 fF on A, under half of the kit cell's
-Liberty 8.98 fF, and the chosen buffer's output devices match buf_8's in total width
-(5.2 um n, 8.0 um p). The xor is 9.66 um wide, about three times the kit cell's area, because
-its p row holds only four devices above a row of twelve n fingers.
+The sizing netlist reads low against extraction, so a cell sized exactly to its target missed it
+once drawn. The table's `allowance` is the extracted worst arc over the sizing netlist's, measured
+at the widths that the loop gave without one, and the schematic is sized to the target over it.
 
-ox_inv_4 was first sized with `benches/size_inv_4.py --search` (tt, 20 fF load, 50 ps input
-slew), which picks the narrowest fingers that beat sky130_fd_sc_hd__inv_4 by 5 percent in both
-delays on the schematic: 2 x 1.02 um n and 2 x 1.47 um p. After extraction those widths gave
-output slews 17 to 21 percent slower than the kit cell's, so the fingers were widened until the
-extracted slews matched (runs of `--extracted build/extracted --corner tt` at 2.40/3.40,
-2.60/3.70, 2.90/3.70 and 3.00/3.90 um total). The cell is 5 sites wide at any of these widths.
-Its final delay target comes with characterisation.
+| cell | target (ps) | allowance | widths (um per finger, n / p) | sizing netlist (ps) | extracted (ps) |
+|---|---|---|---|---|---|
+| ox_inv_4 | 66 | 1.13 (74.6 over 65.9) | 2 x 1.475 / 2 x 1.88 | 58.4 | 66.8 |
+| ox_buf_8 | 127 | 1.26 (159.6 over 126.8) | first stage 2 x 0.82 / 2 x 1.23, output 4 x 1.3 / 4 x 2.0 (fixed) | 100.6 | 122.9 |
+| ox_dcvsxor2_2 | 150 | none | trees 2 x 0.97, loads 1.455, inverters 1.26 / 0.815 | 149.9 | 254.6 |
 
-The table compares the two cells on the netlists that `signoff extract` writes, with
-`benches/size_inv_4.py --extracted build/extracted --corner tt` (and `--corner ss`), run again
-on the layout that the placer of the commit "ox_buf_8 and ox_dcvsxor2_2 drawn from a first
-schematic sizing" draws. Energy is
-drawn from VPWR over one output rise and fall, less the 20 fF load's C VDD^2. Note that the kit
-cell is extracted with capacitance only, while ox_inv_4 carries its wiring and contact
-resistance too.
+The figures come from `oxcade size <cell> --write` and from the bench delay of `signoff run` on
+the commit "Cells resized and characterised again; sheets built; the xor's delay row with its
+figure". ox_buf_8's output stage keeps the device widths of sky130_fd_sc_hd__buf_8 and only its
+first stage is sized, because a `_8` cell must drive as hard as the kit's. The xor is 1.70 times
+slower drawn than on its sizing netlist, and its widest fingers give 136.6 ps there, so no widths
+meet 150 ps until the generator draws it tighter (see Characterisation).
+
+The first widths of ox_buf_8 and ox_dcvsxor2_2 came from `benches/first_sizing.py <cell>`, which
+times candidate widths and the nearest kit cell's schematic in one deck at tt. It gave the kit's
+xor2_2 schematic 152.8 ps, against 153 ps in the design probe's deck, and it showed the B pair at
+the foot of the trees to be the slow one, as the probe had.
+
+### ox_inv_4 against the kit
+
+The table compares ox_inv_4 with sky130_fd_sc_hd__inv_4 on the netlists that `signoff extract`
+writes, with `benches/size_inv_4.py --extracted build/extracted --corner tt` (and `--corner ss`)
+on the same commit. Energy is drawn from VPWR over one output rise and fall, less the 20 fF load's
+C VDD^2. Note that the kit cell is extracted with capacitance only, while ox_inv_4 carries its
+wiring and contact resistance too.
 
 | corner | cell | area (um^2) | tphl (ps) | tplh (ps) | fall (ps) | rise (ps) | C(A) (fF) | energy (fJ) | leakage A=0 / A=1 (nA) |
 |---|---|---|---|---|---|---|---|---|---|
 | tt | sky130_fd_sc_hd__inv_4 | 6.26 | 42.45 | 74.13 | 28.23 | 63.33 | 9.60 | 19.5 | 0.008 / 0.013 |
-| tt | ox_inv_4 (2 x 1.45 lvt, 2 x 1.85) | 12.51 | 37.14 | 67.27 | 28.42 | 59.85 | 9.35 | 17.3 | 0.020 / 0.715 |
+| tt | ox_inv_4 (2 x 1.475 lvt, 2 x 1.88) | 12.51 | 36.90 | 66.85 | 28.23 | 59.17 | 9.50 | 17.5 | 0.020 / 0.721 |
 | ss | sky130_fd_sc_hd__inv_4 | 6.26 | 57.26 | 96.61 | 39.77 | 87.02 | 9.40 | 16.8 | 0.019 / 0.010 |
-| ss | ox_inv_4 | 12.51 | 48.36 | 80.62 | 34.18 | 74.71 | 9.20 | 14.8 | 0.109 / 3.83 |
+| ss | ox_inv_4 | 12.51 | 48.05 | 80.06 | 33.83 | 73.82 | 9.35 | 15.0 | 0.113 / 3.85 |
 
-ox_inv_4 is 9 to 17 percent faster than the kit cell, with edges as fast or faster within
-1 percent (its falling edge at tt is 0.7 percent slower), less input capacitance and less energy, at twice the area of the 2.72 um kit row. With A high it leaks
-about 55 times as much, because its pull-up is the standard-threshold pfet_01v8 where the kit
-cell uses a high-threshold device.
+ox_inv_4 is 10 to 17 percent faster than the kit cell, with edges as fast or faster, less input
+capacitance and less energy, at twice the area of the 2.72 um kit row. With A high it leaks about
+55 times as much, because its pull-up is the standard-threshold pfet_01v8 where the kit cell uses
+a high-threshold device.
 
 ## Output swing
 
@@ -182,21 +180,29 @@ The Verilog models keep their supply ports under `USE_POWER_PINS`, as the kit's 
 
 | cell (stated load) | corner | worst arc (ps) | C per input (fF) | leakage (nW) |
 |---|---|---|---|---|
-| ox_inv_4 (20 fF) | tt | 67.3 (A falling, Y rising) | A 9.35 | 0.66 |
-| ox_inv_4 | ss | 80.6 | | |
-| ox_buf_8 (40 fF) | tt | 112.8 (A falling) | A 6.98 | 1.96 |
-| ox_buf_8 | ss | 146.3 | | |
-| ox_dcvsxor2_2 (10 fF) | tt | 251.0 (B falling with AN high, Q falling) | A 5.62, AN 5.54, B 3.35, BN 3.14 | 1.04 |
-| ox_dcvsxor2_2 | ss | 368.4 | | |
+| ox_inv_4 (20 fF) | tt | 66.8 (A falling, Y rising) | A 9.50 | 0.67 |
+| ox_inv_4 | ss | 80.1 | A 9.35 | 3.17 |
+| ox_buf_8 (40 fF) | tt | 122.9 (A falling) | A 5.79 | 1.92 |
+| ox_buf_8 | ss | 160.1 | A 5.71 | 9.30 |
+| ox_dcvsxor2_2 (10 fF) | tt | 254.3 (B falling with AN high, Q falling) | A 5.49, AN 5.41, B 3.27, BN 3.05 | 1.01 |
+| ox_dcvsxor2_2 | ss | 372.2 | A 5.44, AN 5.35, B 3.18, BN 2.96 | 5.35 |
 
-These are the committed Liberty's values, from the run of the commit "Characterisation in the
-build ...". ox_inv_4's stated delays agree with `benches/size_inv_4.py --extracted` within 0.01 ps,
-and its capacitance, leakage and energy within 2 percent, which a test checks. ox_dcvsxor2_2 is far
-slower drawn than on paper: the same characteriser run on its CDL gives a worst arc of 127.7 ps
-and output slews of 26 ps falling and 104 ps rising, against 251.0, 42 and 150 ps extracted. Its
-rails R1 and R2 cross the 9.66 um cell and reach the trees, loads and inverters through about
-600 ohm each, and its feet reach VGND through about 225 ohm. Its layout, and not only its widths,
-must change to meet a target near 150 ps, which `plan:size:loop` records.
+These are the committed Liberty's values, from the run of the commit "Cells resized and
+characterised again; sheets built; the xor's delay row with its figure". ox_inv_4's stated delays
+agree with `benches/size_inv_4.py --extracted` within 0.01 ps, and its capacitance, leakage and
+energy within 2 percent, which a test checks.
+
+ox_dcvsxor2_2 is far slower drawn than on paper. Before it was resized, the same characteriser run
+on its CDL gave a worst arc of 127.7 ps and output slews of 26 ps falling and 104 ps rising,
+against 251.0, 42 and 150 ps extracted (commit "Characterisation in the build ..."). Taking the
+extracted netlist apart at that commit, with every wire resistor shorted the arc A to Q fell from
+164.7 to 138.0 ps (rising) and from 165.1 to 133.5 ps (falling), and with the wire capacitors
+removed to 142.8 and 123.1 ps, so wire resistance, wire capacitance and the drawn junctions each
+cost about a fifth. The rails R1 and R2 cross the 9.66 um cell and reach the trees, loads and
+inverters through about 600 ohm each, and the feet of the trees reach VGND through about 225 ohm,
+half of it in the 0.17 um li1 that links each supply column to its rail. Its layout, and not
+only its widths, must change to meet a target near 150 ps, which the pending row of its delay
+target records.
 
 ## Delay
 
@@ -231,33 +237,29 @@ settled, a missing netlist or subcircuit and a failed ngspice all stop the scrip
 The row `<cell>_delay_target` (for example `inv_4_delay_target`) bounds the target ratio between
 0.85 and 1.15 at tt only, because each target was set against the kit's tt Liberty. The row
 `<cell>_kit_ratio` is a stretch row that prints the kit ratio at tt and ss and gates nothing.
-The figures below are from `signoff run signoff/oxcade.toml --only spec` on the commit "Delay
-benches against each cell's target and the nearest kit cell, with their rows and tests".
+The figures below are from `signoff run signoff/oxcade.toml` on the commit "Cells resized and
+characterised again; sheets built; the xor's delay row with its figure".
 
 | cell | target (ps) | worst arc at tt (ps) | ratio | row |
 |---|---|---|---|---|
-| ox_inv_4 | 66 | 67.3 (A falling, Y rising) | 1.019 | met |
-| ox_buf_8 | 127 | 112.8 (A falling, X falling) | 0.888 | met |
-| ox_dcvsxor2_2 | 150 | 251.3 (B falling with A low, Q falling) | 1.675 | missed, on `signoff/pending` |
+| ox_inv_4 | 66 | 66.8 (A falling, Y rising) | 1.013 | met |
+| ox_buf_8 | 127 | 122.9 (A falling, X falling) | 0.968 | met |
+| ox_dcvsxor2_2 | 150 | 254.6 (B falling, Q falling) | 1.697 | missed, on `signoff/pending` |
 
-| cell | kit cell | corner | ours (ps) | kit cell (ps) | ratio |
-|---|---|---|---|---|---|
-| ox_inv_4 | sky130_fd_sc_hd__inv_4 | tt | 67.3 | 74.1 | 0.908 |
-| ox_inv_4 | sky130_fd_sc_hd__inv_4 | ss | 80.6 | 96.9 | 0.832 |
-| ox_buf_8 | sky130_fd_sc_hd__buf_8 | tt | 112.8 | 133.1 | 0.847 |
-| ox_buf_8 | sky130_fd_sc_hd__buf_8 | ss | 146.3 | 187.3 | 0.781 |
-| ox_dcvsxor2_2 | sky130_fd_sc_hd__xor2_2 | tt | 251.3 | 178.6 | 1.407 |
-| ox_dcvsxor2_2 | sky130_fd_sc_hd__xor2_2 | ss | 369.4 | 254.4 | 1.452 |
+| cell | kit cell | ratio at tt | ratio at ss |
+|---|---|---|---|
+| ox_inv_4 | sky130_fd_sc_hd__inv_4 | 0.902 | 0.826 |
+| ox_buf_8 | sky130_fd_sc_hd__buf_8 | 0.923 | 0.855 |
+| ox_dcvsxor2_2 | sky130_fd_sc_hd__xor2_2 | 1.425 | 1.466 |
 
-The kit inverter and buffer are slowest on the same arcs as ours. The kit xor is slowest on A
-falling with B high at tt and on B rising with A low at ss, both with X rising. Note that the kit's
-extracted buf_8 and xor2_2 are 5 and 8 percent faster in this deck than in the kit's own
-Liberty (133.1 against 140.6 ps and 178.6 against 194.7 ps), while the targets were taken from
-that Liberty, so ox_buf_8 reads 0.888 of its target but 0.847 of the kit cell here.
+Note that the kit's extracted buf_8 and xor2_2 are 5 and 8 percent faster in this deck than in
+the kit's own Liberty (133.1 against 140.6 ps and 178.6 against 194.7 ps at tt, from the run of
+the commit "Delay benches against each cell's target and the nearest kit cell, with their rows and
+tests"), while the targets were taken from that Liberty.
 
 `tests/python/test_delay.py` simulates both kinds again on `build/extracted` at tt. Each cell's
 `worst_ps` must lie within 2 percent of the slowest `cell_rise` or `cell_fall` of the committed
-tt Liberty at the stated point (67.3, 112.8 and 251.3 ps against 67.3, 112.8 and 251.0 ps). The
+tt Liberty at the stated point. The
 kit side must lie within 10 percent of the kit's own tt Liberty, read bilinearly in its index at
 50 ps and the stated load, because the kit characterised another extraction.
 
@@ -385,17 +387,21 @@ VGND rail), while the commit itself passed.
 | `tests/python/test_size_inv_4.py` | the sizing bench against a hand calculation on an ideal-switch stand-in |
 | `tests/python/test_first_sizing.py` | the first-sizing bench's delays and input capacitance against an RC hand calculation on ideal-switch stand-ins of a buffer and a dual-rail pair, the worst-arc pick in both orders, and a wrong output sense, an unsettled output, a missing or garbled measure and a missing simulator, which must fail |
 | `tests/python/test_delay.py` | the delay bench against the tt Liberty within 2 percent and its kit side against the kit's tt Liberty within 10 percent, an ideal-switch inverter against its RC delays, dual-rail pairs ramping together, the input walk over 1 to 3 groups, the worst-arc pick in both orders, and a missing or garbled measure, an unsettled or stuck output, a missing netlist or subcircuit and a missing simulator, which must fail |
+| `cargo test -p oxchar`, `crates/oxcade/tests/char.rs` | the characteriser's arcs from a function, its deck, the slowest-state pick in both orders, an index that does not grow, a log cut, garbled or missing a measure, an unsettled output, a missing netlist or simulator and a broken deck; the sizing loop's pick with a target met exactly and missed by one step, its log, and a target past the widest fingers, which must fail and leave the CDL alone |
+| `tests/python/test_char_views.py` | every `specify` delay against the tt table at the stated point, growing indexes, and ox_inv_4's delays (within 1 ps), capacitance, leakage and energy against `benches/size_inv_4.py --extracted` |
 | `tests/python/test_swing_xor2.py` | the swing deck on behavioural stand-ins of the xor, whose known figures it must give: full swing, a high level at 0.9 VDD, a low level at 0.05 VDD, QN stuck low and the inverted function; a failed measure must fail the run, and the input sources must be complementary 50 ps ramps that make all twelve changes |
 
 ## CI
 
 `.ci/run` takes the Rust toolchains from root's rustup folder with a fresh cargo home, makes a
-Python venv with pytest, networkx and klayout, and runs `make` and `make test`.
+Python venv with pytest, networkx and klayout, builds the views and extracts them, characterises
+with `make -j` over the cells and corners (one ngspice thread each), and runs `make` and `make test`.
 
-| run | cores | time |
-|---|---|---|
-| `.ci/run` on a fresh clone with an empty HOME, commit "Route cases through oxcade route instead of a second binary; area rules in their own table" | 8 | 73 s |
-| the same under `taskset -c 0,1`, commit "Tidy CI path setting and review wording" | 2 | 201 s |
+| run | cores | time | of it, characterisation |
+|---|---|---|---|
+| `.ci/run` on a fresh clone with an empty HOME, commit "Workspace formatted with cargo fmt, checked in make test; characterisation timed in CI with make -j over the cells and corners" | 8 | 280 s | 178 s |
+| the same under `taskset -c 0,1`, commit "README on characterisation and its figures; design review row G5; the xor's extracted delay recorded in the sizing row" | 2 | 564 s | 346 s |
 
-Most of the time goes to compiling the Rust workspace and its crates. `signoff run` takes about
-15 s of it.
+Characterisation takes most of the time, and within it ox_dcvsxor2_2 at each corner (four
+switching states, 49 points each, about 3 minutes on one core). `signoff run` takes about 40 s,
+its delay benches and the cut-gate fault included.
