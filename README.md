@@ -66,10 +66,11 @@ first stage is sized, because a `_8` cell must drive as hard as the kit's. The x
 slower drawn than on its sizing netlist, and its widest fingers give 136.6 ps there, so no widths
 meet 150 ps until the generator draws it tighter (see Characterisation).
 
-The first widths of ox_buf_8 and ox_dcvsxor2_2 came from `benches/first_sizing.py <cell>`, which
-times candidate widths and the nearest kit cell's schematic in one deck at tt. It gave the kit's
-xor2_2 schematic 152.8 ps, against 153 ps in the design probe's deck, and it showed the B pair at
-the foot of the trees to be the slow one, as the probe had.
+The first widths of ox_buf_8 and ox_dcvsxor2_2 came from a bench that timed candidate widths and
+the nearest kit cell's schematic in one deck at tt, on the commit "ox_buf_8 and ox_dcvsxor2_2 drawn
+from a first schematic sizing"; `benches/delay.py` has since taken over its arcs. It gave the
+kit's xor2_2 schematic 152.8 ps, against 153 ps in the design probe's deck, and it showed the B
+pair at the foot of the trees to be the slow one, as the probe had.
 
 ### ox_inv_4 against the kit
 
@@ -385,7 +386,6 @@ VGND rail), while the commit itself passed.
 | `tests/python/test_router.py` | every router case in `tests/cases/router` against a networkx breadth-first search on the same blocked grid, and every case that must fail on its message and a clean exit |
 | `tests/python/test_mag.py` | Magic reads each `.mag` and writes GDS, and the KLayout XOR with our GDS is empty on diff, tap, poly, licon, li1, mcon, met1 and nwell |
 | `tests/python/test_size_inv_4.py` | the sizing bench against a hand calculation on an ideal-switch stand-in |
-| `tests/python/test_first_sizing.py` | the first-sizing bench's delays and input capacitance against an RC hand calculation on ideal-switch stand-ins of a buffer and a dual-rail pair, the worst-arc pick in both orders, and a wrong output sense, an unsettled output, a missing or garbled measure and a missing simulator, which must fail |
 | `tests/python/test_delay.py` | the delay bench against the tt Liberty within 2 percent and its kit side against the kit's tt Liberty within 10 percent, an ideal-switch inverter against its RC delays, dual-rail pairs ramping together, the input walk over 1 to 3 groups, the worst-arc pick in both orders, and a missing or garbled measure, an unsettled or stuck output, a missing netlist or subcircuit and a missing simulator, which must fail |
 | `cargo test -p oxchar`, `crates/oxcade/tests/char.rs` | the characteriser's arcs from a function, its deck, the slowest-state pick in both orders, an index that does not grow, a log cut, garbled or missing a measure, an unsettled output, a missing netlist or simulator and a broken deck; the sizing loop's pick with a target met exactly and missed by one step, its log, and a target past the widest fingers, which must fail and leave the CDL alone |
 | `tests/python/test_char_views.py` | every `specify` delay against the tt table at the stated point, growing indexes, and ox_inv_4's delays (within 1 ps), capacitance, leakage and energy against `benches/size_inv_4.py --extracted` |
