@@ -229,7 +229,7 @@ before its slot ends. Every output carries the stated load, so the kit xor's X g
 Under `signoff` the script includes `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, works in
 `$SIGNOFF_DIR` and takes the supply from `SIGNOFF_VDD`. A kit bench lists the kit cell in its
 `cell` key next to ours, so `signoff` extracts that cell too (with capacitance only) and hands
-both over in one netlist. By hand, `--extracted build/extracted --corner tt` (or `ss`) includes
+both over in one netlist. Run outside `signoff`, `--extracted build/extracted --corner tt` (or `ss`) includes
 the kit's models and `build/extracted/<cell>.spice` instead, and `make` extracts the three kit
 cells there for that reason. A missing, garbled or non-positive measure, an output that has not
 settled, a missing netlist or subcircuit and a failed ngspice all stop the script with exit code
