@@ -199,9 +199,24 @@ against 251.0, 42 and 150 ps extracted (commit "Characterisation in the build ..
 extracted netlist apart at that commit, with every wire resistor shorted the arc A to Q fell from
 164.7 to 138.0 ps (rising) and from 165.1 to 133.5 ps (falling), and with the wire capacitors
 removed to 142.8 and 123.1 ps, so wire resistance, wire capacitance and the drawn junctions each
-cost about a fifth. The rails R1 and R2 cross the 9.66 um cell and reach the trees, loads and
-inverters through about 600 ohm each, and the feet of the trees reach VGND through about 225 ohm,
-half of it in the 0.17 um li1 that links each supply column to its rail. Its layout, and not
+cost about a fifth. On the resized cell (commit "Cells resized and characterised again ..."),
+`benches/delay.py target ox_dcvsxor2_2 --extracted` on copies of the extracted netlist with one
+kind of parasitic taken out gave these worst arcs:
+
+| taken out | worst arc at tt (ps) |
+|---|---|
+| nothing | 254.6 |
+| wire capacitance of R1 and R2 | 196.5 |
+| wire resistance of VGND and VPWR | 212.4 |
+| wire resistance of R1 and R2 | 240.6 |
+| wire resistance of NB and NBN | 249.3 |
+| wire capacitance of the inputs | 249.4 |
+| wire resistance of the inputs or the outputs | 253.4, 254.0 |
+
+The rails R1 and R2 cross the 9.66 um cell and reach the trees, loads and inverters through
+about 600 ohm each, and the feet of the trees reach VGND through about 225 ohm, half of it in the
+0.17 um li1 that links each supply column to its rail. Shorter rails and wider supply li1 are
+where the drawn xor must gain. Its layout, and not
 only its widths, must change to meet a target near 150 ps, which the pending row of its delay
 target records.
 
