@@ -414,7 +414,7 @@ with `make -j` over the cells and corners (one ngspice thread each), and runs `m
 
 | run | cores | time | of it, characterisation |
 |---|---|---|---|
-| `.ci/run` on a fresh clone with an empty HOME, commit "Workspace formatted with cargo fmt, checked in make test; characterisation timed in CI with make -j over the cells and corners" | 8 | 280 s | 178 s |
+| `.ci/run` on a fresh clone with an empty HOME, commit "README: sizing, the kit comparison and characterisation figures of the resized cells, tests and CI times" | 8 | 308 s | 158 s |
 | the same under `taskset -c 0,1`, commit "README on characterisation and its figures; design review row G5; the xor's extracted delay recorded in the sizing row" | 2 | 564 s | 346 s |
 
 Characterisation takes most of the time, and within it ox_dcvsxor2_2 at each corner (four
