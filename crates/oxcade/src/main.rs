@@ -144,16 +144,22 @@ fn drive(cell: &str) -> Result<f64, String> {
     }
 }
 
-fn cell_spec(root: &Path, build_dir: &Path, extracted: &Path, rules: &Rules, name: &str) -> Result<(CellSpec, PathBuf), String> {
-    check_name(name)?;
-    let source = source::read(&root.join("cells").join(name).join(format!("{name}.toml"))).map_err(|e| format!("cell {name}: {e}"))?;
+/// The template's supply and well pins.
+fn supplies(rules: &Rules) -> Supplies {
     let template = &rules.template;
-    let supplies = Supplies {
+    Supplies {
         power: template.power.clone(),
         ground: template.ground.clone(),
         nwell: template.nwell_pin.clone(),
         substrate: template.substrate_pin.clone(),
-    };
+    }
+}
+
+fn cell_spec(root: &Path, build_dir: &Path, extracted: &Path, rules: &Rules, name: &str) -> Result<(CellSpec, PathBuf), String> {
+    check_name(name)?;
+    let source = source::read(&root.join("cells").join(name).join(format!("{name}.toml"))).map_err(|e| format!("cell {name}: {e}"))?;
+    let template = &rules.template;
+    let supplies = supplies(rules);
     let area = lef_area(&build_dir.join("lef").join(format!("{name}.lef")), name)?;
     let netlist = extracted.join(format!("{name}.spice"));
     if source.kind == source::CellKind::Tap {
@@ -206,12 +212,7 @@ fn size(root: &Path, build_dir: &Path, rules: &Rules, name: &str, write: bool, n
     let sizing = source.sizing.clone().ok_or_else(|| format!("cell {name}: its generator source has no [sizing] table"))?;
     let subckt = cdl::read(&cdl_path, name).map_err(|e| format!("cell {name}: {e}"))?;
     let template = &rules.template;
-    let supplies = Supplies {
-        power: template.power.clone(),
-        ground: template.ground.clone(),
-        nwell: template.nwell_pin.clone(),
-        substrate: template.substrate_pin.clone(),
-    };
+    let supplies = supplies(rules);
     let spec = logic_spec(name, &source, subckt.ports.clone(), 0.0, supplies)?;
 
     // the fingers as the generator places them
