@@ -166,3 +166,14 @@ def test_inv_4_energy_sits_on_the_edge_that_charges_the_load():
     assert liberty["rise_power"] > 0
     assert abs(liberty["fall_power"]) < 0.25 * load_energy
     assert liberty["rise_power"] > liberty["fall_power"]
+
+
+def test_each_library_sits_at_its_locked_corner():
+    # the characteriser keeps its own table of the corners, so it is held to the locked file
+    import tomllib
+    with open(ROOT / "signoff" / "oxcade.limits.toml", "rb") as handle:
+        corners = {corner["name"]: corner for corner in tomllib.load(handle)["corner"]}
+    for name, lib in (("tt", TT_LIB), ("ss", SS_LIB)):
+        text = lib.read_text()
+        assert float(attribute(text, "nom_voltage")) == pytest.approx(corners[name]["vdd"])
+        assert float(attribute(text, "nom_temperature")) == pytest.approx(corners[name]["temp"])

@@ -121,20 +121,6 @@ fn subckt_ports(path: &Path, cell: &str) -> Result<Vec<String>, String> {
     Err(format!("cell {cell}: {} has no .subckt {cell}", path.display()))
 }
 
-/// The cell's area from the SIZE of its LEF.
-fn lef_area(path: &Path, cell: &str) -> Result<f64, String> {
-    let text = std::fs::read_to_string(path).map_err(|e| format!("cell {cell}: cannot read {}: {e}", path.display()))?;
-    for line in text.lines() {
-        let words: Vec<&str> = line.split_whitespace().collect();
-        if words.first() == Some(&"SIZE") && words.len() >= 4 && words[2] == "BY" {
-            let width: f64 = words[1].parse().map_err(|_| format!("cell {cell}: garbled SIZE in {}", path.display()))?;
-            let height: f64 = words[3].parse().map_err(|_| format!("cell {cell}: garbled SIZE in {}", path.display()))?;
-            return Ok(width * height);
-        }
-    }
-    Err(format!("cell {cell}: {} has no SIZE", path.display()))
-}
-
 /// The drive of a cell named like ox_inv_4.
 fn drive(cell: &str) -> Result<f64, String> {
     let suffix = cell.rsplit('_').next().unwrap_or("");
@@ -160,7 +146,8 @@ fn cell_spec(root: &Path, build_dir: &Path, extracted: &Path, rules: &Rules, nam
     let source = source::read(&root.join("cells").join(name).join(format!("{name}.toml"))).map_err(|e| format!("cell {name}: {e}"))?;
     let template = &rules.template;
     let supplies = supplies(rules);
-    let area = lef_area(&build_dir.join("lef").join(format!("{name}.lef")), name)?;
+    let lef = oxchar::sheet::read_lef(&build_dir.join("lef").join(format!("{name}.lef")), name)?;
+    let area = lef.width * lef.height;
     let netlist = extracted.join(format!("{name}.spice"));
     if source.kind == source::CellKind::Tap {
         let ports = vec![template.power.clone(), template.ground.clone()];

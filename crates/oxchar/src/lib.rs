@@ -138,29 +138,13 @@ pub fn characterise(
     }
 
     // a job for every side state of every arc, shared by the outputs that it moves
-    let mut jobs: Vec<Job> = Vec::new();
+    let jobs = size::jobs(spec).map_err(|e| format!("{cell}: {e}"))?;
     let mut arc_jobs: Vec<Vec<(usize, usize)>> = Vec::new();
     for arc in &arcs {
         let mut list = Vec::new();
         for state in &arc.states {
             let values = sim::job_values(&spec.groups, arc.group, state);
-            let job = match jobs.iter().position(|j| j.group == arc.group && j.values == values) {
-                Some(index) => index,
-                None => {
-                    let mut outputs = Vec::new();
-                    for (output, function) in &spec.outputs {
-                        let mut low = values.clone();
-                        low[arc.group] = false;
-                        let before = function.eval(&arcs::pin_levels(&spec.groups, &low)).map_err(|e| format!("{cell}: {e}"))?;
-                        let follows = sim::follows(&spec.groups, function, arc.group, &values).map_err(|e| format!("{cell}: {e}"))?;
-                        if before != follows {
-                            outputs.push((output.clone(), follows));
-                        }
-                    }
-                    jobs.push(Job { group: arc.group, values, outputs });
-                    jobs.len() - 1
-                }
-            };
+            let job = jobs.iter().position(|j| j.group == arc.group && j.values == values).expect("a job for every state");
             let output = jobs[job]
                 .outputs
                 .iter()

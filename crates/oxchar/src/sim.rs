@@ -384,32 +384,47 @@ mod tests {
         }
     }
 
-    fn inverter() -> (Vec<Group>, Vec<(String, Expr)>, Supplies, Vec<String>) {
-        let groups = vec![Group { pin: "A".into(), complement: None }];
-        let outputs = crate::logic::functions("Y = !A").unwrap();
-        let supplies = Supplies { power: "VPWR".into(), ground: "VGND".into(), nwell: "VPB".into(), substrate: "VNB".into() };
-        let ports = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"].iter().map(|p| p.to_string()).collect();
-        (groups, outputs, supplies, ports)
+    /// An inverter's ports and function, from which a test bench is made at a corner.
+    struct Inverter {
+        groups: Vec<Group>,
+        outputs: Vec<(String, Expr)>,
+        supplies: Supplies,
+        ports: Vec<String>,
+        jobs: [Job; 1],
+    }
+
+    impl Inverter {
+        fn new() -> Inverter {
+            Inverter {
+                groups: vec![Group { pin: "A".into(), complement: None }],
+                outputs: crate::logic::functions("Y = !A").unwrap(),
+                supplies: Supplies { power: "VPWR".into(), ground: "VGND".into(), nwell: "VPB".into(), substrate: "VNB".into() },
+                ports: ["A", "VGND", "VNB", "VPB", "VPWR", "Y"].iter().map(|p| p.to_string()).collect(),
+                jobs: [Job { group: 0, values: vec![false], outputs: vec![("Y".into(), false)] }],
+            }
+        }
+
+        fn bench(&self, corner: Corner) -> Bench<'_> {
+            Bench {
+                cell: "inv",
+                netlist: Path::new("inv.spice"),
+                ports: &self.ports,
+                groups: &self.groups,
+                outputs: &self.outputs,
+                supplies: &self.supplies,
+                corner,
+                stated_load: 20e-15,
+                models: Path::new("models"),
+            }
+        }
     }
 
     const LOG: &str = "l0_0_0 = 1.0e-4\nd0_0_0 = 3.7e-11\ns0_0_0 = 2.8e-11\ne0_0 = -4.1e-15\nq0_0 = -1.7e-14\nl1_0_0 = 1.7999\nd1_0_0 = 6.7e-11\ns1_0_0 = 5.9e-11\ne1_0 = -5.2e-14\n";
 
     fn read(log: &str) -> Result<Vec<Edges>, String> {
-        let (groups, outputs, supplies, ports) = inverter();
-        let bench = Bench {
-            cell: "inv",
-            netlist: Path::new("inv.spice"),
-            ports: &ports,
-            groups: &groups,
-            outputs: &outputs,
-            supplies: &supplies,
-            corner: CORNERS[0],
-            stated_load: 20e-15,
-            models: Path::new("models"),
-        };
-        let jobs = [Job { group: 0, values: vec![false], outputs: vec![("Y".into(), false)] }];
+        let inverter = Inverter::new();
         let describe = |_: &Job, slew: usize, load: usize| format!("cell inv, corner tt, A switching Y, point {slew} {load}");
-        edges(log, &bench, &jobs, &[(0, STATED_SLEW, STATED_LOAD)], &describe)
+        edges(log, &inverter.bench(CORNERS[0]), &inverter.jobs, &[(0, STATED_SLEW, STATED_LOAD)], &describe)
     }
 
     #[test]
@@ -443,20 +458,8 @@ mod tests {
 
     #[test]
     fn the_deck_holds_one_thread_and_every_measure() {
-        let (groups, outputs, supplies, ports) = inverter();
-        let bench = Bench {
-            cell: "inv",
-            netlist: Path::new("inv.spice"),
-            ports: &ports,
-            groups: &groups,
-            outputs: &outputs,
-            supplies: &supplies,
-            corner: CORNERS[1],
-            stated_load: 20e-15,
-            models: Path::new("models"),
-        };
-        let jobs = [Job { group: 0, values: vec![false], outputs: vec![("Y".into(), false)] }];
-        let deck = bench.deck(&jobs, &[(0, 0, 0), (0, 6, 6)], &[vec![false], vec![true]]).unwrap();
+        let inverter = Inverter::new();
+        let deck = inverter.bench(CORNERS[1]).deck(&inverter.jobs, &[(0, 0, 0), (0, 6, 6)], &[vec![false], vec![true]]).unwrap();
         assert!(deck.contains("set num_threads=1"));
         assert!(deck.contains(".lib \"models\" ss"));
         assert!(deck.contains("vsupply vdd 0 1.6"));
