@@ -8,7 +8,7 @@ $(error no cells read from signoff/oxcade.toml)
 endif
 # generator cases judged by signoff/gen_cases.toml
 GEN_CASES := nand2 nand3 nor2 inv_chain cross_pair dcvs_xor2 dcvs_xor2_wide dcvs_mux2 dnand3 buf8_size \
-	inv1 inv3 buf min_width mixed_widths fits_row
+	inv1 inv3 buf min_width mixed_widths fits_row dcvs_tall_least dcvs_tall_widest xor_half_tree xor_half_tree_fingers
 # the nearest kit cells, extracted for the kit delay bench and its tests
 KIT_CELLS := sky130_fd_sc_hd__inv_4 sky130_fd_sc_hd__buf_8 sky130_fd_sc_hd__xor2_2
 OXCADE := target/release/oxcade

@@ -272,6 +272,59 @@ def simulate(deck, run_dir, name, ngspice):
     return text, log
 
 
+def wire_capacitance(path, name):
+    """{net: farads} of the capacitors in one subcircuit of an extracted netlist, each counted
+    on both nets that it joins. Magic names the pieces of a net NET__..., so they add up."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise BenchError(f"cannot read the netlist {path}: {error}") from None
+    inside, found, totals = False, False, {}
+    for line in re.sub(r"\n\+", " ", text).splitlines():
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == name.lower()
+            found = found or inside
+            continue
+        if keyword == ".ends":
+            inside = False
+            continue
+        if not inside or keyword[0] != "c":
+            continue
+        if len(words) < 4:
+            raise BenchError(f"{path}: cannot read the capacitor line {line.strip()!r}")
+        try:
+            value = float(words[3].lower().replace("f", "e-15"))
+        except ValueError:
+            raise BenchError(f"{path}: cannot read the capacitor line {line.strip()!r}") from None
+        nets = {node.split("__")[0].upper() for node in words[1:3]}
+        if len(nets) == 1:
+            continue
+        for net in nets:
+            totals[net] = totals.get(net, 0.0) + value
+    if not found:
+        raise BenchError(f"{path} holds no .subckt {name}")
+    return totals
+
+
+def schematic_netlist(cell, run_dir):
+    """The cell's sizing netlist at the widths of its CDL, written by oxcade into run_dir."""
+    path = Path(run_dir) / f"{cell.name}_schematic.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    program = REPO / "target" / "release" / "oxcade"
+    try:
+        done = subprocess.run([str(program), "size", cell.name, "--root", str(REPO), "--schematic", str(path)],
+                              capture_output=True, text=True)
+    except OSError as error:
+        raise BenchError(f"cannot run {program}: {error}") from None
+    if done.returncode != 0:
+        raise BenchError(f"oxcade size {cell.name} --schematic failed: {done.stderr.strip()}")
+    return path
+
+
 def setting(kind, cell, extracted, corner):
     """Header, netlists, supply and folder: signoff's under `signoff`, else the models and
     DIR/<cell>.spice for a corner of CORNERS."""
@@ -289,7 +342,7 @@ def setting(kind, cell, extracted, corner):
             raise BenchError(f"missing header {header}")
         ports = {name: subckt_ports(netlist, name) for name in names}
         text = f'.include "{header}"\n.include "{netlist}"'
-        return text, ports, vdd, corner, run_dir
+        return text, {name: netlist for name in names}, ports, vdd, corner, run_dir
 
     root = os.environ.get("PDK_ROOT")
     if not root:
@@ -302,38 +355,48 @@ def setting(kind, cell, extracted, corner):
     settings = CORNERS[corner]
     text = "\n".join([f'.lib "{models}" {settings["process"]}', f".temp {settings['temp']}",
                       *(f'.include "{path}"' for path in paths.values())])
-    return text, ports, settings["vdd"], corner, None
+    return text, paths, ports, settings["vdd"], corner, None
 
 
 def run(kind, name, extracted=None, corner="tt", run_dir=None, ngspice="ngspice"):
-    """The figures of one bench as {name: value}, the worst arc of each cell and every arc."""
+    """The figures of one bench as {name: value}, the worst arc of each cell, every arc, and
+    the wire capacitance of each extracted cell's nets."""
     cell = Cell(name)
     if kind == "kit" and not hasattr(cell, "kit"):
         raise BenchError(f"{name} has no nearest kit cell")
-    header, ports, vdd, corner, signoff_dir = setting(kind, cell, extracted, corner)
+    header, netlists, ports, vdd, corner, signoff_dir = setting(kind, cell, extracted, corner)
     run_dir = signoff_dir or run_dir or REPO / "build" / "delay" / kind / corner / name
 
     parts = [("ox", name, ports[name], cell.outputs)]
     if kind == "kit":
         parts.append(("kit", cell.kit, ports[cell.kit], cell.kit_outputs))
+    if kind == "drawing":
+        schematic = schematic_netlist(cell, run_dir)
+        header += f'\n.include "{schematic}"'
+        parts.append(("schematic", f"{name}_schematic", subckt_ports(schematic, f"{name}_schematic"), cell.outputs))
     title = f"{kind} delay of {name}, {corner}, {cell.load * 1e15:g} fF, {cell.slew * 1e12:g} ps"
     text, log = simulate(deck_text(title, header, parts, cell, vdd), run_dir, f"{kind}_{name}", ngspice)
     arcs = {tag: results(text, tag, cell, outputs, vdd, log) for tag, _, _, outputs in parts}
 
+    wires = {subckt: wire_capacitance(path, subckt) for subckt, path in netlists.items()}
     ox_arc, ox = worst(arcs["ox"])
     if kind == "target":
         figures = {"worst_ps": ox * 1e12, "target_ps": cell.target * 1e12, "ratio": ox / cell.target}
-        return figures, {name: ox_arc}, arcs
+        return figures, {name: ox_arc}, arcs, wires
+    if kind == "drawing":
+        schematic_arc, schematic = worst(arcs["schematic"])
+        figures = {"extracted_ps": ox * 1e12, "schematic_ps": schematic * 1e12, "ratio": ox / schematic}
+        return figures, {name: ox_arc, f"{name}_schematic": schematic_arc}, arcs, wires
     kit_arc, kit = worst(arcs["kit"])
     figures = {"ox_ps": ox * 1e12, "kit_ps": kit * 1e12, "ratio": ox / kit}
-    return figures, {name: ox_arc, cell.kit: kit_arc}, arcs
+    return figures, {name: ox_arc, cell.kit: kit_arc}, arcs, wires
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
         description="Worst-arc delay at the stated load and slew, over the target in the generator "
                     "source (target) or over the nearest kit cell's in the same deck (kit).")
-    parser.add_argument("kind", choices=["target", "kit"])
+    parser.add_argument("kind", choices=["target", "kit", "drawing"])
     parser.add_argument("cell", choices=sorted(KIT))
     parser.add_argument("--extracted", type=Path, metavar="DIR",
                         help="simulate DIR/<cell>.spice (and the kit cell's) instead of the netlist that signoff hands over")
@@ -343,13 +406,16 @@ def main(argv=None):
     parser.add_argument("--arcs", action="store_true", help="print every arc")
     args = parser.parse_args(argv)
     try:
-        figures, worst_arcs, arcs = run(args.kind, args.cell, args.extracted, args.corner, args.run_dir, args.ngspice)
+        figures, worst_arcs, arcs, wires = run(args.kind, args.cell, args.extracted, args.corner, args.run_dir, args.ngspice)
     except BenchError as error:
         print(f"delay: {error}", file=sys.stderr)
         return 1
 
     for subckt, arc in worst_arcs.items():
         print(f"{subckt}: worst arc {arc}", file=sys.stderr)
+    for subckt, nets in wires.items():
+        for net, farads in sorted(nets.items(), key=lambda item: (-item[1], item[0])):
+            print(f"{subckt}: wire {net} {farads * 1e15:.3f} fF", file=sys.stderr)
     if args.arcs:
         for tag, found in arcs.items():
             for arc, delay in sorted(found.items()):

@@ -2,10 +2,10 @@ Design review findings
 ======================
 
 The findings below come from the design review of the plan, made before any design work, and
-from a second reading of the plan and the specification, which added one case. Rows G1 to G5
-are cases that probes of the generator, a trial block and the characterisation probe found
-later. This table keeps each
-finding with what we did about it and which test or run covers it now. "Not covered yet" means
+from a second reading of the plan and the specification, which added one case. Rows G1 to G6
+are cases that probes of the generator, a trial block, the characterisation probe and a layout
+study of the xor found later, and row T3.1 is a case of a later review of the plan. This table
+keeps each finding with what we did about it and which test or run covers it now. "Not covered yet" means
 the part is still on ``signoff/pending``, and the steps are those of the plan's order of work.
 
 .. list-table::
@@ -176,3 +176,32 @@ the part is still on ``signoff/pending``, and the steps are those of the plan's 
      - The picker's test with the slowest value first, last and in the middle
        (``crates/oxchar/src/lib.rs``). No drawn cell has an arc with more than one side state
        yet, so the tables of ox_dcvsao22_2 will be the first to exercise it (step 8).
+   * - G6
+     - The first drawn ox_dcvsxor2_2 was 1.70 times slower extracted than on its sizing
+       netlist (254.6 against 149.9 ps at tt). Its rails R1 and R2 crossed the 9.66 um cell
+       (2.9 and 3.7 fF of wire against the 0.5 fF that sizing assumes), because the loads and
+       inverters sat at one end and the tree drains were spread over 21 sites, and its supply
+       links were 0.17 um li1.
+     - major
+     - The generator widens every supply link to its contacts' li1 where li.3 allows and adds an
+       mcon onto the rail, draws a tree device as one tall finger where the row holds it, and
+       keeps, of the first 32 layouts that route, the one with the least estimated wire on its
+       internal nets. The xor is now 6.90 um wide and 1.41 times slower drawn than its sizing
+       netlist (206.7 against 146.9 ps), with 2.1 and 1.7 fF on R1 and R2.
+     - The row ``xor2_drawing`` (at most 1.15 at tt), which stands on ``signoff/pending`` with
+       its figure, and the wire report of ``benches/delay.py``, whose figure for net A of
+       ox_inv_4 ``tests/python/test_delay.py`` holds to a hand calculation from the drawn
+       shapes. The generator cases ``dcvs_tall_least``, ``dcvs_tall_widest``,
+       ``xor_half_tree`` and ``xor_half_tree_fingers`` pass drc, lvs, abutment and lef.
+   * - T3.1
+     - The allowance pulls every extracted delay back onto its target, so the target row cannot
+       see a drawing that loses speed. ox_buf_8 was 1.22 times slower drawn than on its sizing
+       netlist and still passed its target row at 0.97.
+     - major
+     - One row per logic cell bounds the extracted worst arc over the sizing netlist's worst arc
+       at the committed widths, at most 1.15 at tt. ``oxcade size CELL --schematic`` writes the
+       sizing netlist at the CDL's widths, and the delay bench times it and the extracted cell
+       in one deck.
+     - The rows ``inv_4_drawing``, ``buf_8_drawing`` and ``xor2_drawing`` in
+       ``signoff/oxcade.toml``. ox_buf_8 (1.22) and ox_dcvsxor2_2 (1.41) miss theirs and stand
+       on ``signoff/pending``.

@@ -1,13 +1,14 @@
-* ox_dcvsxor2_2 schematic, widths written by oxcade size ox_dcvsxor2_2 --write
-* target 150.0 ps, worst arc 149.9 ps (B rising with A=0, QN falling) at tt, 10 fF and 50 ps on the schematic with the generator's junctions and 0.5 fF per net
+* ox_dcvsxor2_2 schematic. The widths are those that oxcade size ox_dcvsxor2_2 --write gave at an allowance of 1
+* (149.9 ps on the sizing netlist), with each tree device redrawn as one finger of the same total width. oxcade size
+* cannot meet 150 ps over the measured allowance of 1.41 (106 ps on the sizing netlist) within the template
 .SUBCKT ox_dcvsxor2_2 A AN B BN Q QN VGND VNB VPB VPWR
 *.PININFO A:I AN:I B:I BN:I Q:O QN:O VGND:I VNB:I VPB:I VPWR:I
-MN1 R1 A NBN VNB sky130_fd_pr__nfet_01v8_lvt w=1.940 l=0.15 nf=2
-MN2 R1 AN NB VNB sky130_fd_pr__nfet_01v8_lvt w=1.940 l=0.15 nf=2
-MN3 R2 A NB VNB sky130_fd_pr__nfet_01v8_lvt w=1.940 l=0.15 nf=2
-MN4 R2 AN NBN VNB sky130_fd_pr__nfet_01v8_lvt w=1.940 l=0.15 nf=2
-MN5 NB B VGND VNB sky130_fd_pr__nfet_01v8_lvt w=1.940 l=0.15 nf=2
-MN6 NBN BN VGND VNB sky130_fd_pr__nfet_01v8_lvt w=1.940 l=0.15 nf=2
+MN1 R1 A NBN VNB sky130_fd_pr__nfet_01v8_lvt w=1.940 l=0.15
+MN2 R1 AN NB VNB sky130_fd_pr__nfet_01v8_lvt w=1.940 l=0.15
+MN3 R2 A NB VNB sky130_fd_pr__nfet_01v8_lvt w=1.940 l=0.15
+MN4 R2 AN NBN VNB sky130_fd_pr__nfet_01v8_lvt w=1.940 l=0.15
+MN5 NB B VGND VNB sky130_fd_pr__nfet_01v8_lvt w=1.940 l=0.15
+MN6 NBN BN VGND VNB sky130_fd_pr__nfet_01v8_lvt w=1.940 l=0.15
 MP1 R1 R2 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.455 l=0.15
 MP2 R2 R1 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.455 l=0.15
 MN7 Q R1 VGND VNB sky130_fd_pr__nfet_01v8_lvt w=1.260 l=0.15

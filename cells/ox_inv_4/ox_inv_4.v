@@ -27,7 +27,7 @@ module ox_inv_4 (
 `endif
     assign Y = !A;
     specify
-        (A -=> Y) = (0.0668491, 0.0368949);
+        (A -=> Y) = (0.0657946, 0.0356828);
     endspecify
 endmodule
 `endcelldefine

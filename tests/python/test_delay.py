@@ -194,7 +194,7 @@ def ngspice():
 
 def test_an_inverter_stand_in_gives_its_rc_delays(ngspice, tmp_path):
     (tmp_path / "ox_inv_4.spice").write_text(INVERTER)
-    found, worst_arcs, arcs = delay.run("target", "ox_inv_4", tmp_path, "tt", tmp_path / "run", ngspice)
+    found, worst_arcs, arcs, _ = delay.run("target", "ox_inv_4", tmp_path, "tt", tmp_path / "run", ngspice)
     load = delay.Cell("ox_inv_4").load
     rise, fall = math.log(2) * PULL_UP * load, math.log(2) * PULL_DOWN * load
     assert arcs["ox"]["A- Y rise"] == pytest.approx(rise, rel=0.02)
@@ -345,3 +345,85 @@ def test_a_missing_simulator_fails(tmp_path):
     (tmp_path / "ox_inv_4.spice").write_text(INVERTER)
     with pytest.raises(delay.BenchError, match="cannot run"):
         delay.run("target", "ox_inv_4", tmp_path, "tt", tmp_path / "run", str(tmp_path / "no-ngspice"))
+
+
+# wire report
+
+NETLIST = """* stand-in
+.subckt cell A Y VGND
+C0 A__1 Y__2 1.0e-16
+C1 A__2 VGND 2.0e-16
+C2 Y Y__3 5.0e-16
+C3 Y VGND 0.5f
+.ends cell
+.subckt other A VGND
+C0 A VGND 9e-15
+.ends other
+"""
+
+
+def test_the_wire_report_counts_each_capacitor_on_both_its_nets(tmp_path):
+    path = tmp_path / "cell.spice"
+    path.write_text(NETLIST)
+    wires = delay.wire_capacitance(path, "cell")
+    assert wires["A"] == pytest.approx(3.0e-16)
+    assert wires["Y"] == pytest.approx(1.5e-16)
+    assert wires["VGND"] == pytest.approx(2.5e-16)
+    assert delay.wire_capacitance(path, "other") == {"A": pytest.approx(9e-15), "VGND": pytest.approx(9e-15)}
+
+
+@pytest.mark.parametrize("line", ["C9 A VGND", "C9 A VGND many"])
+def test_a_garbled_capacitor_fails(tmp_path, line):
+    path = tmp_path / "cell.spice"
+    path.write_text(NETLIST.replace(".ends cell", f"{line}\n.ends cell"))
+    with pytest.raises(delay.BenchError, match="capacitor"):
+        delay.wire_capacitance(path, "cell")
+
+
+def test_a_wire_report_of_a_missing_cell_or_file_fails(tmp_path):
+    path = tmp_path / "cell.spice"
+    path.write_text(NETLIST)
+    with pytest.raises(delay.BenchError, match="no .subckt"):
+        delay.wire_capacitance(path, "absent")
+    with pytest.raises(delay.BenchError, match="cannot read"):
+        delay.wire_capacitance(tmp_path / "absent.spice", "cell")
+
+
+def test_the_wire_on_the_inverter_input_matches_a_hand_calculation():
+    """Net A of ox_inv_4 is all of the cell's poly and one piece of li1. Its field capacitance
+    from the drawn shapes, at the kit's figures (sky130A.tech, defaultareacap and
+    defaultperimeter: poly 106.13 aF/um^2 and 55.27 aF/um, li1 36.99 aF/um^2 and 40.70 aF/um),
+    leaves out the coupling to other nets that Magic adds, so it may read somewhat low."""
+    db = pytest.importorskip("klayout.db")
+    gds = ROOT / "build" / "gds" / "ox_inv_4.gds"
+    netlist = EXTRACTED / "ox_inv_4.spice"
+    for path in (gds, netlist):
+        assert path.is_file(), f"{path} is missing; run make gen extract"
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+
+    def region(layer, datatype):
+        return db.Region(top.begin_shapes_rec(layout.layer(layer, datatype)))
+
+    labels = [s.text.trans.disp for s in top.each_shape(layout.layer(67, 5)) if s.is_text() and s.text.string == "A"]
+    assert len(labels) == 1
+    li1 = db.Region([p for p in region(67, 20).merged().each() if p.inside(labels[0])])
+    poly = (region(66, 20) - region(65, 20)).merged()
+    um = layout.dbu
+    hand = (poly.area() * um * um * 106.13 + poly.perimeter() * um * 55.27
+            + li1.area() * um * um * 36.99 + li1.perimeter() * um * 40.70) * 1e-18
+    extracted = delay.wire_capacitance(netlist, "ox_inv_4")["A"]
+    assert 0.75 < extracted / hand < 1.33, f"extracted {extracted * 1e15:.3f} fF, by hand {hand * 1e15:.3f} fF"
+
+
+@pytest.mark.parametrize("cell", ["ox_inv_4", "ox_buf_8"])
+def test_the_drawing_bench_times_the_sizing_netlist_as_the_sizing_loop_did(cell, tmp_path):
+    """The schematic side of the drawing bench against the worst arc that `oxcade size --write`
+    recorded in the CDL for the same widths, a second simulation in another deck."""
+    header = (ROOT / "cells" / cell / f"{cell}.cdl").read_text()
+    recorded = re.search(r"worst arc ([0-9.]+) ps", header)
+    assert recorded, "the CDL header records no worst arc"
+    found, _, _, _ = delay.run("drawing", cell, EXTRACTED, "tt", tmp_path / "run")
+    assert found["schematic_ps"] == pytest.approx(float(recorded.group(1)), rel=0.02)
+    assert found["ratio"] == pytest.approx(found["extracted_ps"] / found["schematic_ps"])

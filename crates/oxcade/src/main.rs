@@ -15,6 +15,7 @@ const USAGE: &str = "usage:
   oxcade lib CELL... --corner C     gather the characterised cells into build/lib/oxcade__C_*.lib
   oxcade size CELL [--write]        size the cell's device groups on its schematic at tt until its worst arc
                                     meets the target in its generator source; --write puts the widths in its CDL
+  oxcade size CELL --schematic F    write the sizing netlist at the CDL's widths to F, as subcircuit CELL_schematic
   oxcade sheet CELL...              write each cell's datasheet to build/sheet/CELL.rst from the Liberty of
                                     both corners, its generator source and LEF, and the tap's rail figures
   oxcade route CASE                 route a symbolic case file and print the routes as JSON
@@ -189,7 +190,16 @@ fn logic_spec(name: &str, source: &source::Source, ports: Vec<String>, area: f64
     Ok(CellSpec { name: name.into(), kind: Kind::Logic, area, ports, groups, outputs, supplies, drive: drive(name)? })
 }
 
-fn size(root: &Path, build_dir: &Path, rules: &Rules, name: &str, write: bool, ngspice: &str) -> Result<(), String> {
+/// What `oxcade size` does with the cell.
+enum Sizing<'a> {
+    Size {
+        write: bool,
+    },
+    /// the sizing netlist at the CDL's own widths, as subcircuit CELL_schematic
+    Schematic(&'a Path),
+}
+
+fn size(root: &Path, build_dir: &Path, rules: &Rules, name: &str, task: Sizing, ngspice: &str) -> Result<(), String> {
     use oxchar::size::{Device, Junctions, Target};
 
     check_name(name)?;
@@ -256,6 +266,20 @@ fn size(root: &Path, build_dir: &Path, rules: &Rules, name: &str, write: bool, n
     let shared = (template.column_pitch - rules.devices.length) as f64 / 2000.0;
     let overhang =
         (rules.rule("licon.1").map_err(|e| e.to_string())? / 2 + rules.rule("licon.5a").map_err(|e| e.to_string())?) as f64 / 1000.0;
+    let junctions = Junctions { shared, end: shared + overhang };
+    let write = match task {
+        Sizing::Size { write } => write,
+        Sizing::Schematic(path) => {
+            let fixed: Vec<Device> = devices.iter().map(|d| Device { group: None, ..d.clone() }).collect();
+            let mut renamed = spec.clone();
+            renamed.name = format!("{name}_schematic");
+            let text = format!(
+                "* {name}'s sizing netlist at the widths of its CDL, written by oxcade size {name} --schematic\n{}",
+                oxchar::size::schematic(&renamed, &fixed, junctions, &[])
+            );
+            return put_text(path, &text);
+        }
+    };
     let target = Target {
         delay: sizing.target_ps * 1e-12 / sizing.allowance,
         load: sizing.load_ff * 1e-15,
@@ -267,8 +291,7 @@ fn size(root: &Path, build_dir: &Path, rules: &Rules, name: &str, write: bool, n
     let corner = oxchar::sim::corner("tt")?;
     let models = models()?;
     let run_folder = build_dir.join("size").join(name);
-    let sized =
-        oxchar::size::size(&spec, &devices, Junctions { shared, end: shared + overhang }, &target, corner, &models, &run_folder, ngspice)?;
+    let sized = oxchar::size::size(&spec, &devices, junctions, &target, corner, &models, &run_folder, ngspice)?;
 
     println!(
         "{name}: target {:.1} ps at {} fF and {} ps, sized to {:.1} ps for an extraction allowance of {}, scale {:.4} um",
@@ -421,6 +444,7 @@ fn run(args: &[String]) -> Result<(), String> {
     let mut corner: Option<String> = None;
     let mut ngspice = "ngspice".to_string();
     let mut write = false;
+    let mut schematic: Option<PathBuf> = None;
     let mut words = Vec::new();
     let mut iter = args.iter();
     while let Some(arg) = iter.next() {
@@ -432,6 +456,7 @@ fn run(args: &[String]) -> Result<(), String> {
             "--corner" => corner = Some(iter.next().ok_or("--corner needs tt or ss")?.clone()),
             "--ngspice" => ngspice = iter.next().ok_or("--ngspice needs a program")?.clone(),
             "--write" => write = true,
+            "--schematic" => schematic = Some(PathBuf::from(iter.next().ok_or("--schematic needs a file")?)),
             "-h" | "--help" | "help" => {
                 println!("{USAGE}");
                 return Ok(());
@@ -469,7 +494,12 @@ fn run(args: &[String]) -> Result<(), String> {
             let rules_path = rules_file.unwrap_or_else(|| root.join("rules").join("sky130_ox16.toml"));
             let rules = Rules::load(&rules_path).map_err(|e| e.to_string())?;
             let build_dir = out.unwrap_or_else(|| root.join("build"));
-            size(&root, &build_dir, &rules, cell, write, &ngspice)
+            let task = match &schematic {
+                Some(_) if write => return Err("size takes --write or --schematic, not both".into()),
+                Some(path) => Sizing::Schematic(path),
+                None => Sizing::Size { write },
+            };
+            size(&root, &build_dir, &rules, cell, task, &ngspice)
         }
         Some((command, rest)) if command == "sheet" => {
             if rest.is_empty() {

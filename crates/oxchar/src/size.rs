@@ -90,7 +90,9 @@ fn diffusion(width: String, length: f64, end: bool) -> (String, String) {
 pub fn schematic(spec: &CellSpec, devices: &[Device], junctions: Junctions, ratios: &[f64]) -> String {
     let mut out = String::new();
     let params: Vec<String> = ratios.iter().enumerate().map(|(g, r)| format!("w{g}={{s*{r}}}")).collect();
-    let _ = writeln!(out, ".param s=1\n.param {}", params.join(" "));
+    if !params.is_empty() {
+        let _ = writeln!(out, ".param s=1\n.param {}", params.join(" "));
+    }
     let _ = writeln!(out, ".subckt {} {}", spec.name, spec.ports.join(" "));
     let mut nets: Vec<&String> = Vec::new();
     for device in devices {

@@ -3,6 +3,7 @@ use std::collections::{BTreeMap, BTreeSet};
 use crate::source::Source;
 
 use super::devices::Transistor;
+use super::rows::RowLimits;
 use super::sets::Sets;
 use super::{Builder, GenError, Row};
 
@@ -11,10 +12,19 @@ use super::{Builder, GenError, Row};
 pub(crate) const ROW_DEVICE_LIMIT: usize = 32;
 
 /// Row placements tried in order of width before the cell is given up.
-pub(crate) const PLACEMENT_TRIES: usize = 24;
+pub(crate) const PLACEMENT_TRIES: usize = 400;
 
 /// The widest cell the generator draws, in columns (92 um).
 pub(crate) const COLUMN_LIMIT: i64 = 200;
+
+/// Placements scored before the best are drawn.
+pub(crate) const PLACEMENT_LIMIT: usize = 200_000;
+
+/// A row with at most this many strips is tried in every order and orientation.
+const ARRANGED_STRIPS: usize = 4;
+
+/// Columns that the loosely placed row may reach past the longer row.
+const SLACK: i64 = 4;
 
 #[derive(Clone, Debug, PartialEq)]
 pub(crate) struct Finger {
@@ -85,6 +95,23 @@ impl Placement {
             }
         }
         out
+    }
+
+    /// Whether a finger too tall for a contact on its rail side has a gate of another net
+    /// above or below it, which leaves its poly no way to a contact.
+    pub fn shuts_in_a_tall_gate(&self, n_outside: i64, p_outside: i64) -> bool {
+        let mut gates: BTreeMap<(Row, i64), (&str, i64)> = BTreeMap::new();
+        for (row, strips) in self.rows() {
+            for strip in strips {
+                for (index, finger) in strip.fingers.iter().enumerate() {
+                    gates.insert((row, strip.first_column + index as i64), (finger.gate.as_str(), finger.width));
+                }
+            }
+        }
+        gates.iter().any(|((row, column), (net, width))| {
+            let (other, outside) = if *row == Row::N { (Row::P, n_outside) } else { (Row::N, p_outside) };
+            *width > outside && gates.get(&(other, *column)).is_some_and(|(above, _)| above != net)
+        })
     }
 
     /// Gates above each other in the two rows: of one net, which share a contact, and of
@@ -388,10 +415,126 @@ fn mark_contacts(placement: &mut Placement, ports: &[String], gate_nets: &BTreeS
     }
 }
 
-/// Every placement worth trying, narrowest first: each row in both directions, and the p row
-/// shifted against the n row. Among equal widths, more gates of one net above each other win,
-/// because they share a poly contact.
-pub(crate) fn placements(builder: &Builder, source: &Source, devices: &[Transistor], ports: &[String]) -> Result<Vec<Placement>, GenError> {
+/// Arrangements of one row's strips: every order and every orientation of each strip while
+/// the row has few strips, else the chained order and its mirror image.
+fn arrangements(base: &[Strip], given: bool) -> Vec<Vec<Strip>> {
+    if given || base.is_empty() {
+        return vec![base.to_vec()];
+    }
+    let mut orders: Vec<Vec<usize>> = Vec::new();
+    if base.len() <= ARRANGED_STRIPS {
+        permute(&mut (0..base.len()).collect(), 0, &mut orders);
+    } else {
+        orders.push((0..base.len()).collect());
+    }
+    let mut out: Vec<Vec<Strip>> = Vec::new();
+    let flips = if base.len() <= ARRANGED_STRIPS { 1usize << base.len() } else { 1 };
+    for order in &orders {
+        for flip in 0..flips {
+            let strips: Vec<Strip> = order
+                .iter()
+                .enumerate()
+                .map(|(place, index)| if flip >> place & 1 == 1 { base[*index].reversed() } else { base[*index].clone() })
+                .collect();
+            if !out.contains(&strips) {
+                out.push(strips);
+            }
+        }
+    }
+    if base.len() > ARRANGED_STRIPS {
+        let mirrored: Vec<Strip> = base.iter().rev().map(Strip::reversed).collect();
+        if !out.contains(&mirrored) {
+            out.push(mirrored);
+        }
+    }
+    out
+}
+
+fn permute(items: &mut Vec<usize>, from: usize, out: &mut Vec<Vec<usize>>) {
+    if from == items.len() {
+        out.push(items.clone());
+        return;
+    }
+    for index in from..items.len() {
+        items.swap(from, index);
+        permute(items, from + 1, out);
+        items.swap(from, index);
+    }
+}
+
+/// Every way to put a row's strips, left to right in the given order, with their first
+/// columns between low and high and at least one empty column between strips.
+fn offsets(strips: &[Strip], low: i64, high: i64, budget: &mut usize, out: &mut Vec<Vec<i64>>) {
+    fn walk(strips: &[Strip], from: i64, high: i64, current: &mut Vec<i64>, budget: &mut usize, out: &mut Vec<Vec<i64>>) {
+        if current.len() == strips.len() {
+            if *budget > 0 {
+                *budget -= 1;
+                out.push(current.clone());
+            }
+            return;
+        }
+        let rest: i64 = strips[current.len()..].iter().map(|s| s.span() + 1).sum::<i64>() - 1;
+        let mut first = from;
+        while first + rest - 1 <= high && *budget > 0 {
+            current.push(first);
+            walk(strips, first + strips[current.len() - 1].span() + 1, high, current, budget, out);
+            current.pop();
+            first += 1;
+        }
+    }
+    walk(strips, low, high, &mut Vec::new(), budget, out);
+}
+
+fn at(strips: &[Strip], firsts: &[i64], shift: i64) -> Vec<Strip> {
+    strips
+        .iter()
+        .zip(firsts)
+        .map(|(strip, first)| {
+            let mut strip = strip.clone();
+            strip.first_column = first + shift;
+            strip
+        })
+        .collect()
+}
+
+/// The summed span, in half columns, of every net that is neither a port nor a supply, from
+/// its first contact or gate to its last. Short internal nets carry little wire.
+pub(crate) fn internal_span(placement: &Placement, ports: &[String]) -> i64 {
+    let mut ends: BTreeMap<&str, (i64, i64)> = BTreeMap::new();
+    let mut positions: Vec<(&str, i64)> = Vec::new();
+    for (_, strips) in placement.rows() {
+        for strip in strips {
+            for (index, net) in strip.nets.iter().enumerate() {
+                positions.push((net.as_str(), 2 * (strip.first_column + index as i64)));
+            }
+            for (index, finger) in strip.fingers.iter().enumerate() {
+                positions.push((finger.gate.as_str(), 2 * (strip.first_column + index as i64) + 1));
+            }
+        }
+    }
+    for (net, position) in positions {
+        if ports.iter().any(|p| p == net) {
+            continue;
+        }
+        let entry = ends.entry(net).or_insert((position, position));
+        entry.0 = entry.0.min(position);
+        entry.1 = entry.1.max(position);
+    }
+    ends.values().map(|(low, high)| high - low).sum()
+}
+
+/// Every placement worth trying, best first. One row's strips are packed from column 1, one
+/// empty column apart, in each order and orientation; the other row's strips are put at every
+/// offset within a few columns of it. Placements are ranked by the span of the internal nets,
+/// which carry the cell's slow wire, then by width, then by how many gates of one net stand
+/// above each other, because those share a poly contact.
+pub(crate) fn placements(
+    builder: &Builder,
+    source: &Source,
+    limits: &RowLimits,
+    devices: &[Transistor],
+    ports: &[String],
+) -> Result<Vec<Placement>, GenError> {
     if let Some(columns) = source.columns {
         if columns > COLUMN_LIMIT {
             return Err(builder.error(format!("columns = {columns} is more than the {COLUMN_LIMIT} columns the generator draws")));
@@ -410,48 +553,72 @@ pub(crate) fn placements(builder: &Builder, source: &Source, devices: &[Transist
     let gate_nets: BTreeSet<String> = devices.iter().map(|d| d.gate.clone()).collect();
     let pin_columns = source.pins.iter().filter(|p| !p.placed).map(|p| p.column + 1).max().unwrap_or(0);
 
-    let reverse = |strips: &Vec<Strip>| -> Vec<Strip> { strips.iter().rev().map(Strip::reversed).collect() };
-    let mut n_forms = vec![n_base.clone()];
-    if source.n_row.is_none() && reverse(&n_base) != n_base {
-        n_forms.push(reverse(&n_base));
-    }
-    let mut p_forms = vec![p_base.clone()];
-    if source.p_row.is_none() && reverse(&p_base) != p_base {
-        p_forms.push(reverse(&p_base));
-    }
     let (n_length, p_length) = (length(&n_base), length(&p_base));
     let widest = n_length.max(p_length) + 2;
     if widest > COLUMN_LIMIT {
         return Err(builder.error(format!("the devices need {widest} columns, more than the {COLUMN_LIMIT} the generator draws")));
     }
+    let n_forms = arrangements(&n_base, source.n_row.is_some());
+    let p_forms = arrangements(&p_base, source.p_row.is_some());
+    let reach = n_length.max(p_length) + SLACK;
 
     let mut scored: Vec<((i64, i64, i64, i64, usize), Placement)> = Vec::new();
+    let mut seen: BTreeSet<Vec<(i64, Vec<String>)>> = BTreeSet::new();
     let mut least = i64::MAX;
-    let mut variant = 0;
-    for n_form in &n_forms {
-        for p_form in &p_forms {
-            for shift in -p_length..=n_length {
-                let (n_first, p_first) = if shift >= 0 { (1, 1 + shift) } else { (1 - shift, 1) };
-                let n_strips = laid(n_form, n_first);
-                let p_strips = laid(p_form, p_first);
-                let last = [(n_first, n_length), (p_first, p_length)]
-                    .iter()
-                    .filter(|(_, len)| *len > 0)
-                    .map(|(first, len)| first + len - 1)
-                    .max()
-                    .unwrap_or(0);
-                let needed = (last + 2).max(pin_columns).max(3);
-                least = least.min(needed);
-                let columns = match source.columns {
-                    Some(given) if given < needed => continue,
-                    Some(given) => given,
-                    None => needed,
-                };
-                let mut placement = Placement { n_strips, p_strips, columns };
-                mark_contacts(&mut placement, ports, &gate_nets);
-                let (same, different) = placement.stacked();
-                scored.push(((needed, different as i64, -(same as i64), shift.abs(), variant), placement));
-                variant += 1;
+    let mut budget = PLACEMENT_LIMIT;
+    for packed_row in [Row::N, Row::P] {
+        let (packed_forms, loose_forms) = if packed_row == Row::N { (&n_forms, &p_forms) } else { (&p_forms, &n_forms) };
+        for packed in packed_forms {
+            let packed_length = length(packed);
+            let packed_firsts: Vec<i64> = laid(packed, 0).iter().map(|s| s.first_column).collect();
+            for loose in loose_forms {
+                let loose_length = length(loose);
+                let mut choices = Vec::new();
+                if loose.is_empty() || packed.is_empty() {
+                    choices.push(laid(loose, 0).iter().map(|s| s.first_column).collect());
+                } else {
+                    offsets(loose, packed_length - reach, reach - 1, &mut budget, &mut choices);
+                }
+                for firsts in choices {
+                    let low = firsts.iter().chain(&packed_firsts).copied().min().unwrap_or(0);
+                    let high = [(packed, &packed_firsts), (loose, &firsts)]
+                        .iter()
+                        .flat_map(|(strips, firsts)| strips.iter().zip(firsts.iter()).map(|(s, f)| f + s.span() - 1))
+                        .max()
+                        .unwrap_or(0);
+                    if high - low + 1 > reach.max(packed_length).max(loose_length) {
+                        continue;
+                    }
+                    let shift = 1 - low;
+                    let (n_strips, p_strips) = if packed_row == Row::N {
+                        (at(packed, &packed_firsts, shift), at(loose, &firsts, shift))
+                    } else {
+                        (at(loose, &firsts, shift), at(packed, &packed_firsts, shift))
+                    };
+                    let key: Vec<(i64, Vec<String>)> = n_strips
+                        .iter()
+                        .chain(&p_strips)
+                        .map(|s| (s.first_column, s.fingers.iter().map(|f| f.device.clone()).collect()))
+                        .collect();
+                    if !seen.insert(key) {
+                        continue;
+                    }
+                    let needed = (high + shift + 2).max(pin_columns).max(3);
+                    least = least.min(needed);
+                    let columns = match source.columns {
+                        Some(given) if given < needed => continue,
+                        Some(given) => given,
+                        None => needed,
+                    };
+                    let mut placement = Placement { n_strips, p_strips, columns };
+                    if placement.shuts_in_a_tall_gate(limits.n_outside, limits.p_outside) {
+                        continue;
+                    }
+                    mark_contacts(&mut placement, ports, &gate_nets);
+                    let (same, different) = placement.stacked();
+                    let span = internal_span(&placement, ports);
+                    scored.push(((span, needed, different as i64, -(same as i64), scored.len()), placement));
+                }
             }
         }
     }
@@ -615,7 +782,8 @@ mod tests {
             pairs: Vec::new(),
             sizing: None,
         };
-        placements(&builder, &source, devices, &[])
+        let limits = RowLimits::new(&builder).unwrap();
+        placements(&builder, &source, &limits, devices, &[])
     }
 
     #[test]
@@ -650,6 +818,34 @@ mod tests {
         assert!(widths.windows(2).all(|pair| pair[0] <= pair[1]), "{widths:?}");
         // the rows line up, so the two gates of A share a contact
         assert_eq!(placements[0].stacked(), (2, 0));
+    }
+
+    #[test]
+    fn a_tall_finger_under_a_gate_of_another_net_is_shut_in() {
+        let strip = |gate: &str, width: i64, first_column: i64| Strip {
+            first_column,
+            nets: vec!["X".into(), "Y".into()],
+            fingers: vec![Finger { device: "M".into(), gate: gate.into(), width }],
+            contacted: vec![true, true],
+        };
+        let placement = |n: Strip, p: Strip| Placement { n_strips: vec![n], p_strips: vec![p], columns: 4 };
+        // the rail-side limit is 1490 nm in the n row and 1710 nm in the p row
+        assert!(placement(strip("A", 1495, 1), strip("B", 420, 1)).shuts_in_a_tall_gate(1490, 1710));
+        assert!(!placement(strip("A", 1490, 1), strip("B", 420, 1)).shuts_in_a_tall_gate(1490, 1710));
+        assert!(!placement(strip("A", 1495, 1), strip("A", 420, 1)).shuts_in_a_tall_gate(1490, 1710));
+        assert!(!placement(strip("A", 1495, 1), strip("B", 420, 2)).shuts_in_a_tall_gate(1490, 1710));
+        assert!(placement(strip("A", 420, 1), strip("B", 1715, 1)).shuts_in_a_tall_gate(1490, 1710));
+    }
+
+    #[test]
+    fn the_limits_leave_a_rail_side_contact_up_to_the_tall_width() {
+        let path = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("../../rules/sky130_ox16.toml");
+        let rules = oxrules::Rules::load(&path).unwrap();
+        let builder = Builder { rules: &rules, cell: "limits".into(), shapes: Vec::new() };
+        let limits = RowLimits::new(&builder).unwrap();
+        // n row top 2.275 um; track 1 at 0.51 um with its cut 0.085 um and licon.14 0.19 um below
+        // the diffusion gives 2.275 - 0.785
+        assert_eq!(limits.n_outside, 1490);
     }
 
     #[test]

@@ -35,35 +35,59 @@ pub(crate) struct Drawn {
     pub cuts: Vec<Rect>,
 }
 
-/// A finger sits against the middle of the cell. One too narrow to take a contact on a track
-/// there moves out until a track's contact fits.
-fn span(builder: &Builder, limits: &RowLimits, row: Row, finger: &Finger) -> Result<(i64, i64), GenError> {
+/// Where a row's fingers stand: against the middle of the cell, or against their rail, which
+/// shortens the supply link and leaves the middle to gate contacts and wires.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub(crate) enum Align {
+    Middle,
+    Rail,
+}
+
+/// A finger's diffusion from bottom to top. One too narrow to take a contact on a track where
+/// it stands moves towards the other side until a track's contact fits.
+fn span(builder: &Builder, limits: &RowLimits, row: Row, finger: &Finger, align: Align) -> Result<(i64, i64), GenError> {
     let template = &builder.rules.template;
     let margin = limits.half_cut + limits.diff_end_enclosure;
     let fits =
         |low: i64, high: i64| (0..template.tracks).any(|t| template.track_y(t) - margin >= low && template.track_y(t) + margin <= high);
-    let (n_top, p_bottom) = (limits.n_top, limits.p_bottom);
-    let (mut low, mut high) = match row {
-        Row::N => (n_top - finger.width, n_top),
-        Row::P => (p_bottom, p_bottom + finger.width),
+    let (mut low, mut high) = match (row, align) {
+        (Row::N, Align::Middle) => (limits.n_top - finger.width, limits.n_top),
+        (Row::P, Align::Middle) => (limits.p_bottom, limits.p_bottom + finger.width),
+        (Row::N, Align::Rail) => (limits.n_floor, limits.n_floor + finger.width),
+        (Row::P, Align::Rail) => (limits.p_ceiling - finger.width, limits.p_ceiling),
     };
     if !fits(low, high) {
-        match row {
-            Row::N => {
-                if let Some(t) = (0..template.tracks).rev().find(|t| template.track_y(*t) + margin <= n_top) {
-                    high = template.track_y(t) + margin;
-                    low = high - finger.width;
-                }
+        // the first track whose contact fits, looking away from where the finger stands
+        let towards_top = (row == Row::N) == (align == Align::Middle);
+        let mut tracks: Vec<i64> = (0..template.tracks).collect();
+        if towards_top {
+            tracks.reverse();
+        }
+        let track = tracks.into_iter().find(|t| {
+            let y = template.track_y(*t);
+            match (row, align) {
+                (Row::N, Align::Middle) => y + margin <= limits.n_top,
+                (Row::P, Align::Middle) => y - margin >= limits.p_bottom,
+                (Row::N, Align::Rail) => y - margin >= limits.n_floor,
+                (Row::P, Align::Rail) => y + margin <= limits.p_ceiling,
             }
-            Row::P => {
-                if let Some(t) = (0..template.tracks).find(|t| template.track_y(*t) - margin >= p_bottom) {
-                    low = template.track_y(t) - margin;
-                    high = low + finger.width;
-                }
+        });
+        if let Some(t) = track {
+            let y = template.track_y(t);
+            if towards_top {
+                high = y + margin;
+                low = high - finger.width;
+            } else {
+                low = y - margin;
+                high = low + finger.width;
             }
         }
     }
-    if low < limits.n_floor && row == Row::N || high > limits.p_ceiling && row == Row::P {
+    let outside = match row {
+        Row::N => low < limits.n_floor || high > limits.n_top,
+        Row::P => high > limits.p_ceiling || low < limits.p_bottom,
+    };
+    if outside {
         return Err(builder.error(format!(
             "device {}: finger width {} um does not fit the row, which holds {} um",
             finger.device,
@@ -75,7 +99,7 @@ fn span(builder: &Builder, limits: &RowLimits, row: Row, finger: &Finger) -> Res
 }
 
 /// Draws every strip's diffusion, gates and contact columns.
-pub(crate) fn draw(builder: &mut Builder, limits: &RowLimits, placement: &Placement) -> Result<Drawn, GenError> {
+pub(crate) fn draw(builder: &mut Builder, limits: &RowLimits, placement: &Placement, align: Align) -> Result<Drawn, GenError> {
     let template = builder.rules.template.clone();
     let pitch = template.column_pitch;
     let (half_cut, half_gate) = (limits.half_cut, limits.half_gate);
@@ -87,7 +111,7 @@ pub(crate) fn draw(builder: &mut Builder, limits: &RowLimits, placement: &Placem
         for strip in strips.iter() {
             for (index, finger) in strip.fingers.iter().enumerate() {
                 let column = strip.first_column + index as i64;
-                let (low, high) = span(builder, limits, row, finger)?;
+                let (low, high) = span(builder, limits, row, finger, align)?;
                 let diff =
                     Rect::new(template.column_x(column) - limits.overhang, low, template.column_x(column + 1) + limits.overhang, high);
                 builder.add(if row == Row::N { Kind::Ndiff } else { Kind::Pdiff }, diff, None);
@@ -108,7 +132,7 @@ pub(crate) fn draw(builder: &mut Builder, limits: &RowLimits, placement: &Placem
                 let mut low = i64::MIN;
                 let mut high = i64::MAX;
                 for finger in &touching {
-                    let (a, b) = span(builder, limits, row, finger)?;
+                    let (a, b) = span(builder, limits, row, finger, align)?;
                     low = low.max(a);
                     high = high.min(b);
                 }

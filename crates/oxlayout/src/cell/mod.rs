@@ -18,7 +18,11 @@ mod poly;
 mod rows;
 mod sets;
 mod tap;
+mod wire;
 mod wiring;
+
+/// Layouts drawn and compared before the best is kept.
+const DRAWN_LIMIT: usize = 32;
 
 #[derive(Clone, Debug, PartialEq)]
 pub struct GenError {
@@ -151,31 +155,61 @@ fn logic(
     check_source(builder, source, subckt, &devices)?;
     let limits = rows::RowLimits::new(builder)?;
 
-    // The placements come narrowest first, each tried with every variant of contact search
-    // and net order. The first that routes is kept; if none does, the best placement's
-    // error is the one reported.
-    let placements = chain::placements(builder, source, &devices, &subckt.ports)?;
+    // Placements come in the order of their internal nets' span, each tried with every
+    // variant of alignment, contact search and net order. Of the first layouts that route,
+    // the one with the least estimated wire on its internal nets is kept, the narrower on a
+    // tie; if none routes, the best placement's error is the one reported.
+    let placements = chain::placements(builder, source, &limits, &devices, &subckt.ports)?;
     let mut variants = Vec::new();
-    for prefer in [poly::Prefer::Middle, poly::Prefer::Outside] {
-        for pad in [poly::Pad::Column, poly::Pad::Gate] {
-            for order in [wiring::NetOrder::PortsFirst, wiring::NetOrder::InternalFirst] {
-                variants.push(Variant { prefer, pad, order });
+    for align in [diffusion::Align::Rail, diffusion::Align::Middle] {
+        for prefer in [poly::Prefer::Middle, poly::Prefer::Outside] {
+            for pad in [poly::Pad::Column, poly::Pad::Gate] {
+                for order in [wiring::NetOrder::PortsFirst, wiring::NetOrder::InternalFirst] {
+                    variants.push(Variant { align, prefer, pad, order });
+                }
             }
         }
     }
+    let internal: Vec<&String> = devices
+        .iter()
+        .flat_map(|d| [&d.drain, &d.gate, &d.source])
+        .filter(|net| !subckt.ports.contains(net))
+        .collect::<std::collections::BTreeSet<_>>()
+        .into_iter()
+        .collect();
     let mut first_error = None;
-    for placement in &placements {
+    let mut best: Option<((i64, i64), Layout, Vec<RoutedNet>, Vec<FingerSides>)> = None;
+    let mut drawn = 0;
+    'placements: for placement in &placements {
         for variant in &variants {
             let mut trial = Builder { rules: builder.rules, cell: builder.cell.clone(), shapes: Vec::new() };
             match attempt(&mut trial, source, subckt, &limits, placement, variant, command) {
-                Ok((layout, routed)) => return Ok((layout, routed, finger_sides(placement, &devices))),
+                Ok((layout, routed)) => {
+                    let score = (wire::estimate(&layout.shapes, &internal), layout.width);
+                    if improves(score, best.as_ref().map(|b| b.0)) {
+                        best = Some((score, layout, routed, finger_sides(placement, &devices)));
+                    }
+                    drawn += 1;
+                    if drawn == DRAWN_LIMIT {
+                        break 'placements;
+                    }
+                }
                 Err(error) => {
                     first_error.get_or_insert(error);
                 }
             }
         }
     }
-    Err(first_error.unwrap_or_else(|| builder.error("no placement to try")))
+    match best {
+        Some((_, layout, routed, fingers)) => Ok((layout, routed, fingers)),
+        None => Err(first_error.unwrap_or_else(|| builder.error("no placement to try"))),
+    }
+}
+
+/// Whether a layout's (wire estimate, width) beats the best so far: less wire, then narrower;
+/// an equal score keeps the earlier layout.
+fn improves(score: (i64, i64), best: Option<(i64, i64)>) -> bool {
+    best.map(|b| score < b).unwrap_or(true)
 }
 
 /// Names in the generator source that the CDL must bear out.
@@ -206,6 +240,7 @@ fn check_source(builder: &Builder, source: &Source, subckt: &Subckt, devices: &[
 
 /// How one placement is contacted and routed.
 struct Variant {
+    align: diffusion::Align,
     prefer: poly::Prefer,
     pad: poly::Pad,
     order: wiring::NetOrder,
@@ -229,7 +264,7 @@ fn attempt(
         }
     }
 
-    let drawn = diffusion::draw(builder, limits, placement)?;
+    let drawn = diffusion::draw(builder, limits, placement, variant.align)?;
     let reserved = wiring::reserved(builder, source, &drawn.contacts, columns)?;
     let contacts = poly::draw(builder, source, limits, &drawn, &reserved, columns, variant.prefer, variant.pad)?;
 
@@ -239,6 +274,22 @@ fn attempt(
     frame::wells(builder, width, !placement.n_strips.is_empty());
 
     let routed = wiring::route(builder, source, subckt, &drawn.contacts, &contacts, columns, variant.order)?;
+    frame::widen_links(builder, &drawn.contacts, limits.half_strip)?;
     let layout = abstraction::finish(builder, source, subckt, width, command)?;
     Ok((layout, routed))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::improves;
+
+    #[test]
+    fn the_layout_with_less_wire_wins_in_either_order_and_width_breaks_a_tie() {
+        assert!(improves((900, 5000), None));
+        assert!(improves((900, 5000), Some((1000, 4000))));
+        assert!(!improves((1000, 4000), Some((900, 5000))));
+        assert!(improves((900, 4000), Some((900, 5000))));
+        assert!(!improves((900, 5000), Some((900, 4000))));
+        assert!(!improves((900, 5000), Some((900, 5000))));
+    }
 }

@@ -24,6 +24,10 @@ pub(crate) struct RowLimits {
     pub p_bottom: i64,
     pub n_floor: i64,
     pub p_ceiling: i64,
+    /// the widest finger of each row that still leaves a gate contact track on its rail side;
+    /// a taller finger is contacted only towards the middle of the cell
+    pub n_outside: i64,
+    pub p_outside: i64,
 }
 
 impl RowLimits {
@@ -99,6 +103,18 @@ impl RowLimits {
         if pitch / 2 - half_gate - half_cut < contact_to_gate {
             return Err(builder.error("the column pitch leaves no room between contact and gate"));
         }
+        // the rail side's contact tracks, clear of the cell edge and of the diffusion
+        let pad_half = half_cut + poly_end_enclosure;
+        let below_n = (half_cut + builder.rule("licon.14")?).max(pad_half + poly_to_diff);
+        let above_p = (half_cut + builder.rule("licon.9")? + builder.rule("psd.5a")?).max(pad_half + poly_to_diff);
+        let rail_tracks: Vec<i64> = (1..template.tracks - 1).map(|t| template.track_y(t)).collect();
+        let n_outside = rail_tracks.iter().filter(|y| *y - pad_half >= edge_poly).map(|y| n_top - (y + below_n)).max().unwrap_or(0);
+        let p_outside = rail_tracks
+            .iter()
+            .filter(|y| *y + pad_half <= template.height - edge_poly)
+            .map(|y| (y - above_p) - p_bottom)
+            .max()
+            .unwrap_or(0);
         Ok(RowLimits {
             half_cut,
             diff_end_enclosure,
@@ -117,6 +133,8 @@ impl RowLimits {
             p_bottom,
             n_floor,
             p_ceiling,
+            n_outside,
+            p_outside,
         })
     }
 

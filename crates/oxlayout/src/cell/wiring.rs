@@ -86,10 +86,6 @@ pub(crate) fn li1_node(column: i64, track: i64) -> Node {
     Node { layer: Layer::Li1, col: column as i32, track: track as i32 }
 }
 
-pub(crate) fn met1_node(column: i64, track: i64) -> Node {
-    Node { layer: Layer::Met1, col: column as i32, track: track as i32 }
-}
-
 /// Puts every pin that the source leaves to the generator on a contact of its net: an input
 /// on a gate contact, an output on a diffusion contact column, the one nearest the middle of
 /// the cell first.
@@ -160,9 +156,6 @@ pub(crate) fn route(
         let nodes: Vec<Node> = covered.iter().map(|t| li1_node(contact.column, *t)).collect();
         for node in &nodes {
             grid.own(*node, &contact.net);
-        }
-        for track in contact.first_track..=contact.last_track {
-            grid.block(met1_node(contact.column, track));
         }
         for end in ends {
             let node = li1_node(contact.column, end);

@@ -1,0 +1,15 @@
+* xor_half_tree_fingers: generator case, the xor as committed before its trees became single fingers (two fingers each), with MN4 at half width
+.SUBCKT xor_half_tree_fingers A AN B BN Q QN VGND VNB VPB VPWR
+MN1 R1 A NBN VNB sky130_fd_pr__nfet_01v8_lvt w=1.940 l=0.15 nf=2
+MN2 R1 AN NB VNB sky130_fd_pr__nfet_01v8_lvt w=1.940 l=0.15 nf=2
+MN3 R2 A NB VNB sky130_fd_pr__nfet_01v8_lvt w=1.940 l=0.15 nf=2
+MN4 R2 AN NBN VNB sky130_fd_pr__nfet_01v8_lvt w=0.970 l=0.15 nf=2
+MN5 NB B VGND VNB sky130_fd_pr__nfet_01v8_lvt w=1.940 l=0.15 nf=2
+MN6 NBN BN VGND VNB sky130_fd_pr__nfet_01v8_lvt w=1.940 l=0.15 nf=2
+MP1 R1 R2 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.455 l=0.15
+MP2 R2 R1 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.455 l=0.15
+MN7 Q R1 VGND VNB sky130_fd_pr__nfet_01v8_lvt w=1.260 l=0.15
+MP3 Q R1 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.815 l=0.15
+MN8 QN R2 VGND VNB sky130_fd_pr__nfet_01v8_lvt w=1.260 l=0.15
+MP4 QN R2 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.815 l=0.15
+.ENDS xor_half_tree_fingers

@@ -24,9 +24,9 @@ before then.
 
 | cell | function | size (um) | state |
 |---|---|---|---|
-| [ox_inv_4](cells/ox_inv_4/ox_inv_4.rst) | Y = !A | 2.30 x 5.44 | signed-off checks pass; meets its delay target |
-| [ox_buf_8](cells/ox_buf_8/ox_buf_8.rst) | X = A | 5.06 x 5.44 | signed-off checks pass; meets its delay target |
-| [ox_dcvsxor2_2](cells/ox_dcvsxor2_2/ox_dcvsxor2_2.rst) | Q = (A & BN) \| (AN & B), QN = (A & B) \| (AN & BN) | 9.66 x 5.44 | signed-off checks and swing rows pass; misses its delay target by 70 percent |
+| [ox_inv_4](cells/ox_inv_4/ox_inv_4.rst) | Y = !A | 2.30 x 5.44 | signed-off checks pass; meets its delay target and its drawing row |
+| [ox_buf_8](cells/ox_buf_8/ox_buf_8.rst) | X = A | 5.06 x 5.44 | signed-off checks pass; meets its delay target, misses its drawing row (1.22) |
+| [ox_dcvsxor2_2](cells/ox_dcvsxor2_2/ox_dcvsxor2_2.rst) | Q = (A & BN) \| (AN & B), QN = (A & B) \| (AN & BN) | 6.90 x 5.44 | signed-off checks and swing rows pass; misses its delay target by 38 percent and its drawing row (1.41) |
 | [ox_tap](cells/ox_tap/ox_tap.rst) | ties the n-well to VPWR and the substrate to VGND | 0.46 x 5.44 | signed-off checks pass |
 
 Each cell's name links its datasheet. "Signed-off checks" are drc, abutment, lvs, pex, lef,
@@ -49,22 +49,26 @@ input's capacitance. `--write` puts them into the CDL under a header that names 
 target that the widest fingers that fit cannot meet is an error that says so, and the CDL is left
 as it was.
 
-The sizing netlist reads low against extraction, so a cell sized exactly to its target missed it
-once drawn. The table's `allowance` is the extracted worst arc over the sizing netlist's, measured
-at the widths that the loop gave without one, and the schematic is sized to the target over it.
+The sizing netlist reads low against extraction, so a cell sized exactly to its target misses it
+once drawn. The table's `allowance` is the extracted worst arc over the sizing netlist's at the
+same widths, measured with `python3 benches/delay.py drawing <cell>` on the drawn cell, and the
+schematic is sized to the target over it.
 
 | cell | target (ps) | allowance | widths (um per finger, n / p) | sizing netlist (ps) | extracted (ps) |
 |---|---|---|---|---|---|
-| ox_inv_4 | 66 | 1.13 (74.6 over 65.9) | 2 x 1.475 / 2 x 1.88 | 58.4 | 66.8 |
-| ox_buf_8 | 127 | 1.26 (159.6 over 126.8) | first stage 2 x 0.82 / 2 x 1.23, output 4 x 1.3 / 4 x 2.0 (fixed) | 100.6 | 122.9 |
-| ox_dcvsxor2_2 | 150 | none | trees 2 x 0.97, loads 1.455, inverters 1.26 / 0.815 | 149.9 | 254.6 |
+| ox_inv_4 | 66 | 1.15 (67.1 over 58.4) | 2 x 1.53 / 2 x 1.95 | 57.3 | 65.8 |
+| ox_buf_8 | 127 | 1.21 (121.3 over 100.6) | first stage 2 x 0.755 / 2 x 1.13, output 4 x 1.3 / 4 x 2.0 (fixed) | 104.9 | 128.2 |
+| ox_dcvsxor2_2 | 150 | 1.41 (206.7 over 146.9), not met | trees 1 x 1.94, loads 1.455, inverters 1.26 / 0.815 | 146.9 | 206.7 |
 
-The figures come from `oxcade size <cell> --write` and from the bench delay of `signoff run` on
-the commit "Cells resized and characterised again; sheets built; the xor's delay row with its
-figure". ox_buf_8's output stage keeps the device widths of sky130_fd_sc_hd__buf_8 and only its
-first stage is sized, because a `_8` cell must drive as hard as the kit's. The xor is 1.70 times
-slower drawn than on its sizing netlist, and its widest fingers give 136.6 ps there, so no widths
-meet 150 ps until the generator draws it tighter (see Characterisation).
+The widths of ox_inv_4 and ox_buf_8 come from `oxcade size <cell> --write`, and the delays from
+the drawing bench of `signoff run` (whose extracted figures equal those of its delay bench), on
+the commit "Compact DCVSL drawing: tall tree fingers, placement by internal
+wire, wide supply links, and a drawing row per logic cell". ox_buf_8's output stage keeps the
+device widths of sky130_fd_sc_hd__buf_8 and only its first stage is sized, because a `_8` cell
+must drive as hard as the kit's. The xor's trees are now single 1.94 um fingers, the same total
+width as the two 0.97 um fingers that the sizing loop gave at an allowance of 1. Sizing it to
+150 ps over its measured allowance would ask 106 ps of the sizing netlist, which no widths within
+the template give, so its widths stay and its target row stays on `signoff/pending`.
 
 The first widths of ox_buf_8 and ox_dcvsxor2_2 came from a bench that timed candidate widths and
 the nearest kit cell's schematic in one deck at tt, on the commit "ox_buf_8 and ox_dcvsxor2_2 drawn
@@ -83,12 +87,12 @@ wiring and contact resistance too.
 | corner | cell | area (um^2) | tphl (ps) | tplh (ps) | fall (ps) | rise (ps) | C(A) (fF) | energy (fJ) | leakage A=0 / A=1 (nA) |
 |---|---|---|---|---|---|---|---|---|---|
 | tt | sky130_fd_sc_hd__inv_4 | 6.26 | 42.45 | 74.13 | 28.23 | 63.33 | 9.60 | 19.5 | 0.008 / 0.013 |
-| tt | ox_inv_4 (2 x 1.475 lvt, 2 x 1.88) | 12.51 | 36.90 | 66.85 | 28.23 | 59.17 | 9.50 | 17.5 | 0.020 / 0.721 |
+| tt | ox_inv_4 (2 x 1.53 lvt, 2 x 1.95) | 12.51 | 35.69 | 65.79 | 26.98 | 57.43 | 10.05 | 18.5 | 0.022 / 0.735 |
 | ss | sky130_fd_sc_hd__inv_4 | 6.26 | 57.26 | 96.61 | 39.77 | 87.02 | 9.40 | 16.8 | 0.019 / 0.010 |
-| ss | ox_inv_4 | 12.51 | 48.05 | 80.06 | 33.83 | 73.82 | 9.35 | 15.0 | 0.113 / 3.85 |
+| ss | ox_inv_4 | 12.51 | 46.79 | 78.68 | 32.04 | 71.55 | 9.90 | 15.8 | 0.120 / 3.89 |
 
-ox_inv_4 is 10 to 17 percent faster than the kit cell, with edges as fast or faster, less input
-capacitance and less energy, at twice the area of the 2.72 um kit row. With A high it leaks about
+ox_inv_4 is 11 to 19 percent faster than the kit cell, with faster edges and less energy, 5
+percent more input capacitance, and twice the area of the 2.72 um kit row. With A high it leaks about
 55 times as much, because its pull-up is the standard-threshold pfet_01v8 where the kit cell uses
 a high-threshold device.
 
@@ -224,7 +228,7 @@ target records.
 
 `benches/delay.py` times every arc of a logic cell at its stated point and keeps the slowest.
 The stated point is the `load_ff` and `slew_ps` of the `[sizing]` table in the cell's generator
-source (5 fF per drive unit and 50 ps), and the same table gives `target_ps`. The script has two
+source (5 fF per drive unit and 50 ps), and the same table gives `target_ps`. The script has three
 kinds, and each logic cell has a `[[bench]]` of each kind in `signoff/oxcade.toml`, which
 `signoff` runs through `command` on the extracted netlists.
 
@@ -232,6 +236,7 @@ kinds, and each logic cell has a `[[bench]]` of each kind in `signoff/oxcade.tom
 |---|---|---|
 | `delay_inv_4`, `delay_buf_8`, `delay_xor2` | our extracted cell | `worst_ps`, `target_ps`, `ratio` (worst over target) |
 | `kit_inv_4`, `kit_buf_8`, `kit_xor2` | our extracted cell and the nearest kit cell's, on the same stimulus and loads | `ox_ps`, `kit_ps`, `ratio` (ours over the kit cell's) |
+| `drawing_inv_4`, `drawing_buf_8`, `drawing_xor2` | our extracted cell and its sizing netlist at the CDL's widths, which `oxcade size <cell> --schematic` writes | `extracted_ps`, `schematic_ps`, `ratio` (extracted over schematic) |
 
 The inputs are straight ramps, as in characterisation, and the two pins of a dual-rail pair
 ramp together in opposite directions. Starting from all inputs low, the inputs walk so that
@@ -251,22 +256,64 @@ settled, a missing netlist or subcircuit and a failed ngspice all stop the scrip
 1 before it prints any figure. `--arcs` prints every arc.
 
 The row `<cell>_delay_target` (for example `inv_4_delay_target`) bounds the target ratio between
-0.85 and 1.15 at tt only, because each target was set against the kit's tt Liberty. The row
-`<cell>_kit_ratio` is a stretch row that prints the kit ratio at tt and ss and gates nothing.
-The figures below are from `signoff run signoff/oxcade.toml` on the commit "Cells resized and
-characterised again; sheets built; the xor's delay row with its figure".
+0.85 and 1.15 at tt only, because each target was set against the kit's tt Liberty. Because the
+allowance pulls every extracted delay back onto its target, that row cannot see a drawing that
+loses speed, so the row `<cell>_drawing` bounds the extracted worst arc over the sizing netlist's
+at the committed widths at 1.15, at tt. The row `<cell>_kit_ratio` is a stretch row that prints
+the kit ratio at tt and ss and gates nothing. The figures below are from `signoff run
+signoff/oxcade.toml` on the commit "Compact DCVSL drawing: tall tree fingers, placement by
+internal wire, wide supply links, and a drawing row per logic cell".
 
-| cell | target (ps) | worst arc at tt (ps) | ratio | row |
-|---|---|---|---|---|
-| ox_inv_4 | 66 | 66.8 (A falling, Y rising) | 1.013 | met |
-| ox_buf_8 | 127 | 122.9 (A falling, X falling) | 0.968 | met |
-| ox_dcvsxor2_2 | 150 | 254.6 (B falling, Q falling) | 1.697 | missed, on `signoff/pending` |
+| cell | target (ps) | worst arc at tt (ps) | target ratio | drawing ratio | rows |
+|---|---|---|---|---|---|
+| ox_inv_4 | 66 | 65.8 (A falling, Y rising) | 0.997 | 1.148 | both met |
+| ox_buf_8 | 127 | 128.2 (A falling, X falling) | 1.009 | 1.222 | drawing missed, on `signoff/pending` |
+| ox_dcvsxor2_2 | 150 | 206.7 (B rising, QN falling) | 1.378 | 1.407 | both missed, on `signoff/pending` |
 
 | cell | kit cell | ratio at tt | ratio at ss |
 |---|---|---|---|
-| ox_inv_4 | sky130_fd_sc_hd__inv_4 | 0.902 | 0.826 |
-| ox_buf_8 | sky130_fd_sc_hd__buf_8 | 0.923 | 0.855 |
-| ox_dcvsxor2_2 | sky130_fd_sc_hd__xor2_2 | 1.425 | 1.466 |
+| ox_inv_4 | sky130_fd_sc_hd__inv_4 | 0.888 | 0.812 |
+| ox_buf_8 | sky130_fd_sc_hd__buf_8 | 0.963 | 0.893 |
+| ox_dcvsxor2_2 | sky130_fd_sc_hd__xor2_2 | 1.157 | 1.190 |
+
+Every kind also prints, on stderr, the wire capacitance of each net of each extracted cell in its
+deck: the sum of the capacitors of Magic's netlist that touch the net, a capacitor between two
+nets counting on both. `tests/python/test_delay.py` holds the figure of net A of ox_inv_4 (all
+its poly and one piece of li1) within 25 percent of a hand calculation from the drawn shapes at
+the kit's field capacitance per area and per edge. The xor's internal nets before and after the
+compact drawing, beside the kit's xor2_2 (whose internal nets carry Magic's names), from
+`python3 benches/delay.py kit ox_dcvsxor2_2 --extracted build/extracted` on the commit above and
+on the commit "One job builder for characterisation and sizing, the LEF size read in one place,
+one test bench in the characteriser's tests, and the corners held to the locked file":
+
+| net | ox_dcvsxor2_2 before (fF) | ox_dcvsxor2_2 now (fF) |
+|---|---|---|
+| R1 | 2.89 | 2.13 |
+| R2 | 3.68 | 1.73 |
+| NB | 1.29 | 1.12 |
+| NBN | 1.20 | 1.05 |
+| A, AN | 1.24, 1.18 | 0.61, 0.71 |
+| VGND, VPWR | 3.24, 2.62 | 2.36, 2.12 |
+
+| net of sky130_fd_sc_hd__xor2_2 | wire (fF) |
+|---|---|
+| a_112_47 | 1.96 |
+| a_470_297 | 1.01 |
+| a_27_297 | 0.65 |
+| a_470_47 | 0.59 |
+| A, B | 1.39, 1.43 |
+
+Changing copies of the xor's extracted netlist shows where the rest of its 60 ps goes: with every
+wire capacitor removed the worst arc is 167.8 ps, with every wire resistor shorted 169.5 ps, and
+shorting only the resistors of VGND, of VPWR, of R1 and R2, or of NB and NBN saves 8, 13, 7 and
+7 ps (the same commit, `--extracted` on each copy). The supply and
+contact resistance is spread over the diffusion contacts and the short li1 links, so neither
+rail-side fingers nor wider links remove it.
+
+The xor's internal energy per output rise and fall fell with its wire. Summed over the rise and
+fall of one output at 10 fF and 50 ps in the tt Liberty, the B arcs draw 194 fJ (from 225 to 229
+fJ) and the A arcs 111 fJ (from 127 to 129 fJ), from `lib/oxcade__tt_025C_1v80.lib` of the two
+commits above.
 
 Note that the kit's extracted buf_8 and xor2_2 are 5 and 8 percent faster in this deck than in
 the kit's own Liberty (133.1 against 140.6 ps and 178.6 against 194.7 ps at tt, from the run of
@@ -321,23 +368,35 @@ sit on the pin columns (x = 0.23 + 0.46 k) and the gates between them. A node in
 stack that nothing else reaches (the nodes between the nfets of `nand3`) gets no contact. Rows
 of more than 32 devices are refused.
 
-The generator then tries placements in order of width, each row in both directions and the p row
-shifted against the n row, preferring placements in which gates of one net sit above each other.
-For each placement it gives every gate a poly contact. Neighbouring fingers of one net and gates
-of one net above each other share a bar, and every other gate gets its own contact, on the track
-between the rows or on a track beside its row, over the gate or on a column next to it. A
-depth-first search, bounded at 200,000 steps, picks a place for each contact that keeps poly.2,
-licon.2, licon.14, licon.9, li.3 and the grid nodes of other nets clear, so neighbouring contacts
-end up staggered. The remaining nets are routed with the maze router on li1 and met1. The first
-placement that contacts and routes is kept. Its views are written to `build/gds/<cell>.gds`
-(gds21), `build/mag/<cell>.mag` and `build/lef/<cell>.lef` (lef21). Every run also writes the
-site's LEF, `build/lef/ox16site.lef`.
+A DCVSL cell's internal rails carry every tree drain, both load gates and an inverter gate, so
+their wire decides its speed, and the placer ranks placements by the span of the internal nets
+(those that are neither port nor supply) rather than by width. One row's strips are packed from
+column 1 in every order and orientation (while a row has at most four strips), and the other
+row's strips are put at every offset within four columns of it, up to 200,000 placements. A
+finger too tall to take a gate contact on its rail side (over 1.49 um in the n row) may have no
+gate of another net above it, because its poly can then reach no contact, so such placements are
+dropped. Fingers stand either against the middle of the cell or against their rail.
+
+For each of the best 400 placements and each variant (alignment, where the contact search looks
+first, and the net order), the generator gives every gate a poly contact. Neighbouring fingers of
+one net and gates of one net above each other share a bar, and every other gate gets its own
+contact on any track where poly may lie, over the gate or on a column next to it. A depth-first
+search, bounded at 200,000 steps, picks a place for each contact that keeps poly.2, licon.2,
+licon.14, licon.9, li.3 and the grid nodes of other nets clear, so neighbouring contacts end up
+staggered, and a tall finger's contact lands on a free track between the rows. The remaining nets
+are routed with the maze router on li1 and met1, where met1 may cross contact columns of other
+nets. Each supply column's link to its rail is then widened to the 0.29 um of its contacts' li1
+on each side that stays li.3 clear, and an mcon joins it to the met1 rail. Of the first 32
+layouts that route, the one with the least field capacitance on its internal nets (estimated from
+its li1, met1 and poly at the kit's figures) is kept, the narrower on a tie. Its views are
+written to `build/gds/<cell>.gds` (gds21), `build/mag/<cell>.mag` and `build/lef/<cell>.lef`
+(lef21). Every run also writes the site's LEF, `build/lef/ox16site.lef`.
 
 A pin in the generator source may give its column and tracks, or leave both out, in which case
 the generator puts it on one of its net's contacts (an input on a gate contact, an output on a
 diffusion contact column). A missing or garbled input, a device the template cannot hold and a
 net that cannot be routed in any placement are errors that name the cell (and the net), and no
-view of that cell is written. The error reported is that of the narrowest placement. `make
+view of that cell is written. The error reported is that of the best-ranked placement. `make
 views` copies rebuilt LEF files over the committed ones after a deliberate change.
 
 Every cell carries implant bands along its rails, as the kit's cells do. nsdm, with lvtn where
@@ -376,6 +435,8 @@ ox_tap, by `signoff run signoff/gen_cases.toml --only drc,lvs,abutment,lef` in `
 | dnand3 | a footed three-input dynamic NAND with precharge pfets on Y and on the node under A |
 | buf8_size | a two-stage buffer at about the drive of buf_8 (four 1.3 um nfet and 2.0 um pfet fingers) |
 | inv1, inv3, buf, min_width, mixed_widths, fits_row | inverters and buffers from one least-width finger to the widest that fits |
+| dcvs_tall_least, dcvs_tall_widest | the library's xor with single tree fingers of 1.495 um (the least too tall for a rail-side contact) and 2.04 um (the widest the n row holds) |
+| xor_half_tree, xor_half_tree_fingers | the library's xor with MN4 at half width, as single fingers and as the two-finger trees it had before (which did not route then) |
 
 The abutment array of this configuration reaches the arrangement in which two taps in
 neighbouring mirrored rows meet a logic cell corner to corner at a rail. On the commit
@@ -395,13 +456,13 @@ VGND rail), while the commit itself passed.
 
 | test | what it shows |
 |---|---|
-| `cargo test` | rule file, CDL and source readers, the template against the kit rule values, chaining (a stack, a parallel pair, a cross-coupled pair, 16 devices, and a row at and one past the bound), the router (with a grid at and one past its bound of 1024 columns and 64 tracks, and `oxcade route` on every router case, none of which may panic), and the generator on the cases in `tests/cases/gen`: cells that must generate, inputs that must fail with a message that names the device, pin, net or rule key and leave no views, and the listed misses of `tests/cases/gen/misses.txt`, which must still fail (the list is empty now; `make test` prints it after sign-off, because cargo hides what a passing test prints). It also runs the datasheet's Liberty reader on truncated and garbled files and on a missing cell or table, checks its bilinear interpolation against a hand calculation, and writes ox_inv_4's sheet from the committed Liberty, whose stated-point figures must equal the Liberty's |
+| `cargo test` | rule file, CDL and source readers, the template against the kit rule values, chaining (a stack, a parallel pair, a cross-coupled pair, 16 devices, and a row at and one past the bound), the wire estimate's union of rectangles in both orders and against a hand calculation, a supply link widened on its clear side only and joined to the rail by an mcon, and kept narrow with no room, the router (with a grid at and one past its bound of 1024 columns and 64 tracks, and `oxcade route` on every router case, none of which may panic), and the generator on the cases in `tests/cases/gen`: cells that must generate, inputs that must fail with a message that names the device, pin, net or rule key and leave no views, and the listed misses of `tests/cases/gen/misses.txt`, which must still fail (the list is empty now; `make test` prints it after sign-off, because cargo hides what a passing test prints). It also runs the datasheet's Liberty reader on truncated and garbled files and on a missing cell or table, checks its bilinear interpolation against a hand calculation, and writes ox_inv_4's sheet from the committed Liberty, whose stated-point figures must equal the Liberty's |
 | `signoff run signoff/gen_cases.toml --only drc,lvs,abutment,lef` | the generator cases with ox_tap through the drawn checks |
 | `tests/python/test_lef_openroad.py` | OpenROAD reads every committed LEF over the kit's technology LEF with no warning or error from its LEF parser, and finds the site and every macro |
 | `tests/python/test_router.py` | every router case in `tests/cases/router` against a networkx breadth-first search on the same blocked grid, and every case that must fail on its message and a clean exit |
 | `tests/python/test_mag.py` | Magic reads each `.mag` and writes GDS, and the KLayout XOR with our GDS is empty on diff, tap, poly, licon, li1, mcon, met1 and nwell |
 | `tests/python/test_size_inv_4.py` | the sizing bench against a hand calculation on an ideal-switch stand-in |
-| `tests/python/test_delay.py` | the delay bench against the tt Liberty within 2 percent and its kit side against the kit's tt Liberty within 10 percent, an ideal-switch inverter against its RC delays, dual-rail pairs ramping together, the input walk over 1 to 3 groups, the worst-arc pick in both orders, and a missing or garbled measure, an unsettled or stuck output, a missing netlist or subcircuit and a missing simulator, which must fail |
+| `tests/python/test_delay.py` | the delay bench against the tt Liberty within 2 percent and its kit side against the kit's tt Liberty within 10 percent, an ideal-switch inverter against its RC delays, dual-rail pairs ramping together, the input walk over 1 to 3 groups, the worst-arc pick in both orders, and a missing or garbled measure, an unsettled or stuck output, a missing netlist or subcircuit and a missing simulator, which must fail; the wire report on a stand-in netlist (each capacitor on both its nets), a garbled capacitor line and a missing cell or file, which must fail, and net A of ox_inv_4 against a hand calculation from its drawn shapes |
 | `cargo test -p oxchar`, `crates/oxcade/tests/char.rs` | the characteriser's arcs from a function, its deck, the slowest-state pick in both orders, an index that does not grow, a log cut, garbled or missing a measure, an unsettled output, a missing netlist or simulator and a broken deck; the sizing loop's pick with a target met exactly and missed by one step, its log, and a target past the widest fingers, which must fail and leave the CDL alone |
 | `tests/python/test_char_views.py` | every `specify` delay against the tt table at the stated point, growing indexes, and ox_inv_4's delays (within 1 ps), capacitance, leakage and energy against `benches/size_inv_4.py --extracted` |
 | `tests/python/test_swing_xor2.py` | the swing deck on behavioural stand-ins of the xor, whose known figures it must give: full swing, a high level at 0.9 VDD, a low level at 0.05 VDD, QN stuck low and the inverted function; a failed measure must fail the run, and the input sources must be complementary 50 ps ramps that make all twelve changes |
