@@ -475,9 +475,9 @@ with `make -j` over the cells and corners (one ngspice thread each), and runs `m
 
 | run | cores | time | of it, characterisation |
 |---|---|---|---|
-| `.ci/run` on a fresh clone with an empty HOME, commit "README: sizing, the kit comparison and characterisation figures of the resized cells, tests and CI times" | 8 | 308 s | 158 s |
-| the same under `taskset -c 0,1`, commit "README on characterisation and its figures; design review row G5; the xor's extracted delay recorded in the sizing row" | 2 | 564 s | 346 s |
+| `.ci/run` on a fresh clone with an empty HOME, commit "Compact DCVSL drawing: tall tree fingers, placement by internal wire, wide supply links, and a drawing row per logic cell" | 8 | 268 s | 98 s |
+| the same under `taskset -c 0,1` | 2 | 411 s | 143 s |
 
-Characterisation takes most of the time, and within it ox_dcvsxor2_2 at each corner (four
-switching states, 49 points each, about 3 minutes on one core). `signoff run` takes about 40 s,
-its delay benches and the cut-gate fault included.
+Characterisation takes the largest share, and within it ox_dcvsxor2_2 at each corner. `signoff
+run` takes about 25 s on 8 cores, its delay benches, drawing benches and the cut-gate fault
+included.
