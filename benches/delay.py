@@ -194,16 +194,34 @@ def measures(tag, cell, outputs, vdd):
     return lines
 
 
-def subckt_ports(path, name):
+def subckt(path, name):
+    """(ports, lines of the body) of one subcircuit of a netlist, continuation lines joined."""
     try:
         text = Path(path).read_text()
     except OSError as error:
         raise BenchError(f"cannot read the netlist {path}: {error}") from None
+    ports, body = None, []
     for line in re.sub(r"\n\+", " ", text).splitlines():
         words = line.split()
-        if len(words) > 2 and words[0].lower() == ".subckt" and words[1].lower() == name.lower():
-            return [word for word in words[2:] if "=" not in word]
-    raise BenchError(f"{path} holds no .subckt {name}")
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if ports is None:
+            if keyword == ".subckt" and len(words) > 2 and words[1].lower() == name.lower():
+                ports = [word for word in words[2:] if "=" not in word]
+        elif keyword == ".ends":
+            return ports, body
+        elif keyword == ".subckt":
+            break
+        else:
+            body.append(line)
+    if ports is None:
+        raise BenchError(f"{path} holds no .subckt {name}")
+    raise BenchError(f"{path}: .subckt {name} has no .ends")
+
+
+def subckt_ports(path, name):
+    return subckt(path, name)[0]
 
 
 def deck_text(title, header, parts, cell, vdd):
@@ -275,28 +293,14 @@ def simulate(deck, run_dir, name, ngspice):
 def wire_capacitance(path, name):
     """{net: farads} of the capacitors in one subcircuit of an extracted netlist, each counted
     on both nets that it joins. Magic names the pieces of a net NET__..., so they add up."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise BenchError(f"cannot read the netlist {path}: {error}") from None
-    inside, found, totals = False, False, {}
-    for line in re.sub(r"\n\+", " ", text).splitlines():
+    totals = {}
+    for line in subckt(path, name)[1]:
         words = line.split()
-        if not words:
+        if words[0][0].lower() != "c":
             continue
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            inside = len(words) > 1 and words[1].lower() == name.lower()
-            found = found or inside
-            continue
-        if keyword == ".ends":
-            inside = False
-            continue
-        if not inside or keyword[0] != "c":
-            continue
-        if len(words) < 4:
-            raise BenchError(f"{path}: cannot read the capacitor line {line.strip()!r}")
         try:
+            if len(words) < 4:
+                raise ValueError
             value = float(words[3].lower().replace("f", "e-15"))
         except ValueError:
             raise BenchError(f"{path}: cannot read the capacitor line {line.strip()!r}") from None
@@ -305,8 +309,6 @@ def wire_capacitance(path, name):
             continue
         for net in nets:
             totals[net] = totals.get(net, 0.0) + value
-    if not found:
-        raise BenchError(f"{path} holds no .subckt {name}")
     return totals
 
 

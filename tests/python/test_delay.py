@@ -387,6 +387,9 @@ def test_a_wire_report_of_a_missing_cell_or_file_fails(tmp_path):
         delay.wire_capacitance(path, "absent")
     with pytest.raises(delay.BenchError, match="cannot read"):
         delay.wire_capacitance(tmp_path / "absent.spice", "cell")
+    path.write_text(NETLIST.replace(".ends cell\n", ""))
+    with pytest.raises(delay.BenchError, match="no .ends"):
+        delay.wire_capacitance(path, "cell")
 
 
 def test_the_wire_on_the_inverter_input_matches_a_hand_calculation():
@@ -411,10 +414,10 @@ def test_the_wire_on_the_inverter_input_matches_a_hand_calculation():
     li1 = db.Region([p for p in region(67, 20).merged().each() if p.inside(labels[0])])
     poly = (region(66, 20) - region(65, 20)).merged()
     um = layout.dbu
-    hand = (poly.area() * um * um * 106.13 + poly.perimeter() * um * 55.27
+    shapes = (poly.area() * um * um * 106.13 + poly.perimeter() * um * 55.27
             + li1.area() * um * um * 36.99 + li1.perimeter() * um * 40.70) * 1e-18
     extracted = delay.wire_capacitance(netlist, "ox_inv_4")["A"]
-    assert 0.75 < extracted / hand < 1.33, f"extracted {extracted * 1e15:.3f} fF, by hand {hand * 1e15:.3f} fF"
+    assert 0.75 < extracted / shapes < 1.33, f"extracted {extracted * 1e15:.3f} fF, from the shapes {shapes * 1e15:.3f} fF"
 
 
 @pytest.mark.parametrize("cell", ["ox_inv_4", "ox_buf_8"])

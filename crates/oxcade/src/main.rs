@@ -190,36 +190,27 @@ fn logic_spec(name: &str, source: &source::Source, ports: Vec<String>, area: f64
     Ok(CellSpec { name: name.into(), kind: Kind::Logic, area, ports, groups, outputs, supplies, drive: drive(name)? })
 }
 
-/// What `oxcade size` does with the cell.
-enum Sizing<'a> {
-    Size {
-        write: bool,
-    },
-    /// the sizing netlist at the CDL's own widths, as subcircuit CELL_schematic
-    Schematic(&'a Path),
+/// A logic cell's devices as the sizing netlist draws them: every finger as the generator
+/// places it, at the CDL's widths, with the generator's junctions.
+struct Drawn {
+    source: source::Source,
+    cdl_path: PathBuf,
+    spec: CellSpec,
+    devices: Vec<oxchar::size::Device>,
+    junctions: oxchar::size::Junctions,
 }
 
-fn size(root: &Path, build_dir: &Path, rules: &Rules, name: &str, task: Sizing, ngspice: &str) -> Result<(), String> {
-    use oxchar::size::{Device, Junctions, Target};
-
+fn drawn_devices(root: &Path, rules: &Rules, name: &str) -> Result<Drawn, String> {
     check_name(name)?;
     let folder = root.join("cells").join(name);
     let cdl_path = folder.join(format!("{name}.cdl"));
     let source = source::read(&folder.join(format!("{name}.toml"))).map_err(|e| format!("cell {name}: {e}"))?;
-    let sizing = source.sizing.clone().ok_or_else(|| format!("cell {name}: its generator source has no [sizing] table"))?;
     let subckt = cdl::read(&cdl_path, name).map_err(|e| format!("cell {name}: {e}"))?;
-    let template = &rules.template;
-    let supplies = supplies(rules);
-    let spec = logic_spec(name, &source, subckt.ports.clone(), 0.0, supplies)?;
+    let spec = logic_spec(name, &source, subckt.ports.clone(), 0.0, supplies(rules))?;
 
-    // the fingers as the generator places them
     let (_, _, fingers) = cell::generate_with_fingers(rules, &source, &subckt, "oxcade size").map_err(|e| e.to_string())?;
-    let (n_room, p_room) = cell::row_room(rules).map_err(|e| e.to_string())?;
-    let minimum = rules.devices.min_width as f64 / 1000.0;
     let mut devices = Vec::new();
-    let mut largest = f64::MAX;
     for device in &subckt.devices {
-        let group = sizing.groups.iter().position(|g| g.devices.contains(&device.name));
         let number = |key: &str| device.params.get(key).copied();
         let count = number("nf").unwrap_or(1.0) as usize;
         let total = number("w").ok_or_else(|| format!("cell {name}: device {} has no w", device.name))?;
@@ -232,11 +223,7 @@ fn size(root: &Path, build_dir: &Path, rules: &Rules, name: &str, task: Sizing, 
         if ends.len() != count {
             return Err(format!("cell {name}: device {} has {count} fingers in the CDL and {} in the layout", device.name, ends.len()));
         }
-        if let Some(group) = group {
-            let room = if device.model == rules.devices.nmos { n_room } else { p_room } as f64 / 1000.0;
-            largest = largest.min(room / sizing.groups[group].ratio);
-        }
-        devices.push(Device {
+        devices.push(oxchar::size::Device {
             name: device.name.clone(),
             drain: device.drain.clone(),
             gate: device.gate.clone(),
@@ -245,9 +232,45 @@ fn size(root: &Path, build_dir: &Path, rules: &Rules, name: &str, task: Sizing, 
             model: device.model.clone(),
             fingers: count,
             width: total / count as f64,
-            group,
+            group: None,
             ends,
         });
+    }
+    let template = &rules.template;
+    let shared = (template.column_pitch - rules.devices.length) as f64 / 2000.0;
+    let overhang =
+        (rules.rule("licon.1").map_err(|e| e.to_string())? / 2 + rules.rule("licon.5a").map_err(|e| e.to_string())?) as f64 / 1000.0;
+    let junctions = oxchar::size::Junctions { shared, end: shared + overhang };
+    Ok(Drawn { source, cdl_path, spec, devices, junctions })
+}
+
+/// Writes the sizing netlist at the CDL's widths, as subcircuit CELL_schematic.
+fn write_schematic(root: &Path, rules: &Rules, name: &str, path: &Path) -> Result<(), String> {
+    let mut drawn = drawn_devices(root, rules, name)?;
+    drawn.spec.name = format!("{name}_schematic");
+    let text = format!(
+        "* {name}'s sizing netlist at the widths of its CDL, written by oxcade size {name} --schematic\n{}",
+        oxchar::size::schematic(&drawn.spec, &drawn.devices, drawn.junctions, &[])
+    );
+    put_text(path, &text)
+}
+
+fn size(root: &Path, build_dir: &Path, rules: &Rules, name: &str, write: bool, ngspice: &str) -> Result<(), String> {
+    use oxchar::size::Target;
+
+    let Drawn { source, cdl_path, spec, mut devices, junctions } = drawn_devices(root, rules, name)?;
+    let sizing = source.sizing.clone().ok_or_else(|| format!("cell {name}: its generator source has no [sizing] table"))?;
+
+    // each group's finger may grow until the widest reaches its row's room
+    let (n_room, p_room) = cell::row_room(rules).map_err(|e| e.to_string())?;
+    let minimum = rules.devices.min_width as f64 / 1000.0;
+    let mut largest = f64::MAX;
+    for device in &mut devices {
+        device.group = sizing.groups.iter().position(|g| g.devices.contains(&device.name));
+        if let Some(group) = device.group {
+            let room = if device.model == rules.devices.nmos { n_room } else { p_room } as f64 / 1000.0;
+            largest = largest.min(room / sizing.groups[group].ratio);
+        }
     }
     for group in &sizing.groups {
         for member in &group.devices {
@@ -263,23 +286,6 @@ fn size(root: &Path, build_dir: &Path, rules: &Rules, name: &str, task: Sizing, 
             "cell {name}: the group ratios leave no scale at which every finger lies between {minimum} um and its row's room"
         ));
     }
-    let shared = (template.column_pitch - rules.devices.length) as f64 / 2000.0;
-    let overhang =
-        (rules.rule("licon.1").map_err(|e| e.to_string())? / 2 + rules.rule("licon.5a").map_err(|e| e.to_string())?) as f64 / 1000.0;
-    let junctions = Junctions { shared, end: shared + overhang };
-    let write = match task {
-        Sizing::Size { write } => write,
-        Sizing::Schematic(path) => {
-            let fixed: Vec<Device> = devices.iter().map(|d| Device { group: None, ..d.clone() }).collect();
-            let mut renamed = spec.clone();
-            renamed.name = format!("{name}_schematic");
-            let text = format!(
-                "* {name}'s sizing netlist at the widths of its CDL, written by oxcade size {name} --schematic\n{}",
-                oxchar::size::schematic(&renamed, &fixed, junctions, &[])
-            );
-            return put_text(path, &text);
-        }
-    };
     let target = Target {
         delay: sizing.target_ps * 1e-12 / sizing.allowance,
         load: sizing.load_ff * 1e-15,
@@ -494,12 +500,11 @@ fn run(args: &[String]) -> Result<(), String> {
             let rules_path = rules_file.unwrap_or_else(|| root.join("rules").join("sky130_ox16.toml"));
             let rules = Rules::load(&rules_path).map_err(|e| e.to_string())?;
             let build_dir = out.unwrap_or_else(|| root.join("build"));
-            let task = match &schematic {
-                Some(_) if write => return Err("size takes --write or --schematic, not both".into()),
-                Some(path) => Sizing::Schematic(path),
-                None => Sizing::Size { write },
-            };
-            size(&root, &build_dir, &rules, cell, task, &ngspice)
+            match &schematic {
+                Some(_) if write => Err("size takes --write or --schematic, not both".into()),
+                Some(path) => write_schematic(&root, &rules, cell, path),
+                None => size(&root, &build_dir, &rules, cell, write, &ngspice),
+            }
         }
         Some((command, rest)) if command == "sheet" => {
             if rest.is_empty() {

@@ -43,6 +43,20 @@ impl Rect {
     }
 }
 
+/// Whether two rectangles keep a spacing rule's gap: negative distances are overlaps, and
+/// corners count as the diagonal distance, squared to stay in integers.
+pub(crate) fn apart(a: &Rect, b: &Rect, gap: i64) -> bool {
+    let dx = (b.x0 - a.x1).max(a.x0 - b.x1);
+    let dy = (b.y0 - a.y1).max(a.y0 - b.y1);
+    if dx >= gap || dy >= gap {
+        return true;
+    }
+    if dx <= 0 || dy <= 0 {
+        return false;
+    }
+    dx * dx + dy * dy >= gap * gap
+}
+
 impl fmt::Display for Rect {
     fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
         write!(f, "({}, {}) to ({}, {}) nm", self.x0, self.y0, self.x1, self.y1)
@@ -146,5 +160,22 @@ pub struct Layout {
 impl Layout {
     pub fn rects(&self, kind: Kind) -> impl Iterator<Item = &Rect> {
         self.shapes.iter().filter(move |shape| shape.kind == kind).map(|shape| &shape.rect)
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn spacing_counts_corners_as_diagonals() {
+        let a = Rect::new(0, 0, 100, 100);
+        assert!(apart(&a, &Rect::new(310, 0, 400, 100), 210));
+        assert!(!apart(&a, &Rect::new(305, 0, 400, 100), 210));
+        assert!(!apart(&Rect::new(305, 0, 400, 100), &a, 210));
+        // 150 and 150 apart on each axis is 212 on the diagonal
+        assert!(apart(&a, &Rect::new(250, 250, 300, 300), 210));
+        assert!(!apart(&a, &Rect::new(240, 240, 300, 300), 210));
+        assert!(!apart(&a, &Rect::new(50, 50, 300, 300), 1));
     }
 }

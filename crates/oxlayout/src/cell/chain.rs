@@ -11,7 +11,7 @@ use super::{Builder, GenError, Row};
 /// useful bound, so the cell is refused.
 pub(crate) const ROW_DEVICE_LIMIT: usize = 32;
 
-/// Row placements tried in order of width before the cell is given up.
+/// Placements drawn, best ranked first, before the cell is given up.
 pub(crate) const PLACEMENT_TRIES: usize = 400;
 
 /// The widest cell the generator draws, in columns (92 um).
@@ -72,12 +72,13 @@ pub(crate) struct Placement {
     pub columns: i64,
 }
 
-/// A gate's place: the column left of it and its net.
+/// A gate's place: the column left of it, its net and its finger's width.
 #[derive(Clone, Debug, PartialEq, Eq, PartialOrd, Ord)]
 pub(crate) struct GatePlace {
     pub row: Row,
     pub column: i64,
     pub net: String,
+    pub width: i64,
 }
 
 impl Placement {
@@ -90,7 +91,7 @@ impl Placement {
         for (row, strips) in self.rows() {
             for strip in strips {
                 for (index, finger) in strip.fingers.iter().enumerate() {
-                    out.push(GatePlace { row, column: strip.first_column + index as i64, net: finger.gate.clone() });
+                    out.push(GatePlace { row, column: strip.first_column + index as i64, net: finger.gate.clone(), width: finger.width });
                 }
             }
         }
@@ -100,17 +101,11 @@ impl Placement {
     /// Whether a finger too tall for a contact on its rail side has a gate of another net
     /// above or below it, which leaves its poly no way to a contact.
     pub fn shuts_in_a_tall_gate(&self, n_outside: i64, p_outside: i64) -> bool {
-        let mut gates: BTreeMap<(Row, i64), (&str, i64)> = BTreeMap::new();
-        for (row, strips) in self.rows() {
-            for strip in strips {
-                for (index, finger) in strip.fingers.iter().enumerate() {
-                    gates.insert((row, strip.first_column + index as i64), (finger.gate.as_str(), finger.width));
-                }
-            }
-        }
-        gates.iter().any(|((row, column), (net, width))| {
-            let (other, outside) = if *row == Row::N { (Row::P, n_outside) } else { (Row::N, p_outside) };
-            *width > outside && gates.get(&(other, *column)).is_some_and(|(above, _)| above != net)
+        let gates = self.gates();
+        let nets: BTreeMap<(Row, i64), &str> = gates.iter().map(|g| ((g.row, g.column), g.net.as_str())).collect();
+        gates.iter().any(|gate| {
+            let (other, outside) = if gate.row == Row::N { (Row::P, n_outside) } else { (Row::N, p_outside) };
+            gate.width > outside && nets.get(&(other, gate.column)).is_some_and(|net| *net != gate.net)
         })
     }
 
@@ -499,7 +494,7 @@ fn at(strips: &[Strip], firsts: &[i64], shift: i64) -> Vec<Strip> {
 
 /// The summed span, in half columns, of every net that is neither a port nor a supply, from
 /// its first contact or gate to its last. Short internal nets carry little wire.
-pub(crate) fn internal_span(placement: &Placement, ports: &[String]) -> i64 {
+fn internal_span(placement: &Placement, ports: &[String]) -> i64 {
     let mut ends: BTreeMap<&str, (i64, i64)> = BTreeMap::new();
     let mut positions: Vec<(&str, i64)> = Vec::new();
     for (_, strips) in placement.rows() {
@@ -563,7 +558,7 @@ pub(crate) fn placements(
     let reach = n_length.max(p_length) + SLACK;
 
     let mut scored: Vec<((i64, i64, i64, i64, usize), Placement)> = Vec::new();
-    let mut seen: BTreeSet<Vec<(i64, Vec<String>)>> = BTreeSet::new();
+    let mut seen: BTreeSet<Vec<(i64, Vec<String>, Vec<String>)>> = BTreeSet::new();
     let mut least = i64::MAX;
     let mut budget = PLACEMENT_LIMIT;
     for packed_row in [Row::N, Row::P] {
@@ -595,10 +590,11 @@ pub(crate) fn placements(
                     } else {
                         (at(loose, &firsts, shift), at(packed, &packed_firsts, shift))
                     };
-                    let key: Vec<(i64, Vec<String>)> = n_strips
+                    // a strip's nets tell its orientation, which its devices alone do not
+                    let key: Vec<(i64, Vec<String>, Vec<String>)> = n_strips
                         .iter()
                         .chain(&p_strips)
-                        .map(|s| (s.first_column, s.fingers.iter().map(|f| f.device.clone()).collect()))
+                        .map(|s| (s.first_column, s.nets.clone(), s.fingers.iter().map(|f| f.device.clone()).collect()))
                         .collect();
                     if !seen.insert(key) {
                         continue;

@@ -1,4 +1,4 @@
-use crate::geom::{Direction, Kind, Pin, PinLayer, Rect, Use};
+use crate::geom::{apart, Direction, Kind, Pin, PinLayer, Rect, Use};
 
 use super::diffusion::ContactColumn;
 use super::{Builder, GenError};
@@ -12,42 +12,29 @@ pub(crate) fn widen_links(builder: &mut Builder, contacts: &[ContactColumn], hal
     let li_gap = builder.rule("li.3")?;
     let half_cut = builder.rule("ct.1")? / 2;
     let cut_gap = builder.rule("ct.2")?;
-    let enclosure = builder.rule("m1.4")?;
-    let half_rail = template.rail_width / 2;
+    let inside = template.rail_width / 2 - builder.rule("m1.4")? - half_cut;
     for contact in contacts {
         let Some(link) = contact.rail else { continue };
         let x = template.column_x(contact.column);
         let sides = [Rect::new(x - half_strip, link.y0, link.x0, link.y1), Rect::new(link.x1, link.y0, x + half_strip, link.y1)];
         for side in sides {
-            let clear = builder.shapes.iter().filter(|s| s.kind == Kind::Li1 && s.net.as_deref() != Some(contact.net.as_str())).all(|s| {
-                let dx = (s.rect.x0 - side.x1).max(side.x0 - s.rect.x1);
-                let dy = (s.rect.y0 - side.y1).max(side.y0 - s.rect.y1);
-                dx >= li_gap || dy >= li_gap || (dx > 0 && dy > 0 && dx * dx + dy * dy >= li_gap * li_gap)
-            });
+            let clear = builder
+                .shapes
+                .iter()
+                .filter(|s| s.kind == Kind::Li1 && s.net.as_deref() != Some(contact.net.as_str()))
+                .all(|s| apart(&s.rect, &side, li_gap));
             if clear {
                 builder.add(Kind::Li1, side, Some(&contact.net));
             }
         }
 
-        // the highest mcon inside the rail that keeps ct.2 from the rail's own row of mcons
-        let inside = half_rail - enclosure - half_cut;
-        let offset = (half_cut * 2 + cut_gap).max(0);
-        if offset > inside {
-            continue;
-        }
+        // the mcon as far into the rail as m1.4 lets it; the link and its contact column's li1
+        // are one piece of li1, which must hold it, and ct.2 keeps it off the rail's own mcons
         let y = if link.y0 < 0 { inside } else { template.height - inside };
         let cut = Rect::centred(x, y, half_cut, half_cut);
-        // the link and its contact column's li1 are one piece of li1
-        let (low, high) = (link.y0.min(contact.li1.y0), link.y1.max(contact.li1.y1));
-        let covered = cut.x0 >= link.x0 && cut.x1 <= link.x1 && cut.y0 >= low && cut.y1 <= high;
-        let near = builder.shapes.iter().any(|s| {
-            s.kind == Kind::Mcon && s.rect != Rect::centred(x, if link.y0 < 0 { 0 } else { template.height }, half_cut, half_cut) && {
-                let dx = (s.rect.x0 - cut.x1).max(cut.x0 - s.rect.x1);
-                let dy = (s.rect.y0 - cut.y1).max(cut.y0 - s.rect.y1);
-                dx < cut_gap && dy < cut_gap
-            }
-        });
-        if covered && !near {
+        let li1 = Rect::new(link.x0, link.y0.min(contact.li1.y0), link.x1, link.y1.max(contact.li1.y1));
+        let clear = builder.shapes.iter().filter(|s| s.kind == Kind::Mcon).all(|s| apart(&s.rect, &cut, cut_gap));
+        if li1.contains(&cut) && clear {
             builder.add(Kind::Mcon, cut, Some(&contact.net));
         }
     }

@@ -1,6 +1,6 @@
 use std::collections::BTreeMap;
 
-use crate::geom::{Kind, Rect};
+use crate::geom::{apart, Kind, Rect};
 use crate::source::Source;
 
 use super::diffusion::{Drawn, Gate};
@@ -55,20 +55,6 @@ pub(crate) struct Site {
     pub npc: Rect,
     pub nodes: Vec<(i64, i64)>,
     rank: (u8, i64, u8),
-}
-
-/// Spacing between two rectangles, negative where they overlap; corners count as the
-/// diagonal distance, squared to stay in integers.
-fn apart(a: &Rect, b: &Rect, gap: i64) -> bool {
-    let dx = (b.x0 - a.x1).max(a.x0 - b.x1);
-    let dy = (b.y0 - a.y1).max(a.y0 - b.y1);
-    if dx >= gap || dy >= gap {
-        return true;
-    }
-    if dx <= 0 || dy <= 0 {
-        return false;
-    }
-    dx * dx + dy * dy >= gap * gap
 }
 
 /// Shapes of one net may touch, and then merge; otherwise they keep the rule's spacing too.
@@ -436,21 +422,4 @@ pub(crate) fn draw(
         }
     }
     Ok(contacts)
-}
-
-#[cfg(test)]
-mod tests {
-    use super::*;
-
-    #[test]
-    fn spacing_counts_corners_as_diagonals() {
-        let a = Rect::new(0, 0, 100, 100);
-        assert!(apart(&a, &Rect::new(310, 0, 400, 100), 210));
-        assert!(!apart(&a, &Rect::new(305, 0, 400, 100), 210));
-        assert!(!apart(&Rect::new(305, 0, 400, 100), &a, 210));
-        // 150 and 150 apart on each axis is 212 on the diagonal
-        assert!(apart(&a, &Rect::new(250, 250, 300, 300), 210));
-        assert!(!apart(&a, &Rect::new(240, 240, 300, 300), 210));
-        assert!(!apart(&a, &Rect::new(50, 50, 300, 300), 1));
-    }
 }
