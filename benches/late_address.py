@@ -21,12 +21,6 @@ DECK_SLEW = 50e-12 * 0.6
 FIGURES = ("y_max_frac_until_clk_falls", "y_aperture_frac")
 
 
-def library_path(corner):
-    """The committed Liberty of a corner of the locked limits file, named as oxcade lib names it."""
-    degrees = f"n{-int(corner.temp):02d}" if corner.temp < 0 else f"{int(corner.temp):03d}"
-    return REPO / "lib" / (f"oxcade__{corner.name}_{degrees}C_{corner.vdd:.2f}".replace(".", "v") + ".lib")
-
-
 def constraint(path, kind, pin="A", related="CLK"):
     """A setup_rising or hold_rising of a falling address at the deck's slews, in seconds."""
     pin_body = liberty.group(liberty.cell(path, CELL), "pin", pin)
@@ -82,7 +76,7 @@ def run(extracted=None, corner=None, run_dir=None, ngspice="ngspice"):
             spice.subckt_ports(path, path.stem)
         header = "\n".join([f'.lib "{models}" {settings.process}', f".temp {settings.temp}", f".param vdd={settings.vdd}",
                             *(f'.include "{path}"' for path in cells)])
-    path = library_path(spice.corner(corner))
+    path = spice.library_path(spice.corner(corner))
     setup, hold = constraint(path, "setup_rising"), constraint(path, "hold_rising")
     late, aperture = address_late(hold), aperture_late(setup, hold)
     run_dir = run_dir or REPO / "build" / "late_address" / corner

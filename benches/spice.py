@@ -37,6 +37,18 @@ def load_per_drive(path=RULES):
     return value * 1e-15
 
 
+def pair_skew(path=RULES):
+    """The rule file's skew between the two pins of a dual-rail pair for which the views hold, in s."""
+    try:
+        rules = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise BenchError(f"cannot read {path}: {error}") from None
+    value = rules.get("stated", {}).get("pair_skew_ps")
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value <= 500:
+        raise BenchError(f"{path}: stated.pair_skew_ps must be a number of ps above 0 and at most 500")
+    return value * 1e-12
+
+
 def corners(path=LIMITS):
     """{name: Corner} from the [[corner]] entries of the locked limits file."""
     try:
@@ -69,6 +81,12 @@ def corner(name, path=LIMITS):
     if name not in found:
         raise BenchError(f"{path} has no corner {name}")
     return found[name]
+
+
+def library_path(corner):
+    """The committed Liberty of a corner of the locked limits file, named as oxcade lib names it."""
+    degrees = f"n{-int(corner.temp):02d}" if corner.temp < 0 else f"{int(corner.temp):03d}"
+    return REPO / "lib" / (f"oxcade__{corner.name}_{degrees}C_{corner.vdd:.2f}".replace(".", "v") + ".lib")
 
 
 def pdk_file(name):

@@ -139,7 +139,8 @@ def script(netlist, spef, liberty, sdc, top):
 # lines of a path report
 STARTPOINT = re.compile(r"Startpoint: (\S+) \((.*)\)")
 ENDPOINT = re.compile(r"Endpoint: (\S+) \((.*)\)")
-CLOCK_EDGE = re.compile(rf"\s*({NUMBER})\s+({NUMBER})\s+clock (\S+) \((rise|fall) edge\)")
+# an ideal clock has a slew column too
+CLOCK_EDGE = re.compile(rf"\s*(?:{NUMBER}\s+)?({NUMBER})\s+({NUMBER})\s+clock (\S+) \((rise|fall) edge\)")
 CLOCK_LINE = re.compile(rf"\s*({NUMBER})\s+({NUMBER})\s+(clock source latency|clock network delay \((propagated|ideal)\)"
                         r"|clock reconvergence pessimism|output external delay)")
 INPUT_DELAY = re.compile(rf"\s*({NUMBER})\s+({NUMBER})\s+([\^v])\s+input external delay")

@@ -29,15 +29,15 @@ def test_the_second_fall_lies_in_the_middle_of_the_aperture():
 
 def test_the_library_of_each_corner_is_the_committed_one():
     for name in ("tt", "ss"):
-        path = late_address.library_path(spice.corner(name))
+        path = spice.library_path(spice.corner(name))
         assert path.is_file(), path
         assert liberty.cell(path, late_address.CELL)
     cold = spice.Corner("ff", "ff", 1.95, -40)
-    assert late_address.library_path(cold).name == "oxcade__ff_n40C_1v95.lib"
+    assert spice.library_path(cold).name == "oxcade__ff_n40C_1v95.lib"
 
 
 def test_the_constraints_come_from_the_tables_at_the_decks_slews():
-    path = late_address.library_path(spice.corner("tt"))
+    path = spice.library_path(spice.corner("tt"))
     hold = late_address.constraint(path, "hold_rising")
     setup = late_address.constraint(path, "setup_rising")
     pin = liberty.group(liberty.cell(path, late_address.CELL), "pin", "A")
@@ -50,7 +50,7 @@ def test_the_constraints_come_from_the_tables_at_the_decks_slews():
 
 
 def test_a_liberty_without_the_hold_fails(tmp_path):
-    path = late_address.library_path(spice.corner("tt"))
+    path = spice.library_path(spice.corner("tt"))
     text = path.read_text().replace('timing_type : "hold_rising";', 'timing_type : "removal_rising";')
     copy = tmp_path / "copy.lib"
     copy.write_text(text)

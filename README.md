@@ -1040,6 +1040,7 @@ added to `signoff/oxcade.toml` once the block routes, because a bench that fails
 | `crates/oxcade/tests/gather.rs` | `oxcade lib` on the committed cells, which must give the committed tt library byte for byte, and on an inverter file without its `cell_rise`, cut in half (within a string and at a line end), with a value row short by one, with a garbled number and missing, each of which must fail naming the file and leave the earlier library as it was; a missing or garbled limits file fails before anything is written |
 | `crates/oxchar/tests/rest.rs` | the xor's A to Q falling arc at ss, 50 ps and 10 fF, from the characterisation deck on the extracted netlist, within 0.2 ps of the same edge after a 10 us rest and at least 5 ps faster than after one window; a missing netlist or one without the cell must fail, so `make extract` must run first |
 | `tests/python/test_mux2_second_simulation.py` | ox_dcvsmux2_2's tt Liberty against hand-written decks on its extracted netlist, each from its DC operating point: the select arc S rising to Q falling and the data arc A0 rising to Q rising (slower side state) within 0.5 percent, where the other edge's table lies more than 1 percent off; the pin capacitance of S, the largest charge over the four data states, within 5 percent; and the swing bench's worst high and low levels against the operating points of all 8 states within 0.002 VDD |
+| `tests/python/test_pair_skew.py` | `benches/pair_skew.py`: the worst ratio picked in both orders and the first of equals, an OpenSTA delay 0.1 ps over and under the 40 ps floor, every edge, orientation and side state of both cells, the port's edge on the complement pin and the late pin of a skewed case, OpenSTA's reports with a query without a path, and cut, garbled, doubled or stray lines, an edge that no query times, a missing Liberty or OpenSTA and a missing, garbled or unsettled ngspice measure, which must fail, the held output that moves most in both orders, and the rule file's pair skew at 500 ps and just past it, garbled or missing; the xor with A falling from ox_buf_8 and AN from ox_inv_4 with B high against a deck written apart (QN's delay within 0.5 percent, the slew at A within 1 percent) and OpenSTA's delay against the latest of the Liberty's routes to QN, summed by hand from its tables, within 1 percent |
 | `tests/python/test_sta_power.py` | OpenSTA reads both libraries and reports internal and switching power for one instance of every cell, with no warning or error, and a copy whose power template takes the delay tables' slew axis is refused. All three cases fail since the libraries hold the decode NAND, whose latch has no enable and makes `report_power` end in a segmentation fault: a listed miss (section Decode NAND) |
 | `tests/python/test_char_views.py` | every `specify` delay against the tt table at the stated point, and for the precharged ox_dnand3pc_2 each clear and preset delay, `$setuphold` and `$width` against its tables, growing indexes, and ox_inv_4's delays (within 1 ps), capacitance, leakage and energy against `benches/size_inv_4.py --extracted` |
 | `tests/python/test_dnand_benches.py` | the four decode NAND decks on behavioural stand-ins of the cell: a droop to 0.9, 0.965 and 0.975 VDD gives that level, a leak that crosses at 500, 999, 1001 and 1990 ns gives that hold time and one past 2000 ns gives exactly 2000, a late-address discharge left at 0.12 and 0.08 VDD gives that level and a static NAND in its place gives 1, a wrong address gives one mismatch, and the worst high and low levels are picked in both orders; a stack that never discharges, a missing address fall, a run cut short and a garbled or missing figure must fail, and the logic deck's addresses must change only while CLK is low and visit all eight |
