@@ -2,9 +2,9 @@ Design review findings
 ======================
 
 The findings below come from the design review of the plan, made before any design work, and
-from a second reading of the plan and the specification, which added one case. Rows G1 to G6
-are cases that probes of the generator, a trial block, the characterisation probe and a layout
-study of the xor found later, and rows T3.1 to T3.5 are cases of a later review of the plan. This table
+from a second reading of the plan and the specification, which added one case. Rows G1 to G7
+are cases that probes of the generator, a trial block, the characterisation probe, a layout
+study of the xor and a timing study of the mapped pairs found later, and rows T3.1 to T3.5 are cases of a later review of the plan. This table
 keeps each finding with what we did about it and which test or run covers it now. "Not covered yet" means
 the part is still on ``signoff/pending``, and the steps are those of the plan's order of work.
 
@@ -211,6 +211,12 @@ the part is still on ``signoff/pending``, and the steps are those of the plan's 
        ox_inv_4 ``tests/python/test_delay.py`` holds to a hand calculation from the drawn
        shapes. The generator cases ``dcvs_tall_least``, ``dcvs_tall_widest``,
        ``xor_half_tree`` and ``xor_half_tree_fingers`` pass drc, lvs, abutment and lef.
+   * - G7
+     - Where ox_inv_4 makes a pair's complement, OpenSTA timed DCVSL outputs from one pin, up to
+       25 percent early.
+     - major
+     - Each arc is also timed from the pair's other pin, on two-rail functions.
+     - Rows ``pair_inverter`` and ``pair_skew``.
    * - T3.1
      - The allowance pulls every extracted delay back onto its target, so the target row cannot
        see a drawing that loses speed. ox_buf_8 was 1.22 times slower drawn than on its sizing

@@ -31,23 +31,28 @@ LATCHES = sorted(name for name, body in liberty.cells(TT_LIB).items() if liberty
 
 
 @pytest.mark.parametrize("cell", sorted(set(liberty.cells(TT_LIB)) - set(LATCHES)))
-def test_every_specify_delay_is_the_tt_table_at_the_stated_point(cell):
+def test_every_specify_delay_is_the_slowest_tt_table_of_its_pin_at_the_stated_point(cell):
     body = liberty.cells(TT_LIB)[cell]
     paths = specify_paths(ROOT / "cells" / cell / f"{cell}.v")
-    timings = []
+    # a pin of a pair reaches an output through its own arcs and its complement's, so one path
+    # stands for every timing group of its pin and output
+    grouped = {}
     for output, pin in liberty.groups(body, "pin"):
         for _, timing in liberty.groups(pin, "timing"):
-            timings.append((liberty.attribute(timing, "related_pin"), output, timing))
-    assert len(paths) == len(timings)
-    for related, output, timing in timings:
-        polarity, rise, fall = paths[(related, output)]
-        sense = liberty.attribute(timing, "timing_sense")
-        assert polarity == ("+" if sense == "positive_unate" else "-")
-        rise_table = liberty.table(timing, "cell_rise")
-        fall_table = liberty.table(timing, "cell_fall")
-        assert rise_table.index_1[STATED_SLEW] == pytest.approx(0.05)
-        assert f"{rise_table.values[STATED_SLEW][STATED_LOAD]:.7f}" == rise
-        assert f"{fall_table.values[STATED_SLEW][STATED_LOAD]:.7f}" == fall
+            grouped.setdefault((liberty.attribute(liberty.top_level(timing), "related_pin"), output), []).append(timing)
+    assert sorted(paths) == sorted(grouped)
+    for key, timings in grouped.items():
+        polarity, rise, fall = paths[key]
+        senses = {liberty.attribute(liberty.top_level(timing), "timing_sense") for timing in timings}
+        expected = {"positive_unate": "+", "negative_unate": "-"}[senses.pop()] if len(senses) == 1 else ""
+        assert polarity == expected, key
+        stated = []
+        for timing in timings:
+            rise_table, fall_table = liberty.table(timing, "cell_rise"), liberty.table(timing, "cell_fall")
+            assert rise_table.index_1[STATED_SLEW] == pytest.approx(0.05)
+            stated.append((rise_table.values[STATED_SLEW][STATED_LOAD], fall_table.values[STATED_SLEW][STATED_LOAD]))
+        assert f"{max(r for r, _ in stated):.7f}" == rise, key
+        assert f"{max(f for _, f in stated):.7f}" == fall, key
 
 
 def stated_constraint(timing):

@@ -75,11 +75,13 @@ def delay(tmp_path, moving, start, end, held, output, sense):
 
 
 def liberty_ps(related, output, table):
-    """The stated-point value of one of the cell's tables, by related pin and output."""
+    """The stated-point value of one of the cell's tables, by related pin and output, from the
+    pin's own arc; the other pin of its pair repeats the tables with the opposite sense."""
     body = liberty.cell(TT_LIB, CELL)
     pin = liberty.group(body, "pin", output)
     found = [inner for _, inner in liberty.groups(pin, "timing")
-             if liberty.attribute(liberty.top_level(inner), "related_pin") == related]
+             if liberty.attribute(liberty.top_level(inner), "related_pin") == related
+             and liberty.attribute(liberty.top_level(inner), "timing_sense") == "positive_unate"]
     assert len(found) == 1, f"{len(found)} arcs {related} to {output}"
     return liberty.interpolate(liberty.table(found[0], table), SLEW * 1e9, LOAD * 1e12) * 1e3
 

@@ -184,7 +184,7 @@ fn sheets(root: &Path, build_dir: &Path, rules: &Rules, cells: &[String]) -> Res
         check_name(name)?;
     }
     let commit = oxchar::provenance::commit(root)?;
-    let context = oxchar::sheet::Context::load(&build_dir.join("lib"), &corners(root)?, rules.load_per_drive, &commit)?;
+    let context = oxchar::sheet::Context::load(&build_dir.join("lib"), &corners(root)?, rules.load_per_drive, rules.pair_skew, &commit)?;
     for name in cells {
         let files = oxchar::sheet::CellFiles {
             source: root.join("cells").join(name).join(format!("{name}.toml")),

@@ -34,6 +34,8 @@ pub struct Arc {
     pub states: Vec<State>,
     /// Liberty's `when`, for a dual-rail pin, whose arcs are told apart by the other pairs
     pub when: Option<String>,
+    /// the other pin of a dual-rail pair, timed with the same tables and the opposite sense
+    pub partner: Option<String>,
 }
 
 /// Every legal input vector, as values of the groups in order.
@@ -61,7 +63,8 @@ pub fn condition(groups: &[Group], state: &State) -> String {
 
 /// Every arc of a cell. An output that follows a group's first pin is positive in that pin;
 /// one that opposes it is positive in the complement where there is one, else negative in
-/// the pin.
+/// the pin. A dual-rail output waits for both pins of the pair, so the arc names the other pin
+/// as its partner.
 pub fn arcs(groups: &[Group], outputs: &[(String, Expr)]) -> Result<Vec<Arc>, String> {
     let mut out: Vec<Arc> = Vec::new();
     for (index, group) in groups.iter().enumerate() {
@@ -90,7 +93,16 @@ pub fn arcs(groups: &[Group], outputs: &[(String, Expr)]) -> Result<Vec<Arc>, St
                 match out.iter_mut().find(|a| a.related == related && a.output == *output && a.positive == positive) {
                     Some(arc) => arc.states.push(state.clone()),
                     None => {
-                        out.push(Arc { related, output: output.clone(), positive, group: index, states: vec![state.clone()], when: None })
+                        let partner = group.complement.as_ref().map(|c| if related == group.pin { c.clone() } else { group.pin.clone() });
+                        out.push(Arc {
+                            related,
+                            output: output.clone(),
+                            positive,
+                            group: index,
+                            states: vec![state.clone()],
+                            when: None,
+                            partner,
+                        })
                     }
                 }
             }
@@ -127,6 +139,7 @@ mod tests {
         let arcs = arcs(&[single("A")], &functions("Y = !A").unwrap()).unwrap();
         assert_eq!(arcs.len(), 1);
         assert_eq!((arcs[0].related.as_str(), arcs[0].positive, arcs[0].when.clone()), ("A", false, None));
+        assert_eq!(arcs[0].partner, None);
     }
 
     #[test]
@@ -147,6 +160,11 @@ mod tests {
         assert_eq!(find("AN", "Q"), Some("B".into()));
         assert_eq!(find("B", "Q"), Some("AN".into()));
         assert_eq!(find("BN", "QN"), Some("AN".into()));
+        let partner =
+            |related: &str, output: &str| arcs.iter().find(|a| a.related == related && a.output == output).unwrap().partner.clone();
+        assert_eq!(partner("A", "Q"), Some("AN".into()));
+        assert_eq!(partner("AN", "Q"), Some("A".into()));
+        assert_eq!(partner("BN", "QN"), Some("B".into()));
     }
 
     #[test]

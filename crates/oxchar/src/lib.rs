@@ -366,6 +366,50 @@ pub(crate) fn physical_spec(name: &str, kind: Kind, area: f64) -> CellSpec {
     }
 }
 
+/// The xor's arcs with made-up tables, each arc's values set apart by its index, for the tests
+/// of the writers.
+#[cfg(test)]
+pub(crate) fn dual_rail_example() -> CellResult {
+    let mut spec = physical_spec("ox_dcvsxor2_2", Kind::Logic, 37.5);
+    spec.groups = vec![Group { pin: "A".into(), complement: Some("AN".into()) }, Group { pin: "B".into(), complement: Some("BN".into()) }];
+    spec.outputs = logic::functions("Q = (A & BN) | (AN & B), QN = (A & B) | (AN & BN)").unwrap();
+    spec.ports = ["A", "AN", "B", "BN", "Q", "QN", "VGND", "VNB", "VPB", "VPWR"].iter().map(|p| p.to_string()).collect();
+    spec.drive = 2.0;
+    let slews: Vec<f64> = SLEWS.iter().map(|s| s * 1e9).collect();
+    let loads: Vec<f64> = LOAD_FACTORS.iter().map(|f| f * spec.stated_load() * 1e12).collect();
+    let table = |base: f64| Table {
+        slews: slews.clone(),
+        loads: loads.clone(),
+        values: (0..SLEWS.len()).map(|s| (0..LOAD_FACTORS.len()).map(|l| base + 0.01 * s as f64 + 0.001 * l as f64).collect()).collect(),
+    };
+    let arcs = arcs::arcs(&spec.groups, &spec.outputs)
+        .unwrap()
+        .into_iter()
+        .enumerate()
+        .map(|(index, arc)| {
+            let base = 0.1 + 0.01 * index as f64;
+            ArcTables {
+                arc,
+                cell_rise: table(base),
+                rise_transition: table(base + 0.2),
+                cell_fall: table(base + 0.4),
+                fall_transition: table(base + 0.6),
+                rise_power: table(0.05),
+                fall_power: table(0.06),
+            }
+        })
+        .collect();
+    let capacitance = ["A", "AN", "B", "BN"].iter().map(|p| (p.to_string(), 0.004)).collect();
+    CellResult {
+        spec,
+        corner: sim::locked_corners()[0].clone(),
+        capacitance,
+        leakage: vec![("A & !AN & B & !BN".into(), 1.0)],
+        arcs,
+        latch: None,
+    }
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;

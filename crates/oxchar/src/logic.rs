@@ -36,6 +36,29 @@ impl Expr {
         }
     }
 
+    /// The function with each pin of a dual-rail pair true only while its complement is low.
+    /// It equals the function wherever the pairs are complementary, and it makes an output
+    /// depend on both pins of a pair, so a timer that holds the other pairs constant keeps the
+    /// arcs from both.
+    pub fn on_both_rails(&self, pairs: &[(String, String)]) -> Expr {
+        match self {
+            Expr::Pin(name) => {
+                let other = pairs.iter().find_map(|(pin, complement)| match name {
+                    _ if name == pin => Some(complement),
+                    _ if name == complement => Some(pin),
+                    _ => None,
+                });
+                match other {
+                    Some(other) => Expr::And(Box::new(self.clone()), Box::new(Expr::Not(Box::new(Expr::Pin(other.clone()))))),
+                    None => self.clone(),
+                }
+            }
+            Expr::Not(inner) => Expr::Not(Box::new(inner.on_both_rails(pairs))),
+            Expr::And(a, b) => Expr::And(Box::new(a.on_both_rails(pairs)), Box::new(b.on_both_rails(pairs))),
+            Expr::Or(a, b) => Expr::Or(Box::new(a.on_both_rails(pairs)), Box::new(b.on_both_rails(pairs))),
+        }
+    }
+
     /// Liberty's and Verilog's forms differ only in the negation sign.
     pub fn write(&self, not: &str) -> String {
         match self {
@@ -210,6 +233,29 @@ mod tests {
         assert_eq!(q.write("!"), "(A & BN) | (AN & B)");
         assert_eq!(parse("!(A | B)").unwrap().write("~"), "~(A | B)");
         assert_eq!(parse("!A").unwrap().eval(&values(&[("A", false)])), Ok(true));
+    }
+
+    #[test]
+    fn both_rails_equal_the_function_on_complementary_pairs_and_depend_on_both_pins() {
+        let pairs = [("A".to_string(), "AN".to_string()), ("B".to_string(), "BN".to_string())];
+        let q = parse("(A & BN) | (AN & B)").unwrap();
+        let both = q.on_both_rails(&pairs);
+        assert_eq!(both.write("!"), "(A & !AN & BN & !B) | (AN & !A & B & !BN)");
+        for bits in 0..4 {
+            let (a, b) = (bits & 2 != 0, bits & 1 != 0);
+            let levels = values(&[("A", a), ("AN", !a), ("B", b), ("BN", !b)]);
+            assert_eq!(both.eval(&levels), q.eval(&levels));
+        }
+        // with B high, the one-rail function ignores AN, and the two-rail one does not
+        let held = |an: bool| values(&[("A", false), ("AN", an), ("B", true), ("BN", false)]);
+        assert_eq!(both.eval(&held(true)), Ok(true));
+        assert_eq!(both.eval(&held(false)), Ok(false));
+        let a_only = |a: bool| values(&[("A", a), ("AN", false), ("B", true), ("BN", false)]);
+        assert_eq!(q.eval(&a_only(true)), q.eval(&a_only(false)));
+        assert_ne!(both.eval(&held(true)), both.eval(&values(&[("A", true), ("AN", true), ("B", true), ("BN", false)])));
+        // a pin outside every pair and a negated pin
+        assert_eq!(parse("!A | S").unwrap().on_both_rails(&pairs).write("!"), "!(A & !AN) | S");
+        assert_eq!(q.on_both_rails(&[]), q);
     }
 
     #[test]

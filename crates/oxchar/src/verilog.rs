@@ -56,21 +56,54 @@ pub fn model(tt: &CellResult, command: &str) -> Result<String, String> {
     }
     if !tt.arcs.is_empty() {
         let _ = writeln!(out, "    specify");
-        for arc in &tt.arcs {
-            let polarity = if arc.arc.positive { "+" } else { "-" };
-            let _ = writeln!(
-                out,
-                "        ({} {polarity}=> {}) = ({:.7}, {:.7});",
-                arc.arc.related,
-                arc.arc.output,
-                arc.cell_rise.stated(),
-                arc.cell_fall.stated()
-            );
+        for path in paths(tt) {
+            let polarity = match path.senses.as_slice() {
+                [true] => "+",
+                [false] => "-",
+                _ => "",
+            };
+            let _ = writeln!(out, "        ({} {polarity}=> {}) = ({:.7}, {:.7});", path.related, path.output, path.rise, path.fall);
         }
         let _ = writeln!(out, "    endspecify");
     }
     let _ = writeln!(out, "endmodule\n`endcelldefine");
     Ok(out)
+}
+
+/// One module path: a pin to an output, with the senses of its arcs and their slowest stated delays.
+struct Path {
+    related: String,
+    output: String,
+    senses: Vec<bool>,
+    rise: f64,
+    fall: f64,
+}
+
+/// A path for each pin and output that an arc or a dual-rail partner joins. A pin of a pair
+/// reaches an output through its own arcs and as the partner of its complement's, so it can
+/// have both senses, and then its path carries none.
+fn paths(tt: &CellResult) -> Vec<Path> {
+    let mut out: Vec<Path> = Vec::new();
+    for arc in &tt.arcs {
+        let mut timed = vec![(arc.arc.related.clone(), arc.arc.positive)];
+        if let Some(partner) = &arc.arc.partner {
+            timed.push((partner.clone(), !arc.arc.positive));
+        }
+        let (rise, fall) = (arc.cell_rise.stated(), arc.cell_fall.stated());
+        for (related, positive) in timed {
+            match out.iter_mut().find(|path| path.related == related && path.output == arc.arc.output) {
+                Some(path) => {
+                    if !path.senses.contains(&positive) {
+                        path.senses.push(positive);
+                    }
+                    path.rise = path.rise.max(rise);
+                    path.fall = path.fall.max(fall);
+                }
+                None => out.push(Path { related, output: arc.arc.output.clone(), senses: vec![positive], rise, fall }),
+            }
+        }
+    }
+    out
 }
 
 /// A precharged output as a latch: set while the clock is low, cleared once the stack
@@ -140,6 +173,33 @@ mod tests {
     fn the_model_is_written_at_tt_alone() {
         let error = model(&physical(Kind::Fill, 1), "oxcade char ox_fill_1 --corner ss").unwrap_err();
         assert!(error.contains("ox_fill_1") && error.contains("not ss"), "{error}");
+    }
+
+    #[test]
+    fn a_dual_rail_output_has_a_path_from_both_pins_of_each_pair_at_the_slower_delays() {
+        let result = crate::dual_rail_example();
+        let text = model(&result, "oxcade char ox_dcvsxor2_2 --corner tt").unwrap();
+        let specify: Vec<&str> = text.lines().filter(|line| line.trim_start().starts_with('(')).map(str::trim).collect();
+        let stated = |index: usize| (result.arcs[index].cell_rise.stated(), result.arcs[index].cell_fall.stated());
+        let index =
+            |related: &str, output: &str| result.arcs.iter().position(|a| a.arc.related == related && a.arc.output == output).unwrap();
+        // A reaches Q through its own arc (when BN) and as the partner of AN's (when B)
+        let (own, partner) = (stated(index("A", "Q")), stated(index("AN", "Q")));
+        let expected = format!("(A => Q) = ({:.7}, {:.7});", own.0.max(partner.0), own.1.max(partner.1));
+        assert!(specify.contains(&expected.as_str()), "{specify:?}");
+        assert_ne!(own, partner);
+        assert_eq!(specify.len(), 8);
+        assert!(specify.iter().all(|line| line.contains(" => ")), "{specify:?}");
+    }
+
+    #[test]
+    fn a_pin_with_arcs_of_one_sense_keeps_its_polarity() {
+        let mut result = crate::dual_rail_example();
+        // the mux's data pairs: A0N reaches Q only as the partner of A0, which is positive
+        result.arcs.retain(|a| a.arc.related == "A" && a.arc.output == "Q");
+        let text = model(&result, "c").unwrap();
+        assert!(text.contains("        (A +=> Q) = ("), "{text}");
+        assert!(text.contains("        (AN -=> Q) = ("), "{text}");
     }
 
     #[test]

@@ -80,6 +80,8 @@ pub struct Rules {
     pub template: Template,
     /// the load on every output for each unit of a cell's drive at the stated point, in F
     pub load_per_drive: f64,
+    /// the most time between the two pins of a dual-rail pair crossing VDD/2 for which the views hold, in s
+    pub pair_skew: f64,
     pub devices: Devices,
     layers: BTreeMap<String, (i16, i16)>,
     magic: BTreeMap<String, String>,
@@ -253,6 +255,11 @@ impl Rules {
             value if value > 0.0 && value <= 1000.0 => value * 1e-15,
             value => return Err(reader.error(key, format!("must be more than 0 and at most 1000 fF, found {value}"))),
         };
+        let key = "stated.pair_skew_ps";
+        let pair_skew = match reader.number(key, reader.get(key)?)? {
+            value if value > 0.0 && value <= 500.0 => value * 1e-12,
+            value => return Err(reader.error(key, format!("must be more than 0 and at most 500 ps, found {value}"))),
+        };
 
         let devices = Devices {
             nmos: reader.string("devices.nmos")?,
@@ -298,7 +305,18 @@ impl Rules {
             }
         }
 
-        Ok(Rules { file: path.to_path_buf(), kit, name: reader.string("name")?, template, load_per_drive, devices, layers, magic, values })
+        Ok(Rules {
+            file: path.to_path_buf(),
+            kit,
+            name: reader.string("name")?,
+            template,
+            load_per_drive,
+            pair_skew,
+            devices,
+            layers,
+            magic,
+            values,
+        })
     }
 
     fn missing(&self, key: String) -> RulesError {
@@ -465,5 +483,17 @@ mod tests {
         }
         let missing = sample().replace("load_per_drive_ff = 5\n", "");
         assert_eq!(parse(&missing).unwrap_err().key, "stated.load_per_drive_ff");
+    }
+
+    #[test]
+    fn the_pair_skew_is_read_in_seconds_and_bounded() {
+        assert!((parse(&sample()).unwrap().pair_skew - 50e-12).abs() < 1e-21);
+        let set = |value: &str| sample().replace("pair_skew_ps = 50\n", &format!("pair_skew_ps = {value}\n"));
+        assert!((parse(&set("500")).unwrap().pair_skew - 500e-12).abs() < 1e-21);
+        for garbled in ["0", "-5", "500.5", "\"50\"", "nan"] {
+            assert_eq!(parse(&set(garbled)).unwrap_err().key, "stated.pair_skew_ps", "{garbled}");
+        }
+        let missing = sample().replace("pair_skew_ps = 50\n", "");
+        assert_eq!(parse(&missing).unwrap_err().key, "stated.pair_skew_ps");
     }
 }

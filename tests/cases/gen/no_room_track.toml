@@ -31,6 +31,9 @@ substrate_pin = "VNB"
 # at the stated point every output carries this load for each unit of a cell's drive
 [stated]
 load_per_drive_ff = 5
+# the views time each output from the later pin of a dual-rail pair, and hold while the two pins
+# cross VDD/2 at most this far apart, either one first
+pair_skew_ps = 50
 
 [devices]
 nmos = "sky130_fd_pr__nfet_01v8_lvt"

@@ -381,6 +381,41 @@ impl Lut {
     }
 }
 
+/// The internal_power of an output's timing group: its own, by related pin and `when`, or, for
+/// the timing from the other pin of a dual-rail pair, that of the arc whose tables it repeats (a
+/// timing group of the same output with the same `when`, the opposite sense and equal tables).
+/// The second value tells which.
+pub fn arc_power<'a>(pin: &'a Group, timing: &Group, origin: &str, context: &str) -> Result<(&'a Group, bool), String> {
+    let related = timing.simple("related_pin");
+    let when = timing.simple("when");
+    if let Some(power) = pin.children("internal_power").find(|p| p.simple("related_pin") == related && p.simple("when") == when) {
+        return Ok((power, false));
+    }
+    let opposite = match timing.simple("timing_sense") {
+        Some("positive_unate") => "negative_unate",
+        Some("negative_unate") => "positive_unate",
+        _ => return Err(format!("{origin}: {context}: no internal_power")),
+    };
+    let tables = |group: &Group| -> Option<Vec<Lut>> {
+        ["cell_rise", "rise_transition", "cell_fall", "fall_transition"].iter().map(|kind| lut(group, kind, origin, context).ok()).collect()
+    };
+    let own = tables(timing);
+    for other in pin.children("timing") {
+        if other.simple("timing_sense") != Some(opposite) || other.simple("when") != when || other.simple("related_pin") == related {
+            continue;
+        }
+        let Some(power) =
+            pin.children("internal_power").find(|p| p.simple("related_pin") == other.simple("related_pin") && p.simple("when") == when)
+        else {
+            continue;
+        };
+        if own.is_some() && tables(other) == own {
+            return Ok((power, true));
+        }
+    }
+    Err(format!("{origin}: {context}: no internal_power"))
+}
+
 /// One cell's group on its own, as `oxcade char` writes it for `oxcade lib` to gather, read
 /// and checked by `check_cell`.
 pub fn cell_group(text: &str, origin: &str, cell: &str) -> Result<Group, String> {
@@ -400,7 +435,8 @@ pub fn cell_group(text: &str, origin: &str, cell: &str) -> Result<Group, String>
 
 /// Checks that a cell holds every figure that the writer gives it: its area and leakage, the
 /// capacitance of each input, at least one timing arc on each output, and for every arc its
-/// timing tables and the power tables of its internal_power, each a full grid of numbers. A
+/// timing tables and the power tables of its internal_power (for the timing from the other pin
+/// of a dual-rail pair, those of the arc whose tables it repeats), each a full grid of numbers. A
 /// combinational arc has all four timing tables and both power tables; a clear arc has the
 /// falling ones and a preset arc the rising ones. A precharged cell's latch has its clear and
 /// preset, each constraint its full grid, and the clock its least low width.
@@ -461,10 +497,7 @@ pub fn check_cell(cell: &Group, origin: &str) -> Result<(), String> {
                     for kind in delays {
                         full_grid(timing, kind, origin, &context)?;
                     }
-                    let power = pin
-                        .children("internal_power")
-                        .find(|p| p.simple("related_pin") == Some(related) && p.simple("when") == when)
-                        .ok_or_else(|| format!("{origin}: {context}: no internal_power"))?;
+                    let (power, _) = arc_power(pin, timing, origin, &context)?;
                     for kind in powers {
                         full_grid(power, kind, origin, &context)?;
                     }
@@ -716,6 +749,30 @@ library ("small") {
         for cell in ["ox_inv_4", "ox_buf_8", "ox_dcvsxor2_2", "ox_tap"] {
             let group = cell_group(&committed_cell(cell), "cell.lib", cell).unwrap();
             assert_eq!(group.name(), cell);
+        }
+    }
+
+    #[test]
+    fn a_partner_timing_takes_the_power_of_the_arc_whose_tables_it_repeats() {
+        let text = crate::liberty::write::cell(&crate::dual_rail_example()).unwrap();
+        let group = cell_group(&text, "x.lib", "ox_dcvsxor2_2").unwrap();
+        let q = group.child("pin", "Q").unwrap();
+        let timings: Vec<&Group> = q.children("timing").collect();
+        let (power, shared) = arc_power(q, timings[1], "x.lib", "AN to Q").unwrap();
+        assert!(shared);
+        assert_eq!((power.simple("related_pin"), power.simple("when")), (Some("A"), Some("BN")));
+        let (power, shared) = arc_power(q, timings[0], "x.lib", "A to Q").unwrap();
+        assert!(!shared && power.simple("related_pin") == Some("A"));
+
+        // the second timing group of Q is the partner of the first; a table or sense of its own loses it
+        let partner = text.match_indices("            timing () {").nth(1).unwrap().0;
+        let (head, tail) = text.split_at(partner);
+        for (from, to) in
+            [("0.1600000, 0.1610000", "0.1600000, 0.1611000"), ("timing_sense : \"negative_unate\"", "timing_sense : \"positive_unate\"")]
+        {
+            assert!(tail.contains(from), "{from}");
+            let error = cell_group(&format!("{head}{}", tail.replacen(from, to, 1)), "x.lib", "ox_dcvsxor2_2").unwrap_err();
+            assert!(error.contains("AN to Q when") && error.contains("no internal_power"), "{from}: {error}");
         }
     }
 

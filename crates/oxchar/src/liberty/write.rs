@@ -177,10 +177,15 @@ pub fn cell(result: &CellResult) -> Result<String, String> {
         let _ = writeln!(out, "    }}");
         return Ok(out);
     }
+    let pairs: Vec<(String, String)> = spec
+        .groups
+        .iter()
+        .filter_map(|group| group.complement.as_ref().map(|complement| (group.pin.clone(), complement.clone())))
+        .collect();
     for (output, function) in &spec.outputs {
         let _ = writeln!(out, "        pin (\"{output}\") {{");
         let _ = writeln!(out, "            direction : \"output\";");
-        let _ = writeln!(out, "            function : \"{}\";", function.write("!"));
+        let _ = writeln!(out, "            function : \"{}\";", function.on_both_rails(&pairs).write("!"));
         let _ =
             writeln!(out, "            max_capacitance : {};", number(LOAD_FACTORS[LOAD_FACTORS.len() - 1] * spec.stated_load() * 1e12));
         let _ = writeln!(
@@ -198,21 +203,29 @@ pub fn cell(result: &CellResult) -> Result<String, String> {
             table(&mut out, "                ", "fall_power", "power_7x7", &arc.fall_power)?;
             let _ = writeln!(out, "            }}");
         }
+        // the partner's timing repeats the arc's tables, because the pair was simulated switching
+        // together; it lets the timer take whichever pin of the pair arrives later
         for arc in result.arcs.iter().filter(|a| a.arc.output == *output) {
-            let _ = writeln!(out, "            timing () {{");
-            let _ = writeln!(out, "                related_pin : \"{}\";", arc.arc.related);
-            let sense = if arc.arc.positive { "positive_unate" } else { "negative_unate" };
-            let _ = writeln!(out, "                timing_sense : \"{sense}\";");
-            let _ = writeln!(out, "                timing_type : \"combinational\";");
-            if let Some(when) = &arc.arc.when {
-                let _ = writeln!(out, "                when : \"{when}\";");
-                let _ = writeln!(out, "                sdf_cond : \"{when}\";");
+            let mut timed = vec![(arc.arc.related.as_str(), arc.arc.positive)];
+            if let Some(partner) = &arc.arc.partner {
+                timed.push((partner.as_str(), !arc.arc.positive));
             }
-            table(&mut out, "                ", "cell_rise", "delay_7x7", &arc.cell_rise)?;
-            table(&mut out, "                ", "rise_transition", "delay_7x7", &arc.rise_transition)?;
-            table(&mut out, "                ", "cell_fall", "delay_7x7", &arc.cell_fall)?;
-            table(&mut out, "                ", "fall_transition", "delay_7x7", &arc.fall_transition)?;
-            let _ = writeln!(out, "            }}");
+            for (related, positive) in timed {
+                let _ = writeln!(out, "            timing () {{");
+                let _ = writeln!(out, "                related_pin : \"{related}\";");
+                let sense = if positive { "positive_unate" } else { "negative_unate" };
+                let _ = writeln!(out, "                timing_sense : \"{sense}\";");
+                let _ = writeln!(out, "                timing_type : \"combinational\";");
+                if let Some(when) = &arc.arc.when {
+                    let _ = writeln!(out, "                when : \"{when}\";");
+                    let _ = writeln!(out, "                sdf_cond : \"{when}\";");
+                }
+                table(&mut out, "                ", "cell_rise", "delay_7x7", &arc.cell_rise)?;
+                table(&mut out, "                ", "rise_transition", "delay_7x7", &arc.rise_transition)?;
+                table(&mut out, "                ", "cell_fall", "delay_7x7", &arc.cell_fall)?;
+                table(&mut out, "                ", "fall_transition", "delay_7x7", &arc.fall_transition)?;
+                let _ = writeln!(out, "            }}");
+            }
         }
         let _ = writeln!(out, "        }}");
     }
@@ -398,6 +411,66 @@ mod tests {
         let mut bad = crate::precharged::example();
         bad.latch.as_mut().unwrap().constraints[1].hold.index_2 = vec![0.05, 0.01, 0.25, 1.5];
         assert!(cell(&bad).is_err());
+    }
+
+    #[test]
+    fn a_dual_rail_output_is_timed_from_both_pins_of_each_pair_and_powered_from_one() {
+        let result = crate::dual_rail_example();
+        let text = cell(&result).unwrap();
+        assert!(text.contains("            function : \"(A & !AN & BN & !B) | (AN & !A & B & !BN)\";"), "{text}");
+        let q = &text[text.find("        pin (\"Q\")").unwrap()..text.find("        pin (\"QN\")").unwrap()];
+        let groups = |kind: &str| -> Vec<(String, String, String)> {
+            // the power groups come first, so their part of the pin ends at the first timing group
+            let part = if kind == "timing" { q } else { &q[..q.find("            timing () {").unwrap()] };
+            part.split(&format!("            {kind} () {{"))
+                .skip(1)
+                .map(|body| {
+                    let value = |key: &str| {
+                        body.split(&format!("{key} : \"")).nth(1).map(|v| v.split('"').next().unwrap().to_string()).unwrap_or_default()
+                    };
+                    (value("related_pin"), value("when"), value("timing_sense"))
+                })
+                .collect()
+        };
+        let expected = [
+            ("A", "BN", "positive_unate"),
+            ("AN", "BN", "negative_unate"),
+            ("AN", "B", "positive_unate"),
+            ("A", "B", "negative_unate"),
+            ("B", "AN", "positive_unate"),
+            ("BN", "AN", "negative_unate"),
+            ("BN", "A", "positive_unate"),
+            ("B", "A", "negative_unate"),
+        ];
+        let owned =
+            |list: &[(&str, &str, &str)]| list.iter().map(|(a, b, c)| (a.to_string(), b.to_string(), c.to_string())).collect::<Vec<_>>();
+        assert_eq!(groups("timing"), owned(&expected));
+        let powered: Vec<(&str, &str, &str)> = expected.iter().step_by(2).map(|(a, b, _)| (*a, *b, "")).collect();
+        assert_eq!(groups("internal_power"), owned(&powered));
+
+        // each partner repeats its arc's tables
+        let timings: Vec<&str> = q.split("            timing () {").skip(1).collect();
+        for pair in timings.chunks(2) {
+            let tables = |body: &str| body[body.find("cell_rise").unwrap()..body.find("\n            }\n").unwrap()].to_string();
+            assert_eq!(tables(pair[0]), tables(pair[1]));
+        }
+        assert_ne!(timings[0][timings[0].find("cell_rise").unwrap()..], timings[2][timings[2].find("cell_rise").unwrap()..], "arcs apart");
+        crate::liberty::read::cell_group(&text, "x.lib", "ox_dcvsxor2_2").unwrap();
+    }
+
+    #[test]
+    fn a_single_rail_output_keeps_its_function_and_one_timing_per_arc() {
+        let mut result = crate::dual_rail_example();
+        result.spec.groups = vec![crate::arcs::Group { pin: "A".into(), complement: None }];
+        result.spec.outputs = crate::logic::functions("Y = !A").unwrap();
+        result.spec.ports = ["A", "Y", "VGND", "VNB", "VPB", "VPWR"].iter().map(|p| p.to_string()).collect();
+        result.capacitance = [("A".to_string(), 0.004)].into_iter().collect();
+        result.arcs.truncate(1);
+        result.arcs[0].arc = crate::arcs::arcs(&result.spec.groups, &result.spec.outputs).unwrap().remove(0);
+        let text = cell(&result).unwrap();
+        assert!(text.contains("            function : \"!A\";"), "{text}");
+        assert_eq!(text.matches("            timing () {").count(), 1);
+        assert!(text.contains("timing_sense : \"negative_unate\""));
     }
 
     #[test]

@@ -3,7 +3,7 @@ use std::path::{Path, PathBuf};
 use oxlayout::lef::{self, CellAbstract};
 use oxlayout::source::{self, CellKind, Source};
 
-use crate::liberty::read::{lut, Group, Library};
+use crate::liberty::read::{arc_power, lut, Group, Library};
 use crate::provenance::{kit_folder, kit_version};
 use crate::rst::{femto, literal, ps, significant, um, Page};
 use crate::sim::{Corner, SLEWS, STATED_LOAD, STATED_SLEW};
@@ -50,6 +50,8 @@ pub struct Figures {
     pub leakage: f64,
     pub states: Vec<(String, f64)>,
     pub arcs: Vec<ArcFigures>,
+    /// timing groups of dual-rail pins that repeat another arc's tables with the opposite sense
+    pub partners: usize,
 }
 
 impl Figures {
@@ -98,7 +100,7 @@ pub fn figures(library: &Library, cell: &str) -> Result<Figures, String> {
 
     let slew = SLEWS[STATED_SLEW] * 1e9;
     let mut load: Option<f64> = None;
-    let (mut inputs, mut outputs, mut arcs) = (Vec::new(), Vec::new(), Vec::new());
+    let (mut inputs, mut outputs, mut arcs, mut partners) = (Vec::new(), Vec::new(), Vec::new(), 0);
     for pin in group.children("pin") {
         let name = pin.name().to_string();
         match pin.simple("direction") {
@@ -111,10 +113,11 @@ pub fn figures(library: &Library, cell: &str) -> Result<Figures, String> {
                     let when = timing.simple("when").map(str::to_string);
                     let context =
                         format!("cell {cell}, {related} to {name}{}", when.as_ref().map(|w| format!(" when {w}")).unwrap_or_default());
-                    let power = pin
-                        .children("internal_power")
-                        .find(|p| p.simple("related_pin") == Some(related) && p.simple("when").map(str::to_string) == when)
-                        .ok_or_else(|| format!("{origin}: {context}: no internal_power"))?;
+                    let (power, shared) = arc_power(pin, timing, origin, &context)?;
+                    if shared {
+                        partners += 1;
+                        continue;
+                    }
                     let mut stated = |table: &Group, kind: &str| -> Result<f64, String> {
                         let table = lut(table, kind, origin, &context)?;
                         let at = format!("{origin}: {context}: {kind}");
@@ -146,7 +149,7 @@ pub fn figures(library: &Library, cell: &str) -> Result<Figures, String> {
         }
     }
     let load = load.ok_or_else(|| format!("{origin}: cell {cell} has no timing arc"))?;
-    Ok(Figures { area, slew, load, inputs, outputs, supplies, leakage, states, arcs })
+    Ok(Figures { area, slew, load, inputs, outputs, supplies, leakage, states, arcs, partners })
 }
 
 /// The kit cell's slowest arc at a slew (ns) and load (pF), interpolated in its own tables.
@@ -190,6 +193,8 @@ pub struct Context {
     pub corners: Vec<CornerLibraries>,
     /// the rule file's load on every output for each unit of drive, in F
     pub load_per_drive: f64,
+    /// the rule file's skew between the pins of a dual-rail pair for which the views hold, in s
+    pub pair_skew: f64,
     pub kit_version: String,
     pub commit: String,
 }
@@ -197,7 +202,7 @@ pub struct Context {
 impl Context {
     /// Our Liberty of every corner from a folder, and the kit's from PDK_ROOT. The kit's tt
     /// Liberty must be there; a missing ss Liberty is stated on the sheet.
-    pub fn load(folder: &Path, library_corners: &[Corner], load_per_drive: f64, commit: &str) -> Result<Context, String> {
+    pub fn load(folder: &Path, library_corners: &[Corner], load_per_drive: f64, pair_skew: f64, commit: &str) -> Result<Context, String> {
         let kit_folder = kit_folder()?;
         let mut corners = Vec::new();
         for corner in library_corners.iter().cloned() {
@@ -216,7 +221,7 @@ impl Context {
             };
             corners.push(CornerLibraries { corner, own, kit_name, kit });
         }
-        Ok(Context { corners, load_per_drive, kit_version: kit_version(&kit_folder)?, commit: commit.to_string() })
+        Ok(Context { corners, load_per_drive, pair_skew, kit_version: kit_version(&kit_folder)?, commit: commit.to_string() })
     }
 }
 
@@ -446,8 +451,11 @@ fn logic_sheet(page: &mut Page, cell: &str, source: &Source, lef: &CellAbstract,
         let pairs: Vec<String> =
             source.pairs.iter().map(|(pin, complement)| format!("{} with {}", literal(pin), literal(complement))).collect();
         opening.push_str(&format!(
-            " Its inputs come in complementary pairs ({}), and the two pins of a pair must switch together.",
-            pairs.join(", ")
+            " Its inputs come in complementary pairs ({}). The Liberty times each output from whichever pin of a pair \
+             crosses VDD/2 later, and it holds while the two pins of a pair cross VDD/2 at most {:.0} ps apart, either \
+             one first.",
+            pairs.join(", "),
+            context.pair_skew * 1e12
         ));
     }
     let corners: Vec<String> =
@@ -679,7 +687,8 @@ mod tests {
         let root = project();
         let corners = crate::sim::corners(&root.join(crate::sim::LIMITS)).unwrap();
         let rules = oxrules::Rules::load(&root.join("rules/sky130_ox16.toml")).unwrap();
-        let context = Context::load(&root.join("lib"), &corners, rules.load_per_drive, "abc1234 with local changes").unwrap();
+        let context =
+            Context::load(&root.join("lib"), &corners, rules.load_per_drive, rules.pair_skew, "abc1234 with local changes").unwrap();
         let folder = root.join("cells").join("ox_inv_4");
         let files = CellFiles {
             source: folder.join("ox_inv_4.toml"),
@@ -744,7 +753,7 @@ mod tests {
         let root = project();
         let corners = crate::sim::corners(&root.join(crate::sim::LIMITS)).unwrap();
         let rules = oxrules::Rules::load(&root.join("rules/sky130_ox16.toml")).unwrap();
-        let context = Context::load(&root.join("lib"), &corners, rules.load_per_drive, "abc1234").unwrap();
+        let context = Context::load(&root.join("lib"), &corners, rules.load_per_drive, rules.pair_skew, "abc1234").unwrap();
         let folder = root.join("cells").join("ox_dcvsmux2_2");
         let files = CellFiles {
             source: folder.join("ox_dcvsmux2_2.toml"),
@@ -779,7 +788,7 @@ mod tests {
         let root = project();
         let corners = crate::sim::corners(&root.join(crate::sim::LIMITS)).unwrap();
         let rules = oxrules::Rules::load(&root.join("rules/sky130_ox16.toml")).unwrap();
-        let context = Context::load(&root.join("lib"), &corners, rules.load_per_drive, "abc1234").unwrap();
+        let context = Context::load(&root.join("lib"), &corners, rules.load_per_drive, rules.pair_skew, "abc1234").unwrap();
         let folder = root.join("cells").join("ox_dnand3pc_2");
         let files = CellFiles {
             source: folder.join("ox_dnand3pc_2.toml"),

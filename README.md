@@ -39,9 +39,11 @@ original, rebuilt, logic, liberty and arcs. Every logic cell has the pins VPWR, 
 (n-well) and VNB (substrate). ox_tap has only VPWR and VGND, because its wells are tied inside,
 and so have the fill cells, whose wells join those of the row.
 The cells still to come are listed under `plan:` in `signoff/pending`. ox_dcvsxor2_2 takes the
-dual-rail pairs A, AN and B, BN, which must be complementary and switch together
-(`legal = "(A ^ AN) & (B ^ BN)"` in its configuration). ox_dcvsmux2_2 takes S, SN, A0, A0N and
-A1, A1N in the same way. As in the shifter cell of section 2.3.1 of "CMORGEN: A CMOS Regular
+dual-rail pairs A, AN and B, BN, which must be complementary (`legal = "(A ^ AN) & (B ^ BN)"` in
+its configuration). Its Liberty times each output from whichever pin of a pair crosses VDD/2
+later, and it holds while the two pins of a pair cross VDD/2 at most 50 ps apart, either one
+first (`stated.pair_skew_ps` in the rule file, checked by the rows pair_skew and pair_inverter).
+ox_dcvsmux2_2 takes S, SN, A0, A0N and A1, A1N in the same way. As in the shifter cell of section 2.3.1 of "CMORGEN: A CMOS Regular
 Structures Generator", its select pair sits at the foot of both trees, next to VGND, and the data
 pairs sit on top, next to the rails, so its datasheet shows the select arcs apart from the data
 arcs (`select = ["S"]` in its generator source).
@@ -346,15 +348,24 @@ The corners (name, process, supply and temperature) are read from the `[[corner]
 `oxcade lib` reads each cell's file with the same Liberty reader as the datasheet before it
 gathers it. A file that does not parse, holds no cell group of that name, or lacks any of the
 tables that `oxcade char` writes for an arc (`cell_rise`, `rise_transition`, `cell_fall`,
-`fall_transition`, and `rise_power` and `fall_power` in its `internal_power`) as a whole 7 by 7
-grid of numbers stops the run with its path, and the library is then left as it was.
+`fall_transition`, and `rise_power` and `fall_power` in its `internal_power`, or for the timing
+from the other pin of a pair in that of the arc whose tables it repeats) as a whole 7 by 7 grid of
+numbers stops the run with its path, and the library is then left as it was.
 
 The arcs come from the function in the generator source and its `pairs` (the dual-rail inputs).
 A group of inputs (a pin, or a pin with its complement) is switched while the others are held in
 each legal state. An output that follows the group's first pin makes a positive arc of that pin,
 and one that opposes it a positive arc of the complement where there is one, else a negative arc
 of the pin. The xor therefore has eight positive arcs, each with a `when` (A to Q when BN, AN to Q
-when B, and so on). Where an arc has several side states, the slowest at the stated load is found
+when B, and so on). A DCVSL output waits for both pins of its pair, so the Liberty and the Verilog
+also time each arc from the pair's other pin, with the opposite sense and the same tables (AN to Q
+when BN, negative), and OpenSTA then takes whichever pin arrives later. The timing group of that
+other pin has no `internal_power` of its own, because the pair's energy is counted once, on the
+arc. The Liberty writes each output's function on both rails, every pin of a pair true only while
+its complement is low (`(A & !AN & BN & !B) | (AN & !A & B & !BN)` for the xor's Q). That is the
+same function on complementary pairs, and it keeps OpenSTA from dropping the other pin's arc where
+case analysis holds the other pairs, as it does for a pin that the one-rail function ignores.
+Where an arc has several side states, the slowest at the stated load is found
 for every input slew, separately for the rising and the falling table, and the loads are swept
 in that state. No static cell drawn so far has such an arc.
 
@@ -448,6 +459,34 @@ about 600 ohm each, and the feet of the trees reach VGND through about 225 ohm, 
 where the drawn xor must gain. Its layout, and not
 only its widths, must change to meet a target near 150 ps, which the pending row of its delay
 target records.
+
+### Pairs that switch apart
+
+`benches/pair_skew.py` (bench pair_skew) checks the views where the two pins of a pair do not
+switch together. In its first part each pair of ox_dcvsxor2_2 and ox_dcvsmux2_2 is fed as
+`oxcade map` feeds a primary input. An ox_buf_8 driven by a 50 ps ramp drives one pin, and an
+ox_inv_4 from that net drives the other. The port is put on either pin and switched both ways,
+with the other pairs held in every state and 10 fF on Q and QN. In its second part the two pins
+are straight 50 ps ramps, either one `stated.pair_skew_ps` (50 ps) after the other. Each output
+edge is timed in ngspice on the extracted netlists from the 50 percent point of the port (or of
+the first pin) at the cell, and by OpenSTA on the same netlist with the corner's committed
+Liberty, the held pairs set by case analysis and the input slew set to the simulated one. For the
+second part OpenSTA gets the late pin's lag as an input delay and takes the later of its paths
+from the two pins.
+
+| row | figure | limit | tt | ss |
+|---|---|---|---|---|
+| pair_inverter | largest ratio of ngspice to OpenSTA delay, first part | 1.05 | 1.036 | 1.036 |
+| pair_skew | the same, second part | 1.05 | 1.032 | 1.015 |
+| pair_held | furthest move of an output that the function holds, as a share of VDD | 0.1 | 0.011 | 0.007 |
+
+The figures are from `signoff sim signoff/oxcade.toml pair_skew` on the commit "Each DCVSL arc
+timed from both pins of its pair, on functions written on both rails". The worst edge at tt is
+ox_dcvsxor2_2 with the port on A rising and B low, where QN falls 146.6 ps after A in ngspice and
+141.5 ps in OpenSTA. The outputs that hold move only where the select pair of ox_dcvsmux2_2 shuts
+off the data pair that switches, whose two tree devices then join R1 to R2 while both pins are
+high. The figure is a plain ratio, so the bench refuses an OpenSTA delay under 40 ps, where the
+rule's 2 ps would be the looser bound.
 
 ## Delay
 
@@ -758,7 +797,8 @@ swapped, in case a netlist was made with another gate set. Any other cell type i
 names the cell and its type.
 
 Each primary input whose complement is read gets an ox_inv_4 for it, and an input that feeds only
-outputs of its own sense gets none. Each bit of a primary output is driven by an ox_buf_8 from
+outputs of its own sense gets none. The complement therefore crosses VDD/2 an inverter delay after
+the input, which the Liberty covers (row pair_inverter, section Characterisation). Each bit of a primary output is driven by an ox_buf_8 from
 the rail of the right sense, which is the QN rail where the net is inverted. A gate's wires are
 named after the RTL net where Yosys kept a public name (an output's with `_int`, because the port
 itself is the buffer's), and `n<net>` otherwise, with `_n` for the complement. The supply pins
@@ -1033,7 +1073,7 @@ added to `signoff/oxcade.toml` once the block routes, because a bench that fails
 | `tests/python/test_size_inv_4.py` | the ox_inv_4 comparison bench against a hand calculation on an ideal-switch stand-in, its ports placed by name on the sizing netlist, and a kit cell with other ports, a missing netlist, a missing or garbled measure, an unsettled output and a failed simulator, which must fail |
 | `tests/python/test_delay.py` | the delay bench against the tt Liberty within 2 percent and its kit side against the kit's tt Liberty within 10 percent (for the precharged ox_dnand3pc_2, its slowest cell_fall and the kit's slowest fall), an ideal-switch precharged NAND against its RC delay on every evaluate arc, and one that does not precharge or does not evaluate, which must fail, the covered arcs and the kit's falling arcs, an address rising only after CLK, a garbled or unknown covered arc, which must fail, an ideal-switch inverter against its RC delays, dual-rail pairs ramping together, the input walk over 1 to 3 groups, the worst-arc and worst-table picks in both orders, each kit cell's function from the kit's Liberty, and a missing or garbled measure, a kit cell missing from the kit's Liberty or with a pin our cell lacks, an unsettled or stuck output, a missing netlist or subcircuit and a missing simulator, which must fail; the wire report on a stand-in netlist (each capacitor on both its nets), a garbled capacitor line and a missing cell or file, which must fail, and net A of ox_inv_4 against a hand calculation from its drawn shapes |
 | `tests/python/test_size_inv_4.py` | the sizing bench against a hand calculation on an ideal-switch stand-in |
-| `cargo test -p oxchar`, `crates/oxcade/tests/char.rs` | the characteriser's arcs from a function, its deck, the slowest-state pick in both orders, an index that does not grow, a log cut, garbled or missing a measure, an unsettled output, a missing netlist or simulator and a broken deck; the sizing loop's pick with a target met exactly and missed by one step, its log, and a target past the widest fingers, which must fail and leave the CDL alone; the decode NAND as a latch (its clear and preset arcs, a precharge or function that makes no latch, which must fail), each transient's inputs (an address rising only once CLK is high, falling only before the precharge), the bisection's two bounds and set count of halvings, a result without its value or with a raised flag, which must fail, the latch Liberty read back whole and with a table, key or value missing or garbled, which must fail, the Verilog model's latch and `specify` values, the NAND's sheet against the committed Liberty, and the sizing loop on covered arcs alone, with a covered arc that is no evaluate arc or no arc at all, which must fail |
+| `cargo test -p oxchar`, `crates/oxcade/tests/char.rs` | the characteriser's arcs from a function, its deck, the slowest-state pick in both orders, an index that does not grow, a log cut, garbled or missing a measure, an unsettled output, a missing netlist or simulator and a broken deck; the sizing loop's pick with a target met exactly and missed by one step, its log, and a target past the widest fingers, which must fail and leave the CDL alone; the decode NAND as a latch (its clear and preset arcs, a precharge or function that makes no latch, which must fail), each transient's inputs (an address rising only once CLK is high, falling only before the precharge), the bisection's two bounds and set count of halvings, a result without its value or with a raised flag, which must fail, the latch Liberty read back whole and with a table, key or value missing or garbled, which must fail, the Verilog model's latch and `specify` values, the NAND's sheet against the committed Liberty, and the sizing loop on covered arcs alone, with a covered arc that is no evaluate arc or no arc at all, which must fail; the xor's arcs each naming the other pin of its pair, its Liberty timing each arc from both pins with the same tables and its power once, a partner with a table or a sense of its own, which must fail, the functions on both rails against the one-rail functions on every complementary state, and its Verilog paths from both pins at the slower delays, with a sense where a pin has arcs of one sense; the rule file's pair skew at 500 ps and just past it, garbled or missing (`cargo test -p oxrules`) |
 | `tests/python/test_liberty.py` | the Liberty reader on the whole of our libraries and the kit's tt library (every table, output function and condition), on `tests/cases/liberty/plane.lib` with points just inside and just outside each index, Liberty's operators and their order, and short or long rows, an index that does not grow, a word among the numbers, a missing index or values, an unclosed group and a missing or repeated cell, attribute or group, which must fail |
 | `tests/python/test_spice.py` | the corners against the locked file, a supply just above zero, and a garbled, repeated or missing corner; a subcircuit found in any case with continuations joined, and one missing or without `.ends`; log measures just inside the float range, and missing, garbled (`d_ox_y_0 = garbage`), infinite or repeated ones, which must fail naming the log and the measure; a failed or missing simulator; the sizing netlist and that of a missing cell |
 | `tests/python/test_configuration.py` | the kit benches' kit cells and the `legal` and `precharge` keys of `signoff/oxcade.toml` against the generator sources, and copies of the configuration or sources with one of them changed, missing or garbled, which must fail the comparison |
@@ -1042,7 +1082,7 @@ added to `signoff/oxcade.toml` once the block routes, because a bench that fails
 | `tests/python/test_mux2_second_simulation.py` | ox_dcvsmux2_2's tt Liberty against hand-written decks on its extracted netlist, each from its DC operating point: the select arc S rising to Q falling and the data arc A0 rising to Q rising (slower side state) within 0.5 percent, where the other edge's table lies more than 1 percent off; the pin capacitance of S, the largest charge over the four data states, within 5 percent; and the swing bench's worst high and low levels against the operating points of all 8 states within 0.002 VDD |
 | `tests/python/test_pair_skew.py` | `benches/pair_skew.py`: the worst ratio picked in both orders and the first of equals, an OpenSTA delay 0.1 ps over and under the 40 ps floor, every edge, orientation and side state of both cells, the port's edge on the complement pin and the late pin of a skewed case, OpenSTA's reports with a query without a path, and cut, garbled, doubled or stray lines, an edge that no query times, a missing Liberty or OpenSTA and a missing, garbled or unsettled ngspice measure, which must fail, the held output that moves most in both orders, and the rule file's pair skew at 500 ps and just past it, garbled or missing; the xor with A falling from ox_buf_8 and AN from ox_inv_4 with B high against a deck written apart (QN's delay within 0.5 percent, the slew at A within 1 percent) and OpenSTA's delay against the latest of the Liberty's routes to QN, summed by hand from its tables, within 1 percent |
 | `tests/python/test_sta_power.py` | OpenSTA reads both libraries and reports internal and switching power for one instance of every cell, with no warning or error, and a copy whose power template takes the delay tables' slew axis is refused. All three cases fail since the libraries hold the decode NAND, whose latch has no enable and makes `report_power` end in a segmentation fault: a listed miss (section Decode NAND) |
-| `tests/python/test_char_views.py` | every `specify` delay against the tt table at the stated point, and for the precharged ox_dnand3pc_2 each clear and preset delay, `$setuphold` and `$width` against its tables, growing indexes, and ox_inv_4's delays (within 1 ps), capacitance, leakage and energy against `benches/size_inv_4.py --extracted` |
+| `tests/python/test_char_views.py` | every `specify` path against the slowest tt table of its pin and output at the stated point, with the sense that all of them share or none where they differ, and for the precharged ox_dnand3pc_2 each clear and preset delay, `$setuphold` and `$width` against its tables, growing indexes, and ox_inv_4's delays (within 1 ps), capacitance, leakage and energy against `benches/size_inv_4.py --extracted` |
 | `tests/python/test_dnand_benches.py` | the four decode NAND decks on behavioural stand-ins of the cell: a droop to 0.9, 0.965 and 0.975 VDD gives that level, a leak that crosses at 500, 999, 1001 and 1990 ns gives that hold time and one past 2000 ns gives exactly 2000, a late-address discharge left at 0.12 and 0.08 VDD gives that level and a static NAND in its place gives 1, a wrong address gives one mismatch, and the worst high and low levels are picked in both orders; a stack that never discharges, a missing address fall, a run cut short and a garbled or missing figure must fail, and the logic deck's addresses must change only while CLK is low and visit all eight |
 | `crates/oxchar/tests/aperture.rs` | the decode NAND's setup and hold of A and its least CLK-low width on the extracted netlist at tt, each bisected, then tried again at its value, where the cell must work, and one resolution step short, where it must not; the setup negative, the hold positive and the aperture open, so `make extract` must run first |
 | `tests/python/test_dnand_second_simulation.py` | ox_dnand3pc_2's tt Liberty against hand-written decks on its extracted netlist, each from its DC operating point: CLK rising to Y falling within 0.5 percent, where the precharge table lies more than 20 percent off; Y above 0.1 VDD with A falling at 0.98 of the Liberty hold and below it at 1.02, and far from low at half the hold; and the droop bench's figure against a deck of the same sequence written apart within 0.5 percent, on the netlist and on a copy without MP2, which must droop below 0.95 VDD |
