@@ -203,7 +203,8 @@ extracts only that cell, with the `target/release/oxcade` that the copy already 
 ox_dnand3pc_2 is the footed dynamic NAND of the decoder. MP1 precharges Y while CLK is low, and
 once CLK rises the stack MN1 (A, drain on Y), MN2 (B) and MN3 (C) discharges Y through the foot
 MN4. MP2 precharges N1, the node between MN1 and MN2, so that Y shares less charge with the
-stack when A and B rise in an evaluate that C blocks. The cell has no keeper. Y floats high
+stack when A and B rise in an evaluate that C blocks. The cell has no keeper. It holds Y through
+a 1 us evaluate at tt and ss, and fails to at 100 C with fast devices (ff, fs and sf). Y floats high
 through a blocked evaluate and, once discharged, floats low until CLK falls, so the addresses
 must change only while CLK is low. Its configuration carries `precharge = "!CLK"`.
 
