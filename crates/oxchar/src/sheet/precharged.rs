@@ -419,7 +419,7 @@ pub fn sheet(page: &mut Page, cell: &str, source: &Source, lef: &CellAbstract, c
          leave {output_literal} at 0.9 VDD or above through an evaluate of 1 us, the longest that the hold row \
          allows at tt and ss. At 100 C with fast devices (ff, and the skewed fs and sf corners) the cell fails a 1 us \
          evaluate, because a blocked {output_literal} falls below 0.9 VDD, or a discharged {output_literal} rises above \
-         0.1 VDD, before it ends. A negative setup lets it fall that long after \
+         0.1 VDD, before it ends. A negative setup lets the address fall that long after \
          the rise. The hold is the earliest that it may fall after {clock_literal} rises and leave {output_literal} at \
          0.1 VDD or below through the same evaluate. Between the two lies the aperture in which a falling address \
          leaves {output_literal} neither high nor low. The least low time is the shortest low pulse of {clock_literal} \
