@@ -2,7 +2,6 @@
 """Worst-arc delay of a logic cell against its target, the nearest kit cell or its sizing netlist."""
 
 import argparse
-import os
 import re
 import sys
 import tomllib
@@ -402,27 +401,10 @@ def setting(kind, cell, extracted, corner):
     DIR/<cell>.spice for a corner of the locked limits file."""
     names = [cell.name] + ([cell.kit] if kind == "kit" else [])
     if extracted is None:
-        try:
-            header = Path(os.environ["SIGNOFF_HEADER"])
-            netlist = Path(os.environ["SIGNOFF_NETLIST"])
-            vdd = float(os.environ["SIGNOFF_VDD"])
-            corner = os.environ["SIGNOFF_CORNER"]
-            run_dir = Path(os.environ["SIGNOFF_DIR"])
-        except (KeyError, ValueError) as error:
-            raise BenchError(f"outside signoff, give --extracted DIR ({error})") from None
-        if not header.is_file():
-            raise BenchError(f"missing header {header}")
-        ports = {name: spice.subckt_ports(netlist, name) for name in names}
-        text = f'.include "{header}"\n.include "{netlist}"'
+        text, netlist, ports, vdd, corner, run_dir = spice.signoff_setting(names)
         return text, {name: netlist for name in names}, ports, vdd, corner, run_dir
-
-    settings = spice.corner(corner)
-    models = spice.pdk_file(spice.MODEL_LIB)
-    paths = {name: (Path(extracted) / f"{name}.spice").resolve() for name in names}
-    ports = {name: spice.subckt_ports(path, name) for name, path in paths.items()}
-    text = "\n".join([f'.lib "{models}" {settings.process}', f".temp {settings.temp}",
-                      *(f'.include "{path}"' for path in paths.values())])
-    return text, paths, ports, settings.vdd, corner, None
+    text, paths, ports, vdd = spice.extracted_setting(names, extracted, corner)
+    return text, paths, ports, vdd, corner, None
 
 
 def internal_wire(wires, ports):

@@ -5,7 +5,6 @@ committed Liberty of the corner."""
 import argparse
 import csv
 import itertools
-import os
 import subprocess
 import sys
 import tomllib
@@ -500,26 +499,10 @@ def setting(extracted, corner, run_dir):
     models and DIR/<cell>.spice at a corner of the locked limits file."""
     names = [cell.name for cell in pair_cells()] + [DRIVER, COMPLEMENT]
     if extracted is None:
-        try:
-            header = Path(os.environ["SIGNOFF_HEADER"])
-            netlist = Path(os.environ["SIGNOFF_NETLIST"])
-            vdd = float(os.environ["SIGNOFF_VDD"])
-            corner = os.environ["SIGNOFF_CORNER"]
-            run_dir = Path(os.environ["SIGNOFF_DIR"])
-        except (KeyError, ValueError) as error:
-            raise BenchError(f"outside signoff, give --extracted DIR ({error})") from None
-        if not header.is_file():
-            raise BenchError(f"missing header {header}")
-        ports = {name: spice.subckt_ports(netlist, name) for name in names}
-        return f'.include "{header}"\n.include "{netlist}"', ports, vdd, corner, run_dir
-
-    settings = spice.corner(corner)
-    models = spice.pdk_file(spice.MODEL_LIB)
-    paths = {name: (Path(extracted) / f"{name}.spice").resolve() for name in names}
-    ports = {name: spice.subckt_ports(path, name) for name, path in paths.items()}
-    text = "\n".join([f'.lib "{models}" {settings.process}', f".temp {settings.temp}",
-                      *(f'.include "{path}"' for path in paths.values())])
-    return text, ports, settings.vdd, corner, run_dir or REPO / "build" / "pair_skew" / corner
+        text, _, ports, vdd, corner, run_dir = spice.signoff_setting(names)
+        return text, ports, vdd, corner, run_dir
+    text, _, ports, vdd = spice.extracted_setting(names, extracted, corner)
+    return text, ports, vdd, corner, run_dir or REPO / "build" / "pair_skew" / corner
 
 
 def run(extracted=None, corner="tt", run_dir=None, liberty_path=None, ngspice="ngspice", sta="sta"):

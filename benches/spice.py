@@ -25,28 +25,26 @@ class BenchError(Exception):
     pass
 
 
-def load_per_drive(path=RULES):
-    """The rule file's load on every output for each unit of a cell's drive, in F."""
+def stated(key, unit, scale, most, path):
+    """A number of the rule file's [stated] table, above 0 and at most `most` in its unit, in SI units."""
     try:
         rules = tomllib.loads(Path(path).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise BenchError(f"cannot read {path}: {error}") from None
-    value = rules.get("stated", {}).get("load_per_drive_ff")
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value <= 1000:
-        raise BenchError(f"{path}: stated.load_per_drive_ff must be a number of fF above 0 and at most 1000")
-    return value * 1e-15
+    value = rules.get("stated", {}).get(key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value <= most:
+        raise BenchError(f"{path}: stated.{key} must be a number of {unit} above 0 and at most {most}")
+    return value * scale
+
+
+def load_per_drive(path=RULES):
+    """The rule file's load on every output for each unit of a cell's drive, in F."""
+    return stated("load_per_drive_ff", "fF", 1e-15, 1000, path)
 
 
 def pair_skew(path=RULES):
     """The rule file's skew between the two pins of a dual-rail pair for which the views hold, in s."""
-    try:
-        rules = tomllib.loads(Path(path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise BenchError(f"cannot read {path}: {error}") from None
-    value = rules.get("stated", {}).get("pair_skew_ps")
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value <= 500:
-        raise BenchError(f"{path}: stated.pair_skew_ps must be a number of ps above 0 and at most 500")
-    return value * 1e-12
+    return stated("pair_skew_ps", "ps", 1e-12, 500, path)
 
 
 def corners(path=LIMITS):
@@ -174,6 +172,34 @@ def simulate(deck, run_dir, name, ngspice):
     if done.returncode != 0:
         raise BenchError(f"ngspice exit status {done.returncode}, see {log}")
     return text, log
+
+
+def signoff_setting(names):
+    """What signoff hands a command bench: a header that includes its models and netlist, the
+    netlist, the ports of each named subcircuit in it, the supply, the corner and the run folder."""
+    try:
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        corner_name = os.environ["SIGNOFF_CORNER"]
+        run_dir = Path(os.environ["SIGNOFF_DIR"])
+    except (KeyError, ValueError) as error:
+        raise BenchError(f"outside signoff, give --extracted DIR ({error})") from None
+    if not header.is_file():
+        raise BenchError(f"missing header {header}")
+    ports = {name: subckt_ports(netlist, name) for name in names}
+    return f'.include "{header}"\n.include "{netlist}"', netlist, ports, vdd, corner_name, run_dir
+
+
+def extracted_setting(names, folder, corner_name):
+    """The same for DIR/<name>.spice at a corner of the locked limits file, with the kit's models."""
+    settings = corner(corner_name)
+    models = pdk_file(MODEL_LIB)
+    paths = {name: (Path(folder) / f"{name}.spice").resolve() for name in names}
+    ports = {name: subckt_ports(path, name) for name, path in paths.items()}
+    text = "\n".join([f'.lib "{models}" {settings.process}', f".temp {settings.temp}",
+                      *(f'.include "{path}"' for path in paths.values())])
+    return text, paths, ports, settings.vdd
 
 
 def sizing_netlist(cell, run_dir):
