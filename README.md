@@ -1113,10 +1113,12 @@ and 124.3 s with the two-edge deck (476d3bd) and 133.3 and 129.2 s with one tran
 | the same under `taskset -c 0,1` | 2 | 411 s | 143 s |
 | `.ci/run` on a fresh clone with an empty HOME, commit "The datasheets name the commit that built them" (82425cf), with each measured edge in its own transient from the DC operating point and the two fill cells added; another `make -j8` ran on the machine for part of it | 8 | 354 s | 107 s |
 | `.ci/run` on a fresh clone with an empty HOME, commit "Power reports set activity on every net, and the pending rows give the figures of the drawing that keeps pins reachable" (c78d9ed), with the mux, the decode NAND, the routed block (38 s) and the kit block; a second `.ci/run` ran on the machine for the last part of it | 8 | 804 s | 175 s |
+| `.ci/run` on a fresh clone with an empty HOME, commit "The benches read signoff's setting, the extracted setting and the rule file's stated numbers through one helper each in benches/spice.py" (a3d3ef3), with the pair-skew bench, whose rows took the spec check from about 25 s to 98 s; the Python tests took 432 s | 8 | 1103 s | 215 s |
 
-Characterisation takes the largest share, and within it ox_dcvsxor2_2 at each corner. `signoff
-run` takes about 25 s on 8 cores, its delay benches, drawing benches and the cut-gate fault
-included.
+Characterisation takes the largest share, and within it ox_dcvsxor2_2 at each corner. In the run
+of a3d3ef3 the checks of `signoff run` added up to 227 s on 8 cores, of which the spec check's
+benches took 98 s and the faults 37 s. `signoff sim signoff/oxcade.toml pair_skew` alone took 68 s
+on the same machine, with its two corners side by side.
 
 `make` runs the block's flow and `make signoff` waits for it. In a fresh clone of the commit
 "Platform ox130 and the block ox_qual in the build ..." under `taskset -c 0,1`, the flow took 16 s
