@@ -12,12 +12,13 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import spice
-from delay import SUPPLIES, Cell, ps
+from delay import SUPPLIES, Cell, levels, ps, pwl_vector
 from spice import BenchError
 
 REPO = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(REPO / "scripts"))
 from block_timing import STARTPOINT, TimedPath, TimingError, finish, parse_path_line  # noqa: E402
+from routed_cells import RoutedCellsError, library_cells  # noqa: E402
 
 # the mapper's cells around a primary input: a buffer drives it and an inverter makes its complement
 DRIVER = "ox_buf_8"
@@ -58,9 +59,7 @@ class Case:
         return self.cell.groups[self.group][1]
 
     def levels(self, after):
-        value = int(self.rises == after)
-        true = self.side | {self.pin: value}
-        return true | {complement: 1 - true[pin] for pin, complement in self.cell.groups}
+        return levels(self.cell, self.side | {self.pin: int(self.rises == after)})
 
     def switching(self):
         """(output, rises) of every output that the edge moves, and the outputs it holds with their level."""
@@ -84,9 +83,9 @@ class Case:
 def pair_cells(config=REPO / "signoff" / "oxcade.toml"):
     """The library's cells whose generator sources give input pairs, in the configuration's order."""
     try:
-        names = tomllib.loads(Path(config).read_text())["library"]["cells"]
-    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
-        raise BenchError(f"cannot read [library] cells from {config}: {error}") from None
+        names = library_cells(config)
+    except RoutedCellsError as error:
+        raise BenchError(str(error)) from None
     found = []
     for name in names:
         source = REPO / "cells" / name / f"{name}.toml"
@@ -140,10 +139,6 @@ def ramp(slew):
     return slew / 0.6
 
 
-def pwl(points):
-    return " ".join(f"{time:e} {value:g}" for time, value in points)
-
-
 def step_points(start, end, at, slew):
     return [(0.0, start), (at, start), (at + ramp(slew), end)]
 
@@ -161,8 +156,8 @@ def instance_lines(tag, cases, ports, vdd, load):
         other = first.complement if first.orientation == first.pin else first.pin
         source, port = f"src_{tag}", nodes[first.orientation]
         lines.append(f"v{source} {source} 0 PWL(0 0 1 0)")
-        lines.append(f"xdrv_{tag} {driver_nodes(ports[DRIVER], source, port)} {DRIVER}")
-        lines.append(f"xinv_{tag} {inverter_nodes(ports[COMPLEMENT], port, nodes[other])} {COMPLEMENT}")
+        lines.append(f"xdrv_{tag} {two_pin_nodes(ports[DRIVER], DRIVER, 'A', 'X', source, port)} {DRIVER}")
+        lines.append(f"xinv_{tag} {two_pin_nodes(ports[COMPLEMENT], COMPLEMENT, 'A', 'Y', port, nodes[other])} {COMPLEMENT}")
         driven = [pin for pin in inputs if pin not in (first.pin, first.complement)]
     else:
         driven = inputs
@@ -176,14 +171,6 @@ def instance_lines(tag, cases, ports, vdd, load):
         raise BenchError(f"{cell.name}: ports {' '.join(missing)} are neither supply, input nor output")
     lines.append(f"x{tag} {' '.join(nodes[port] for port in ports[cell.name])} {cell.name}")
     return lines, nodes
-
-
-def driver_nodes(ports, source, output):
-    return two_pin_nodes(ports, DRIVER, "A", "X", source, output)
-
-
-def inverter_nodes(ports, source, output):
-    return two_pin_nodes(ports, COMPLEMENT, "A", "Y", source, output)
 
 
 def two_pin_nodes(ports, name, input_pin, output_pin, source, output):
@@ -257,7 +244,7 @@ def deck_text(title, header, instances, ports, vdd):
                 found += measures(cases[number], number, nodes[tag], vdd)
             else:
                 sources = idle_waves(cases, vdd)
-            controls += [f"alter @{source}[pwl] = [ {pwl(points)} ]" for source, points in sources.items()]
+            controls += [f"alter @{source}[pwl] = [ {pwl_vector(points)} ]" for source, points in sources.items()]
         controls += [f"tran 1p {ps(WINDOW)} 0 {ps(MAX_STEP)}", *found, "destroy all"]
     lines += [".control", "set num_threads=1", *controls, ".endc", ".end", ""]
     return "\n".join(lines)
@@ -337,8 +324,8 @@ def ns(seconds):
 
 
 def queries(edge):
-    """(from, edge of it, input delays) of every OpenSTA query of a measured edge; its arrival
-    is the latest of theirs."""
+    """(start pin, its edge) of every OpenSTA query of a measured edge; OpenSTA's delay for the
+    edge is the latest arrival among them."""
     case = edge.case
     if case.orientation:
         up = case.rises == (case.orientation == case.pin)

@@ -1,5 +1,5 @@
 """The pair-skew bench: its pick, its floor, its readers, and one edge of each side against a
-hand-written deck and a sum of Liberty arcs."""
+deck written apart and a sum of Liberty arcs."""
 
 import shutil
 from pathlib import Path
@@ -222,7 +222,7 @@ def needs():
             pytest.fail(f"no extracted netlist of {name}; run make first")
 
 
-def hand_deck(tmp_path):
+def second_deck(tmp_path):
     """The xor with A falling from an ox_buf_8, AN from an ox_inv_4 and B high, written apart
     from the bench: QN's fall after A's 50 percent point, and A's 20 to 80 percent slew."""
     models = spice.pdk_file(spice.MODEL_LIB)
@@ -251,12 +251,12 @@ def hand_deck(tmp_path):
         ".endc",
         ".end",
     ])
-    text, log = spice.simulate(deck, tmp_path, "hand", "ngspice")
+    text, log = spice.simulate(deck, tmp_path, "second", "ngspice")
     found = spice.measures(text, ["qn_delay", "slew"], log)
     return found["qn_delay"], found["slew"]
 
 
-def test_the_bench_against_a_hand_deck_and_a_sum_of_liberty_arcs(tmp_path):
+def test_the_bench_against_a_second_deck_and_a_sum_of_liberty_arcs(tmp_path):
     needs()
     cell = pair_skew.Cell("ox_dcvsxor2_2")
     header, ports, vdd, _, _ = pair_skew.setting(EXTRACTED, "tt", tmp_path)
@@ -267,7 +267,7 @@ def test_the_bench_against_a_hand_deck_and_a_sum_of_liberty_arcs(tmp_path):
     qn = next(found for found in edges if found.output == "QN")
 
     # ngspice: the bench's deck against the one written here
-    delay, slew = hand_deck(tmp_path / "hand")
+    delay, slew = second_deck(tmp_path / "second")
     assert qn.delay == pytest.approx(delay, rel=0.005)
     assert qn.port_slew == pytest.approx(slew, rel=0.01)
 

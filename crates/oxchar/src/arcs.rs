@@ -38,6 +38,18 @@ pub struct Arc {
     pub partner: Option<String>,
 }
 
+impl Arc {
+    /// The pins that time the arc, each with its sense: the related pin, then the dual-rail
+    /// partner with the opposite sense.
+    pub fn timed_from(&self) -> Vec<(&str, bool)> {
+        let mut out = vec![(self.related.as_str(), self.positive)];
+        if let Some(partner) = &self.partner {
+            out.push((partner.as_str(), !self.positive));
+        }
+        out
+    }
+}
+
 /// Every legal input vector, as values of the groups in order.
 pub fn vectors(groups: &[Group]) -> Vec<Vec<bool>> {
     (0..1usize << groups.len()).map(|bits| (0..groups.len()).map(|g| bits >> (groups.len() - 1 - g) & 1 == 1).collect()).collect()
@@ -140,6 +152,7 @@ mod tests {
         assert_eq!(arcs.len(), 1);
         assert_eq!((arcs[0].related.as_str(), arcs[0].positive, arcs[0].when.clone()), ("A", false, None));
         assert_eq!(arcs[0].partner, None);
+        assert_eq!(arcs[0].timed_from(), [("A", false)]);
     }
 
     #[test]
@@ -165,6 +178,8 @@ mod tests {
         assert_eq!(partner("A", "Q"), Some("AN".into()));
         assert_eq!(partner("AN", "Q"), Some("A".into()));
         assert_eq!(partner("BN", "QN"), Some("B".into()));
+        let a_to_q = arcs.iter().find(|a| a.related == "A" && a.output == "Q").unwrap();
+        assert_eq!(a_to_q.timed_from(), [("A", true), ("AN", false)]);
     }
 
     #[test]

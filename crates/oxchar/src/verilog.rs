@@ -85,12 +85,8 @@ struct Path {
 fn paths(tt: &CellResult) -> Vec<Path> {
     let mut out: Vec<Path> = Vec::new();
     for arc in &tt.arcs {
-        let mut timed = vec![(arc.arc.related.clone(), arc.arc.positive)];
-        if let Some(partner) = &arc.arc.partner {
-            timed.push((partner.clone(), !arc.arc.positive));
-        }
         let (rise, fall) = (arc.cell_rise.stated(), arc.cell_fall.stated());
-        for (related, positive) in timed {
+        for (related, positive) in arc.arc.timed_from() {
             match out.iter_mut().find(|path| path.related == related && path.output == arc.arc.output) {
                 Some(path) => {
                     if !path.senses.contains(&positive) {
@@ -99,7 +95,7 @@ fn paths(tt: &CellResult) -> Vec<Path> {
                     path.rise = path.rise.max(rise);
                     path.fall = path.fall.max(fall);
                 }
-                None => out.push(Path { related, output: arc.arc.output.clone(), senses: vec![positive], rise, fall }),
+                None => out.push(Path { related: related.to_string(), output: arc.arc.output.clone(), senses: vec![positive], rise, fall }),
             }
         }
     }

@@ -132,6 +132,14 @@ impl<'a> Reader<'a> {
         }
     }
 
+    /// A number of the stated point, above 0 and at most `most` in its unit, scaled to SI units.
+    fn stated(&self, key: &str, unit: &str, scale: f64, most: f64) -> Result<f64, RulesError> {
+        match self.number(key, self.get(key)?)? {
+            value if value > 0.0 && value <= most => Ok(value * scale),
+            value => Err(self.error(key, format!("must be more than 0 and at most {most} {unit}, found {value}"))),
+        }
+    }
+
     fn length(&self, key: &str) -> Result<i64, RulesError> {
         let value = self.number(key, self.get(key)?)?;
         self.checked_length(key, value)
@@ -250,16 +258,8 @@ impl Rules {
             return Err(reader.error("template.poly_track", "past the last track"));
         }
 
-        let key = "stated.load_per_drive_ff";
-        let load_per_drive = match reader.number(key, reader.get(key)?)? {
-            value if value > 0.0 && value <= 1000.0 => value * 1e-15,
-            value => return Err(reader.error(key, format!("must be more than 0 and at most 1000 fF, found {value}"))),
-        };
-        let key = "stated.pair_skew_ps";
-        let pair_skew = match reader.number(key, reader.get(key)?)? {
-            value if value > 0.0 && value <= 500.0 => value * 1e-12,
-            value => return Err(reader.error(key, format!("must be more than 0 and at most 500 ps, found {value}"))),
-        };
+        let load_per_drive = reader.stated("stated.load_per_drive_ff", "fF", 1e-15, 1000.0)?;
+        let pair_skew = reader.stated("stated.pair_skew_ps", "ps", 1e-12, 500.0)?;
 
         let devices = Devices {
             nmos: reader.string("devices.nmos")?,
@@ -474,26 +474,22 @@ mod tests {
     }
 
     #[test]
-    fn the_stated_load_per_drive_is_read_in_farads_and_bounded() {
-        assert!((parse(&sample()).unwrap().load_per_drive - 5e-15).abs() < 1e-21);
-        let set = |value: &str| sample().replace("load_per_drive_ff = 5\n", &format!("load_per_drive_ff = {value}\n"));
-        assert!((parse(&set("1000")).unwrap().load_per_drive - 1e-12).abs() < 1e-18);
-        for garbled in ["0", "-5", "1000.5", "\"5\"", "nan"] {
-            assert_eq!(parse(&set(garbled)).unwrap_err().key, "stated.load_per_drive_ff", "{garbled}");
+    fn the_stated_numbers_are_read_in_si_units_and_bounded() {
+        let rules = parse(&sample()).unwrap();
+        for (line, key, value, most, field) in [
+            ("load_per_drive_ff = 5", "stated.load_per_drive_ff", 5e-15, "1000", 1e-12),
+            ("pair_skew_ps = 50", "stated.pair_skew_ps", 50e-12, "500", 500e-12),
+        ] {
+            let read = |rules: &Rules| if key.ends_with("_ff") { rules.load_per_drive } else { rules.pair_skew };
+            assert!((read(&rules) - value).abs() < value * 1e-9, "{key}");
+            let name = line.split(" = ").next().unwrap();
+            let set = |value: &str| sample().replace(&format!("{line}\n"), &format!("{name} = {value}\n"));
+            assert!((read(&parse(&set(most)).unwrap()) - field).abs() < field * 1e-9, "{key}");
+            for garbled in ["0", "-5", &format!("{most}.5"), "\"5\"", "nan"] {
+                assert_eq!(parse(&set(garbled)).unwrap_err().key, key, "{garbled}");
+            }
+            let missing = sample().replace(&format!("{line}\n"), "");
+            assert_eq!(parse(&missing).unwrap_err().key, key);
         }
-        let missing = sample().replace("load_per_drive_ff = 5\n", "");
-        assert_eq!(parse(&missing).unwrap_err().key, "stated.load_per_drive_ff");
-    }
-
-    #[test]
-    fn the_pair_skew_is_read_in_seconds_and_bounded() {
-        assert!((parse(&sample()).unwrap().pair_skew - 50e-12).abs() < 1e-21);
-        let set = |value: &str| sample().replace("pair_skew_ps = 50\n", &format!("pair_skew_ps = {value}\n"));
-        assert!((parse(&set("500")).unwrap().pair_skew - 500e-12).abs() < 1e-21);
-        for garbled in ["0", "-5", "500.5", "\"50\"", "nan"] {
-            assert_eq!(parse(&set(garbled)).unwrap_err().key, "stated.pair_skew_ps", "{garbled}");
-        }
-        let missing = sample().replace("pair_skew_ps = 50\n", "");
-        assert_eq!(parse(&missing).unwrap_err().key, "stated.pair_skew_ps");
     }
 }

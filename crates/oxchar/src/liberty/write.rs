@@ -206,11 +206,7 @@ pub fn cell(result: &CellResult) -> Result<String, String> {
         // the partner's timing repeats the arc's tables, because the pair was simulated switching
         // together; it lets the timer take whichever pin of the pair arrives later
         for arc in result.arcs.iter().filter(|a| a.arc.output == *output) {
-            let mut timed = vec![(arc.arc.related.as_str(), arc.arc.positive)];
-            if let Some(partner) = &arc.arc.partner {
-                timed.push((partner.as_str(), !arc.arc.positive));
-            }
-            for (related, positive) in timed {
+            for (related, positive) in arc.arc.timed_from() {
                 let _ = writeln!(out, "            timing () {{");
                 let _ = writeln!(out, "                related_pin : \"{related}\";");
                 let sense = if positive { "positive_unate" } else { "negative_unate" };

@@ -50,8 +50,6 @@ pub struct Figures {
     pub leakage: f64,
     pub states: Vec<(String, f64)>,
     pub arcs: Vec<ArcFigures>,
-    /// timing groups of dual-rail pins that repeat another arc's tables with the opposite sense
-    pub partners: usize,
 }
 
 impl Figures {
@@ -100,7 +98,7 @@ pub fn figures(library: &Library, cell: &str) -> Result<Figures, String> {
 
     let slew = SLEWS[STATED_SLEW] * 1e9;
     let mut load: Option<f64> = None;
-    let (mut inputs, mut outputs, mut arcs, mut partners) = (Vec::new(), Vec::new(), Vec::new(), 0);
+    let (mut inputs, mut outputs, mut arcs) = (Vec::new(), Vec::new(), Vec::new());
     for pin in group.children("pin") {
         let name = pin.name().to_string();
         match pin.simple("direction") {
@@ -113,9 +111,9 @@ pub fn figures(library: &Library, cell: &str) -> Result<Figures, String> {
                     let when = timing.simple("when").map(str::to_string);
                     let context =
                         format!("cell {cell}, {related} to {name}{}", when.as_ref().map(|w| format!(" when {w}")).unwrap_or_default());
+                    // a dual-rail partner repeats its arc's tables, and the sheet lists each arc once
                     let (power, shared) = arc_power(pin, timing, origin, &context)?;
                     if shared {
-                        partners += 1;
                         continue;
                     }
                     let mut stated = |table: &Group, kind: &str| -> Result<f64, String> {
@@ -149,7 +147,7 @@ pub fn figures(library: &Library, cell: &str) -> Result<Figures, String> {
         }
     }
     let load = load.ok_or_else(|| format!("{origin}: cell {cell} has no timing arc"))?;
-    Ok(Figures { area, slew, load, inputs, outputs, supplies, leakage, states, arcs, partners })
+    Ok(Figures { area, slew, load, inputs, outputs, supplies, leakage, states, arcs })
 }
 
 /// The kit cell's slowest arc at a slew (ns) and load (pF), interpolated in its own tables.

@@ -1081,7 +1081,7 @@ added to `signoff/oxcade.toml` once the block routes, because a bench that fails
 | `crates/oxcade/tests/gather.rs` | `oxcade lib` on the committed cells, which must give the committed tt library byte for byte, and on an inverter file without its `cell_rise`, cut in half (within a string and at a line end), with a value row short by one, with a garbled number and missing, each of which must fail naming the file and leave the earlier library as it was; a missing or garbled limits file fails before anything is written |
 | `crates/oxchar/tests/rest.rs` | the xor's A to Q falling arc at ss, 50 ps and 10 fF, from the characterisation deck on the extracted netlist, within 0.2 ps of the same edge after a 10 us rest and at least 5 ps faster than after one window; a missing netlist or one without the cell must fail, so `make extract` must run first |
 | `tests/python/test_mux2_second_simulation.py` | ox_dcvsmux2_2's tt Liberty against hand-written decks on its extracted netlist, each from its DC operating point: the select arc S rising to Q falling and the data arc A0 rising to Q rising (slower side state) within 0.5 percent, where the other edge's table lies more than 1 percent off; the pin capacitance of S, the largest charge over the four data states, within 5 percent; and the swing bench's worst high and low levels against the operating points of all 8 states within 0.002 VDD |
-| `tests/python/test_pair_skew.py` | `benches/pair_skew.py`: the worst ratio picked in both orders and the first of equals, an OpenSTA delay 0.1 ps over and under the 40 ps floor, every edge, orientation and side state of both cells, the port's edge on the complement pin and the late pin of a skewed case, OpenSTA's reports with a query without a path, and cut, garbled, doubled or stray lines, an edge that no query times, a missing Liberty or OpenSTA and a missing, garbled or unsettled ngspice measure, which must fail, the held output that moves most in both orders, and the rule file's pair skew at 500 ps and just past it, garbled or missing; the xor with A falling from ox_buf_8 and AN from ox_inv_4 with B high against a deck written apart (QN's delay within 0.5 percent, the slew at A within 1 percent) and OpenSTA's delay against the latest of the Liberty's routes to QN, summed by hand from its tables, within 1 percent |
+| `tests/python/test_pair_skew.py` | `benches/pair_skew.py`: the worst ratio picked in both orders and the first of equals, an OpenSTA delay 0.1 ps over and under the 40 ps floor, every edge, orientation and side state of both cells, the port's edge on the complement pin and the late pin of a skewed case, OpenSTA's reports with a query without a path, and cut, garbled, doubled or stray lines, an edge that no query times, a missing Liberty or OpenSTA and a missing, garbled or unsettled ngspice measure, which must fail, the held output that moves most in both orders, and the rule file's pair skew at 500 ps and just past it, garbled or missing; the xor with A falling from ox_buf_8 and AN from ox_inv_4 with B high against a deck written apart (QN's delay within 0.5 percent, the slew at A within 1 percent) and OpenSTA's delay against the latest of the Liberty's routes to QN, each summed in the test from its tables, within 1 percent |
 | `tests/python/test_sta_power.py` | OpenSTA reads both libraries and reports internal and switching power for one instance of every cell, with no warning or error, and a copy whose power template takes the delay tables' slew axis is refused. All three cases fail since the libraries hold the decode NAND, whose latch has no enable and makes `report_power` end in a segmentation fault: a listed miss (section Decode NAND) |
 | `tests/python/test_char_views.py` | every `specify` path against the slowest tt table of its pin and output at the stated point, with the sense that all of them share or none where they differ, and for the precharged ox_dnand3pc_2 each clear and preset delay, `$setuphold` and `$width` against its tables, growing indexes, and ox_inv_4's delays (within 1 ps), capacitance, leakage and energy against `benches/size_inv_4.py --extracted` |
 | `tests/python/test_dnand_benches.py` | the four decode NAND decks on behavioural stand-ins of the cell: a droop to 0.9, 0.965 and 0.975 VDD gives that level, a leak that crosses at 500, 999, 1001 and 1990 ns gives that hold time and one past 2000 ns gives exactly 2000, a late-address discharge left at 0.12 and 0.08 VDD gives that level and a static NAND in its place gives 1, a wrong address gives one mismatch, and the worst high and low levels are picked in both orders; a stack that never discharges, a missing address fall, a run cut short and a garbled or missing figure must fail, and the logic deck's addresses must change only while CLK is low and visit all eight |
@@ -1113,11 +1113,11 @@ and 124.3 s with the two-edge deck (476d3bd) and 133.3 and 129.2 s with one tran
 | the same under `taskset -c 0,1` | 2 | 411 s | 143 s |
 | `.ci/run` on a fresh clone with an empty HOME, commit "The datasheets name the commit that built them" (82425cf), with each measured edge in its own transient from the DC operating point and the two fill cells added; another `make -j8` ran on the machine for part of it | 8 | 354 s | 107 s |
 | `.ci/run` on a fresh clone with an empty HOME, commit "Power reports set activity on every net, and the pending rows give the figures of the drawing that keeps pins reachable" (c78d9ed), with the mux, the decode NAND, the routed block (38 s) and the kit block; a second `.ci/run` ran on the machine for the last part of it | 8 | 804 s | 175 s |
-| `.ci/run` on a fresh clone with an empty HOME, commit "The benches read signoff's setting, the extracted setting and the rule file's stated numbers through one helper each in benches/spice.py" (a3d3ef3), with the pair-skew bench, whose rows took the spec check from about 25 s to 98 s; the Python tests took 432 s | 8 | 1103 s | 215 s |
+| `.ci/run` on a fresh clone with an empty HOME, commit "The benches read signoff's setting, the extracted setting and the rule file's stated numbers through one helper each in benches/spice.py" (a3d3ef3), with the pair-skew bench and a Python test run of 432 s | 8 | 1103 s | 215 s |
 
-Characterisation takes the largest share, and within it ox_dcvsxor2_2 at each corner. In the run
-of a3d3ef3 the checks of `signoff run` added up to 227 s on 8 cores, of which the spec check's
-benches took 98 s and the faults 37 s. `signoff sim signoff/oxcade.toml pair_skew` alone took 68 s
+In the run of a3d3ef3 the Python tests took the largest share, 432 s. Characterisation took 215 s,
+and the checks of `signoff run` added up to 227 s on 8 cores, of which the benches of its `spec`
+check took 98 s and the faults 37 s. `signoff sim signoff/oxcade.toml pair_skew` alone took 68 s
 on the same machine, with its two corners side by side.
 
 `make` runs the block's flow and `make signoff` waits for it. In a fresh clone of the commit
