@@ -484,9 +484,10 @@ from the two pins.
 The figures are from `signoff sim signoff/oxcade.toml pair_skew` on the commit "Each DCVSL arc
 timed from both pins of its pair, on functions written on both rails". The worst edge at tt is
 ox_dcvsxor2_2 with the port on A rising and B low, where QN falls 146.6 ps after A in ngspice and
-141.5 ps in OpenSTA. The outputs that hold move only where the select pair of ox_dcvsmux2_2 shuts
-off the data pair that switches, whose two tree devices then join R1 to R2 while both pins are
-high. The figure is a plain ratio, so the bench refuses an OpenSTA delay under 40 ps, where the
+141.5 ps in OpenSTA. Every edge of the xor moves both outputs, so the outputs that hold are the
+mux's, where the select pair switches between equal data or where a data pair switches that the
+select pair shuts off. The two tree devices of such a data pair join R1 to R2 while both of its
+pins are high. The figure is a plain ratio, so the bench refuses an OpenSTA delay under 40 ps, where the
 rule's 2 ps would be the looser bound.
 
 ## Delay
