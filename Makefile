@@ -10,8 +10,10 @@ endif
 GEN_CASES := nand2 nand3 nor2 inv_chain cross_pair dcvs_xor2 dcvs_xor2_wide dcvs_mux2 dnand3 buf8_size \
 	inv1 inv3 buf min_width mixed_widths fits_row dcvs_tall_least dcvs_tall_widest xor_half_tree xor_half_tree_fingers \
 	driven_gate gate_on_supply pin_in_given_columns
-# the nearest kit cells that the generator sources name, extracted for the kit delay bench and its tests
-KIT_CELLS := $(shell python3 -c 'import sys, tomllib; print(" ".join(d["kit"] for d in (tomllib.load(open(f"cells/{c}/{c}.toml", "rb")) for c in sys.argv[1:]) if "kit" in d))' $(CELLS))
+# the nearest kit cells that the generator sources name, extracted for the kit delay bench and its tests,
+# and the kit buffer that drives a port in the pair-skew bench, for runs with --extracted
+KIT_CELLS := $(shell python3 -c 'import sys, tomllib; print(" ".join(d["kit"] for d in (tomllib.load(open(f"cells/{c}/{c}.toml", "rb")) for c in sys.argv[1:]) if "kit" in d))' $(CELLS)) \
+	sky130_fd_sc_hd__buf_2
 OXCADE := target/release/oxcade
 RUST_SOURCES := Cargo.toml Cargo.lock $(shell find crates -name '*.rs' -o -name Cargo.toml)
 CELL_SOURCES := rules/sky130_ox16.toml $(foreach c,$(CELLS),cells/$(c)/$(c).cdl cells/$(c)/$(c).toml)

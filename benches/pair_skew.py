@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
-"""Dual-rail cells with the two pins of a pair apart in time, in ngspice against OpenSTA on the
-committed Liberty of the corner."""
+"""Dual-rail cells with the two pins of a pair apart in time or unlike in slew, in ngspice against
+OpenSTA on the committed Liberty of the corner."""
 
 import argparse
 import csv
 import itertools
+import os
 import subprocess
 import sys
 import tomllib
@@ -17,15 +18,30 @@ from spice import BenchError
 
 REPO = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(REPO / "scripts"))
+from concurrent.futures import ThreadPoolExecutor  # noqa: E402
+
 from block_timing import STARTPOINT, TimedPath, TimingError, finish, parse_path_line  # noqa: E402
 from routed_cells import RoutedCellsError, library_cells  # noqa: E402
 
 # the mapper's cells around a primary input: a buffer drives it and an inverter makes its complement
 DRIVER = "ox_buf_8"
 COMPLEMENT = "ox_inv_4"
+# a primary input from outside the library: the kit's buffer from a ramp at the cell's stated slew,
+# and straight ramps across the Liberty's slew axis up to the slowest edge that a kit buffer gives
+KIT_DRIVER = "sky130_fd_sc_hd__buf_2"
+INPUT_SLEWS = (50e-12, 100e-12, 150e-12, 250e-12)
+# a DCVSL chain: each stage reads the Q and QN of the one before on the same pair
+CHAIN_STAGES = 4
+CHAIN_RAILS = ("Q", "QN")
+PARTS = ("inverter", "skew", "input", "chain")
+# the node of a port's case where the delay starts
+PORT = "@port"
 
 FIRST_EDGE = 100e-12
 WINDOW = 1200e-12
+# four stages at ss, and the input parts' slowest ramps, settle later
+LONG_WINDOW = 1600e-12
+
 MAX_STEP = 2e-12
 SETTLED = 0.05
 
@@ -38,17 +54,24 @@ STA_TIMEOUT_S = 300
 
 @dataclass
 class Case:
-    """One transient of one instance: the levels of the static pins (true pins only), the edge
-    of the switching group's true pin, and for the skewed part the slew and which pin leads."""
+    """One transient of one instance of a part: the levels of the static pins (true pins only) and
+    the edge of the switching group's true pin. A port's cases give the pin it is on, what drives
+    it (a cell from a ramp at `slew`, or with no driver the ramp itself) and whether the mapper's
+    input buffer stands between the port and the pin; the skewed and chain cases
+    give the ramps' slew and which pin leads by `skew`; a chain case gives its number of stages."""
     tag: str
+    part: str
     cell: Cell
     group: int
     rises: bool
     side: dict
     orientation: str = ""
+    driver: str = ""
+    buffered: bool = False
     slew: float = 0.0
     leader: str = ""
     skew: float = 0.0
+    stages: int = 1
 
     @property
     def pin(self):
@@ -61,11 +84,24 @@ class Case:
     def levels(self, after):
         return levels(self.cell, self.side | {self.pin: int(self.rises == after)})
 
+    def settled(self, after):
+        """{output: level} of the last stage, before or after the edge."""
+        values = self.levels(after)
+        for _ in range(self.stages - 1):
+            rail = self.cell.outputs[CHAIN_RAILS[0]](values)
+            values = levels(self.cell, self.side | {self.pin: int(rail)})
+        return {output: function(values) for output, function in self.cell.outputs.items()}
+
+    @property
+    def window(self):
+        return LONG_WINDOW if self.part in ("input", "chain") else WINDOW
+
     def switching(self):
         """(output, rises) of every output that the edge moves, and the outputs it holds with their level."""
         moved, held = [], []
-        for output, function in self.cell.outputs.items():
-            before, after = function(self.levels(False)), function(self.levels(True))
+        before_all, after_all = self.settled(False), self.settled(True)
+        for output in self.cell.outputs:
+            before, after = before_all[output], after_all[output]
             if before != after:
                 moved.append((output, bool(after)))
             else:
@@ -76,7 +112,11 @@ class Case:
         side = ",".join(f"{pin}={value}" for pin, value in sorted(self.side.items()))
         edge = "rising" if self.rises else "falling"
         if self.orientation:
-            return f"{self.cell.name} {self.pin} {edge} ({side}), port on {self.orientation}"
+            source = f"{self.driver} from a {self.slew * 1e12:g} ps ramp" if self.driver else f"a {self.slew * 1e12:g} ps ramp"
+            through = f" through {DRIVER}" if self.buffered else ""
+            return f"{self.cell.name} {self.pin} {edge} ({side}), port on {self.orientation}{through} from {source}"
+        if self.stages > 1:
+            return f"{self.stages} x {self.cell.name} on {self.pin}, first {self.pin} {edge} ({side}), {self.slew * 1e12:g} ps ramps"
         return f"{self.cell.name} {self.pin} {edge} ({side}), {self.slew * 1e12:g} ps ramps, {self.leader} {self.skew * 1e12:g} ps first"
 
 
@@ -106,7 +146,8 @@ def sides(cell, group):
 
 
 def inverter_cases(cells):
-    """Per instance: the primary input on one pin of a pair, its inverter on the other."""
+    """Per instance: the primary input on one pin of a pair from the library's buffer, its inverter
+    on the other."""
     found = {}
     for cell in cells:
         for group, (pin, complement) in enumerate(cell.groups):
@@ -114,8 +155,52 @@ def inverter_cases(cells):
                 continue
             for orientation in (pin, complement):
                 tag = f"i_{cell.name}_{orientation}".lower()
-                found[tag] = [Case(tag, cell, group, rises, side, orientation=orientation)
+                found[tag] = [Case(tag, "inverter", cell, group, rises, side, orientation=orientation,
+                                   driver=DRIVER, slew=cell.slew)
                               for rises in (True, False) for side in sides(cell, group)]
+    return found
+
+
+def input_cases(cells, buffered=False):
+    """Per instance: a primary input as the mapper builds it, the port straight on one pin of a pair
+    and the inverter from that pin to the other, or with the library's buffer between the port and
+    the pin; the port driven by a ramp of each of the input slews or by the kit's buffer."""
+    found = {}
+    part, first = "input", ""
+    for cell in cells:
+        for group, (pin, complement) in enumerate(cell.groups):
+            if complement is None:
+                continue
+            for orientation in (pin, complement):
+                # an instance has one driver: the ramps on one, the kit's buffer on another
+                for prefix, driver, slews in (("p", "", INPUT_SLEWS), ("k", KIT_DRIVER, (cell.slew,))):
+                    tag = f"{first}{prefix}_{cell.name}_{orientation}".lower()
+                    cases = [Case(tag, part, cell, group, rises, side, orientation=orientation,
+                                  driver=driver, buffered=buffered, slew=slew)
+                             for slew in slews for rises in (True, False) for side in sides(cell, group)]
+                    # the states in which no output moves are the inverter part's, for pair_held
+                    found[tag] = [case for case in cases if case.switching()[0]]
+    return found
+
+
+def chain_cases(cells, stages=CHAIN_STAGES):
+    """Per instance: `stages` of one cell, each reading the Q and QN of the one before on one pair,
+    the first pair from two ramps at the stated slew together; the other pairs of every stage held
+    alike, in each state that carries the edge to the last stage."""
+    found = {}
+    for cell in cells:
+        missing = [rail for rail in CHAIN_RAILS if rail not in cell.outputs]
+        if missing:
+            raise BenchError(f"{cell.name} has no output {' '.join(missing)} to chain")
+        for group, (pin, complement) in enumerate(cell.groups):
+            if complement is None:
+                continue
+            tag = f"c_{cell.name}_{pin}".lower()
+            cases = [Case(tag, "chain", cell, group, rises, side, slew=cell.slew, leader=pin, stages=stages)
+                     for rises in (True, False) for side in sides(cell, group)]
+            cases = [case for case in cases if case.switching()[0]]
+            if cases:
+                found[tag] = cases
     return found
 
 
@@ -128,7 +213,7 @@ def skew_cases(cells, skew):
             if complement is None:
                 continue
             tag = f"s_{cell.name}_{pin}".lower()
-            found[tag] = [Case(tag, cell, group, rises, side, slew=cell.slew, leader=leader, skew=skew)
+            found[tag] = [Case(tag, "skew", cell, group, rises, side, slew=cell.slew, leader=leader, skew=skew)
                           for leader in (pin, complement)
                           for rises in (True, False) for side in sides(cell, group)]
     return found
@@ -144,7 +229,8 @@ def step_points(start, end, at, slew):
 
 
 def instance_lines(tag, cases, ports, vdd, load):
-    """The instance with its own sources and loads; the inverter part adds a driver and an inverter."""
+    """The instance with its own sources and loads. A port's part adds the port's driver, if any,
+    and the inverter; a chain adds the stages before the last, which drive only the next."""
     first = cases[0]
     cell = first.cell
     nodes = {port: node for port, node in SUPPLIES.items()}
@@ -154,23 +240,42 @@ def instance_lines(tag, cases, ports, vdd, load):
         nodes[pin] = f"{pin.lower()}_{tag}"
     if first.orientation:
         other = first.complement if first.orientation == first.pin else first.pin
-        source, port = f"src_{tag}", nodes[first.orientation]
-        lines.append(f"v{source} {source} 0 PWL(0 0 1 0)")
-        lines.append(f"xdrv_{tag} {two_pin_nodes(ports[DRIVER], DRIVER, 'A', 'X', source, port)} {DRIVER}")
-        lines.append(f"xinv_{tag} {two_pin_nodes(ports[COMPLEMENT], COMPLEMENT, 'A', 'Y', port, nodes[other])} {COMPLEMENT}")
+        rail = nodes[first.orientation]
+        port = nodes[PORT] = f"port_{tag}" if first.buffered else rail
+        if first.driver:
+            source = f"src_{tag}"
+            lines.append(f"v{source} {source} 0 PWL(0 0 1 0)")
+            lines.append(f"xdrv_{tag} {two_pin_nodes(ports[first.driver], first.driver, 'A', 'X', source, port)} {first.driver}")
+        else:
+            lines.append(f"vsrc_{tag} {port} 0 PWL(0 0 1 0)")
+        if first.buffered:
+            lines.append(f"xbuf_{tag} {two_pin_nodes(ports[DRIVER], DRIVER, 'A', 'X', port, rail)} {DRIVER}")
+        lines.append(f"xinv_{tag} {two_pin_nodes(ports[COMPLEMENT], COMPLEMENT, 'A', 'Y', rail, nodes[other])} {COMPLEMENT}")
         driven = [pin for pin in inputs if pin not in (first.pin, first.complement)]
     else:
         driven = inputs
     for pin in driven:
         lines.append(f"v{pin.lower()}_{tag} {nodes[pin]} 0 PWL(0 0 1 0)")
+    for stage in range(first.stages - 1):
+        # Q on the true pin of the next stage's pair, QN on its complement
+        inner = dict(nodes) | {output: f"{output.lower()}{stage}_{tag}" for output in cell.outputs}
+        lines.append(f"x{tag}_{stage} {instance_nodes(ports[cell.name], cell.name, inner)} {cell.name}")
+        nodes[first.pin], nodes[first.complement] = (inner[rail] for rail in CHAIN_RAILS)
     for output in cell.outputs:
         nodes[output] = f"{output.lower()}_{tag}"
         lines.append(f"cl{output.lower()}_{tag} {nodes[output]} 0 {load * 1e15:g}f")
-    missing = [port for port in ports[cell.name] if port not in nodes]
-    if missing:
-        raise BenchError(f"{cell.name}: ports {' '.join(missing)} are neither supply, input nor output")
-    lines.append(f"x{tag} {' '.join(nodes[port] for port in ports[cell.name])} {cell.name}")
+    lines.append(f"x{tag} {instance_nodes(ports[cell.name], cell.name, nodes)} {cell.name}")
+    if first.stages > 1:
+        # the sources and measures of the first pair keep its own nodes
+        nodes[first.pin], nodes[first.complement] = f"{first.pin.lower()}_{tag}", f"{first.complement.lower()}_{tag}"
     return lines, nodes
+
+
+def instance_nodes(ports, name, nodes):
+    missing = [port for port in ports if port not in nodes]
+    if missing:
+        raise BenchError(f"{name}: ports {' '.join(missing)} are neither supply, input nor output")
+    return " ".join(nodes[port] for port in ports)
 
 
 def two_pin_nodes(ports, name, input_pin, output_pin, source, output):
@@ -194,7 +299,7 @@ def waves(case, vdd):
     if case.orientation:
         # the port's own edge: it drives the pin it is on, so it falls where that pin is the complement
         up = case.rises == (case.orientation == case.pin)
-        found[f"vsrc_{case.tag}"] = step_points(0.0 if up else vdd, vdd if up else 0.0, FIRST_EDGE, case.cell.slew)
+        found[f"vsrc_{case.tag}"] = step_points(0.0 if up else vdd, vdd if up else 0.0, FIRST_EDGE, case.slew)
         return found
     lag = {case.leader: 0.0, case.complement if case.leader == case.pin else case.pin: case.skew}
     found[f"v{case.pin.lower()}_{case.tag}"] = step_points(start, end, FIRST_EDGE + lag[case.pin], case.slew)
@@ -212,7 +317,7 @@ def measures(case, number, nodes, vdd):
     moved, held = case.switching()
     start = ps(FIRST_EDGE)
     if case.orientation:
-        port = f"v({nodes[case.orientation]})"
+        port = f"v({nodes[PORT]})"
         edge = "rise" if case.rises == (case.orientation == case.pin) else "fall"
         lines += [f"meas tran p_{case.tag}_{number} when {port}={vdd / 2:g} {edge}=1 td={start}",
                   f"meas tran sp_{case.tag}_{number} trig {port} val={0.2 * vdd if edge == 'rise' else 0.8 * vdd:g} {edge}=1 "
@@ -220,11 +325,11 @@ def measures(case, number, nodes, vdd):
     for output, rises in moved:
         node = f"v({nodes[output]})"
         lines += [f"meas tran o_{case.tag}_{number}_{output.lower()} when {node}={vdd / 2:g} {'rise' if rises else 'fall'}=1 td={start}",
-                  f"meas tran l_{case.tag}_{number}_{output.lower()} find {node} at={ps(WINDOW - 10e-12)}"]
+                  f"meas tran l_{case.tag}_{number}_{output.lower()} find {node} at={ps(case.window - 10e-12)}"]
     for output, _ in held:
         node = f"v({nodes[output]})"
-        lines += [f"meas tran hi_{case.tag}_{number}_{output.lower()} max {node} from={start} to={ps(WINDOW)}",
-                  f"meas tran lo_{case.tag}_{number}_{output.lower()} min {node} from={start} to={ps(WINDOW)}"]
+        lines += [f"meas tran hi_{case.tag}_{number}_{output.lower()} max {node} from={start} to={ps(case.window)}",
+                  f"meas tran lo_{case.tag}_{number}_{output.lower()} min {node} from={start} to={ps(case.window)}"]
     return lines
 
 
@@ -245,7 +350,8 @@ def deck_text(title, header, instances, ports, vdd):
             else:
                 sources = idle_waves(cases, vdd)
             controls += [f"alter @{source}[pwl] = [ {pwl_vector(points)} ]" for source, points in sources.items()]
-        controls += [f"tran 1p {ps(WINDOW)} 0 {ps(MAX_STEP)}", *found, "destroy all"]
+        window = max(cases[0].window for cases in instances.values())
+        controls += [f"tran 1p {ps(window)} 0 {ps(MAX_STEP)}", *found, "destroy all"]
     lines += [".control", "set num_threads=1", *controls, ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -261,19 +367,31 @@ class Edge:
     port_slew: float = 0.0
 
 
+def measure_names(case, number):
+    """The names of every measure of a case, as measures() writes them."""
+    moved, held = case.switching()
+    names = [f"p_{case.tag}_{number}", f"sp_{case.tag}_{number}"] if case.orientation else []
+    for output, _ in moved:
+        names += [f"o_{case.tag}_{number}_{output.lower()}", f"l_{case.tag}_{number}_{output.lower()}"]
+    for output, _ in held:
+        names += [f"hi_{case.tag}_{number}_{output.lower()}", f"lo_{case.tag}_{number}_{output.lower()}"]
+    return names
+
+
 def simulated(text, instances, vdd, log):
     """The measured output edges, and the worst move of an output that must hold, as a share of VDD."""
+    # the log is read once for the whole deck
+    found = spice.measures(text, [name for cases in instances.values()
+                                  for number, case in enumerate(cases) for name in measure_names(case, number)], log)
     edges, disturbance = [], 0.0
     for tag, cases in instances.items():
         for number, case in enumerate(cases):
             moved, held = case.switching()
             reference, port_slew = FIRST_EDGE + ramp(case.slew) / 2, 0.0
             if case.orientation:
-                found = spice.measures(text, [f"p_{tag}_{number}", f"sp_{tag}_{number}"], log)
                 reference, port_slew = found[f"p_{tag}_{number}"], abs(found[f"sp_{tag}_{number}"])
             for output, rises in moved:
                 key = f"{tag}_{number}_{output.lower()}"
-                found = spice.measures(text, [f"o_{key}", f"l_{key}"], log)
                 if abs(found[f"l_{key}"] - rises * vdd) > SETTLED * vdd:
                     raise BenchError(f"{case.describe()}: {output} settles at {found[f'l_{key}']:.3f} V in {log}")
                 delay = found[f"o_{key}"] - reference
@@ -282,7 +400,6 @@ def simulated(text, instances, vdd, log):
                 edges.append(Edge(case, output, rises, delay, port_slew))
             for output, level in held:
                 key = f"{tag}_{number}_{output.lower()}"
-                found = spice.measures(text, [f"hi_{key}", f"lo_{key}"], log)
                 away = vdd - found[f"lo_{key}"] if level else found[f"hi_{key}"]
                 disturbance = max(disturbance, away / vdd)
     return edges, disturbance
@@ -293,7 +410,7 @@ def module_name(tag):
 
 
 def verilog_text(instances):
-    """One module per instance: the cell, and for the inverter part the inverter on the port."""
+    """One module per instance: the cell, the inverter on a port, and a chain's earlier stages."""
     lines = []
     for tag, cases in instances.items():
         first = cases[0]
@@ -301,7 +418,8 @@ def verilog_text(instances):
         inputs = [pin for group in cell.groups for pin in group if pin]
         if first.orientation:
             other = first.complement if first.orientation == first.pin else first.pin
-            nets = {pin: pin for pin in inputs} | {first.orientation: "port", other: "inverted"}
+            rail = "rail" if first.buffered else "port"
+            nets = {pin: pin for pin in inputs} | {first.orientation: rail, other: "inverted"}
             ports = ["port"] + [pin for pin in inputs if pin not in (first.pin, first.complement)]
         else:
             nets = {pin: pin for pin in inputs}
@@ -311,8 +429,17 @@ def verilog_text(instances):
         lines.append(f"  input {', '.join(ports)};")
         lines.append(f"  output {', '.join(outputs)};")
         if first.orientation:
+            if first.buffered:
+                lines.append("  wire rail;")
+                lines.append(f"  {DRIVER} input_buffer (.A(port), .X(rail));")
             lines.append("  wire inverted;")
-            lines.append(f"  {COMPLEMENT} complement (.A(port), .Y(inverted));")
+            lines.append(f"  {COMPLEMENT} complement (.A({rail}), .Y(inverted));")
+        for stage in range(first.stages - 1):
+            inner = {output: f"{output}_{stage}" for output in outputs}
+            lines.append(f"  wire {', '.join(inner.values())};")
+            pins = [f".{pin}({nets[pin]})" for pin in inputs] + [f".{output}({inner[output]})" for output in outputs]
+            lines.append(f"  {cell.name} stage{stage} ({', '.join(pins)});")
+            nets[first.pin], nets[first.complement] = (inner[rail] for rail in CHAIN_RAILS)
         pins = [f".{pin}({nets[pin]})" for pin in inputs] + [f".{output}({output})" for output in outputs]
         lines.append(f"  {cell.name} dut ({', '.join(pins)});")
         lines.append("endmodule")
@@ -333,6 +460,14 @@ def queries(edge):
     return [(case.pin, "rise" if case.rises else "fall"), (case.complement, "fall" if case.rises else "rise")]
 
 
+def script_order(instances, edges):
+    """The positions in `edges` of the edges as the script asks for them: instance by instance."""
+    order = [number for tag in instances for number, edge in enumerate(edges) if edge.case.tag == tag]
+    if len(order) != len(edges):
+        raise BenchError("an edge belongs to no instance of the bench")
+    return order
+
+
 def sta_script(liberty_path, verilog_path, instances, edges):
     """Commands for every edge, each query's report behind a line "@query N"."""
     lines = [f"read_liberty {{{liberty_path}}}"]
@@ -345,13 +480,17 @@ def sta_script(liberty_path, verilog_path, instances, edges):
                   "create_clock -name virtual -period 10",
                   f"set_output_delay 0 -clock virtual [get_ports {{{' '.join(first.cell.outputs)}}}]",
                   f"set_load {first.cell.load * 1e12:.6f} [get_ports {{{' '.join(first.cell.outputs)}}}]"]
-        for edge in (edge for edge in edges if edge.case.tag == tag):
+        for edge in (edges[number] for number in script_order(instances, edges) if edges[number].case.tag == tag):
             case = edge.case
             for pin, value in case.side.items():
                 complement = dict(case.cell.groups)[pin]
-                lines.append(f"set_case_analysis {value} [get_ports {pin}]")
+                # OpenSTA takes an output's slew as the largest over every arc into it, held pins' too,
+                # so they get the stated slew, not the 0 that it would extrapolate the tables to
+                lines += [f"set_case_analysis {value} [get_ports {pin}]",
+                          f"set_input_transition {ns(case.cell.slew)} [get_ports {pin}]"]
                 if complement:
-                    lines.append(f"set_case_analysis {1 - value} [get_ports {complement}]")
+                    lines += [f"set_case_analysis {1 - value} [get_ports {complement}]",
+                              f"set_input_transition {ns(case.cell.slew)} [get_ports {complement}]"]
             if case.orientation:
                 lines += [f"set_input_transition {ns(edge.port_slew)} [get_ports port]",
                           "set_input_delay 0 -clock virtual [get_ports port]"]
@@ -447,13 +586,15 @@ def timed(liberty_path, instances, edges, run_dir, sta="sta"):
     if warnings:
         raise BenchError(f"OpenSTA: {warnings[0]}")
     arrivals = parse_reports(done.stdout, sum(len(queries(edge)) for edge in edges))
-    found, at = [], 0
-    for edge in edges:
+    # the script asks in the order of the instances, which need not be that of the edges
+    found, at = [None] * len(edges), 0
+    for number in script_order(instances, edges):
+        edge = edges[number]
         count = len(queries(edge))
         timed_paths = [arrival for arrival in arrivals[at:at + count] if arrival is not None]
         if not timed_paths:
             raise BenchError(f"{edge.case.describe()}: OpenSTA finds no path to {edge.output}")
-        found.append(max(timed_paths))
+        found[number] = max(timed_paths)
         at += count
     return found
 
@@ -475,7 +616,7 @@ def compare(edges, delays):
         if sta < SHORTEST:
             raise BenchError(f"{edge.case.describe()}: OpenSTA gives {edge.output} {sta * 1e12:.1f} ps, under the "
                              f"{SHORTEST * 1e12:g} ps above which 5 percent is the tighter bound")
-        rows.append({"part": "inverter" if edge.case.orientation else "skew", "case": edge.case.describe(),
+        rows.append({"part": edge.case.part, "case": edge.case.describe(),
                      "output": f"{edge.output} {'rise' if edge.rises else 'fall'}", "ngspice_ps": edge.delay * 1e12,
                      "opensta_ps": sta * 1e12, "ratio": edge.delay / sta})
     return rows
@@ -484,7 +625,7 @@ def compare(edges, delays):
 def setting(extracted, corner, run_dir):
     """Header, netlist ports, supply, corner and folder: signoff's under signoff, else the
     models and DIR/<cell>.spice at a corner of the locked limits file."""
-    names = [cell.name for cell in pair_cells()] + [DRIVER, COMPLEMENT]
+    names = [cell.name for cell in pair_cells()] + [DRIVER, KIT_DRIVER, COMPLEMENT]
     if extracted is None:
         text, _, ports, vdd, corner, run_dir = spice.signoff_setting(names)
         return text, ports, vdd, corner, run_dir
@@ -492,41 +633,67 @@ def setting(extracted, corner, run_dir):
     return text, ports, vdd, corner, run_dir or REPO / "build" / "pair_skew" / corner
 
 
-def run(extracted=None, corner="tt", run_dir=None, liberty_path=None, ngspice="ngspice", sta="sta"):
-    """The figures of the bench, and every compared edge."""
+def workers():
+    """ngspice processes at once, one thread each: the cores that this process may use."""
+    try:
+        return max(1, len(os.sched_getaffinity(0)))
+    except AttributeError:
+        return max(1, os.cpu_count() or 1)
+
+
+def run(extracted=None, corner="tt", run_dir=None, liberty_path=None, ngspice="ngspice", sta="sta", only=PARTS):
+    """The figures of the parts asked for (all of them under signoff), and every compared edge."""
+    unknown = [part for part in only if part not in PARTS]
+    if unknown or not only:
+        raise BenchError(f"parts must be some of {', '.join(PARTS)}, not {', '.join(only) or 'none'}")
     cells = pair_cells()
     header, ports, vdd, corner, run_dir = setting(extracted, corner, run_dir)
     liberty_path = liberty_path or spice.library_path(spice.corner(corner))
-    inverter, skewed = inverter_cases(cells), skew_cases(cells, spice.pair_skew())
-    instances = inverter | skewed
+    makers = {"inverter": inverter_cases, "skew": lambda found: skew_cases(found, spice.pair_skew()),
+              "input": input_cases, "chain": chain_cases}
+    parts = {part: makers[part](cells) for part in PARTS if part in only}
+    instances = {tag: cases for found in parts.values() for tag, cases in found.items()}
 
-    # one deck for each part and cell, so that no transient carries idle instances of another cell
-    edges, disturbance = [], 0.0
-    for part, found in (("inverter", inverter), ("skew", skewed)):
+    # one deck for each part, cell and driver, so that no transient carries idle instances of another
+    # cell or of instances with fewer cases
+    decks = []
+    for part, found in parts.items():
         for cell in cells:
-            group = {tag: cases for tag, cases in found.items() if cases[0].cell is cell}
-            title = f"pair skew at {corner}, {part} part, {cell.name}"
-            text, log = spice.simulate(deck_text(title, header, group, ports, vdd), run_dir, f"{part}_{cell.name}", ngspice)
-            more, moved = simulated(text, group, vdd, log)
-            edges += more
-            disturbance = max(disturbance, moved)
+            for driver in dict.fromkeys(cases[0].driver for cases in found.values()):
+                group = {tag: cases for tag, cases in found.items() if cases[0].cell is cell and cases[0].driver == driver}
+                if group:
+                    name = "_".join(word for word in (part, cell.name, driver) if word)
+                    title = f"pair skew at {corner}, {part} part, {cell.name}" + (f", ports from {driver}" if driver else "")
+                    decks.append((part, group, deck_text(title, header, group, ports, vdd), name))
+    with ThreadPoolExecutor(max_workers=workers()) as pool:
+        runs = [pool.submit(spice.simulate, text, run_dir, name, ngspice) for _, _, text, name in decks]
+        results = [future.result() for future in runs]
+    edges, disturbance = [], {part: 0.0 for part in parts}
+    for (part, group, _, _), (text, log) in zip(decks, results):
+        more, moved = simulated(text, group, vdd, log)
+        edges += more
+        disturbance[part] = max(disturbance[part], moved)
     rows = compare(edges, timed(liberty_path, instances, edges, run_dir, sta))
 
     with open(Path(run_dir) / "pair_skew.csv", "w", newline="") as handle:
         writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
         writer.writeheader()
         writer.writerows(rows)
-    inverter = worst([row for row in rows if row["part"] == "inverter"])
-    skewed = worst([row for row in rows if row["part"] == "skew"])
-    figures = {"inverter_ratio": inverter["ratio"], "skew_ratio": skewed["ratio"], "held_frac": disturbance}
-    return figures, {"inverter": inverter, "skew": skewed}, rows
+    worst_rows = {part: worst([row for row in rows if row["part"] == part]) for part in parts}
+    figures = {f"{part}_ratio": row["ratio"] for part, row in worst_rows.items()}
+    # an output that the function holds, while an unchosen pair switches within the stated skew
+    if "inverter" in parts or "skew" in parts:
+        figures["held_frac"] = max(disturbance.get("inverter", 0.0), disturbance.get("skew", 0.0))
+
+    return figures, worst_rows, rows
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
-        description="Each input pair of the library's dual-rail cells, fed as the mapper feeds a primary input "
-                    "(a buffer on the pin, an inverter to its complement) and as two ramps the rule file's pair skew apart "
-                    "either way, in "
+        description="Each input pair of the library's dual-rail cells fed as the mapper feeds a primary input "
+                    "(the library's buffer on one pin and an inverter from it to the other, or the kit's buffer or "
+                    "ramps of 50 to 250 ps straight on the pin), as two ramps the rule file's pair skew apart "
+                    "either way, and in chains of one cell on one pair, in "
                     "ngspice and in OpenSTA on the committed Liberty; prints the worst ratio of simulated to OpenSTA "
                     "delay of each part and the worst move of an output that must hold.")
     parser.add_argument("--extracted", type=Path, metavar="DIR",
@@ -535,9 +702,11 @@ def main(argv=None):
     parser.add_argument("--liberty", type=Path, help="the Liberty to time (default: the corner's committed library)")
     parser.add_argument("--run-dir", type=Path)
     parser.add_argument("--rows", action="store_true", help="print every compared edge")
+    parser.add_argument("--parts", default=",".join(PARTS), help=f"some of {','.join(PARTS)} (default: all)")
     args = parser.parse_args(argv)
     try:
-        figures, worst_rows, rows = run(args.extracted, args.corner, args.run_dir, args.liberty)
+        figures, worst_rows, rows = run(args.extracted, args.corner, args.run_dir, args.liberty,
+                                        only=[part for part in args.parts.split(",") if part])
     except BenchError as error:
         print(f"pair_skew: {error}", file=sys.stderr)
         return 1
