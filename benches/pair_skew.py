@@ -33,7 +33,7 @@ INPUT_SLEWS = (50e-12, 100e-12, 150e-12, 250e-12)
 # a DCVSL chain: each stage reads the Q and QN of the one before on the same pair
 CHAIN_STAGES = 4
 CHAIN_RAILS = ("Q", "QN")
-PARTS = ("inverter", "skew", "input", "chain")
+PARTS = ("inverter", "skew", "input", "direct", "chain")
 # the node of a port's case where the delay starts
 PORT = "@port"
 
@@ -94,7 +94,7 @@ class Case:
 
     @property
     def window(self):
-        return LONG_WINDOW if self.part in ("input", "chain") else WINDOW
+        return LONG_WINDOW if self.part in ("input", "direct", "chain") else WINDOW
 
     def switching(self):
         """(output, rises) of every output that the edge moves, and the outputs it holds with their level."""
@@ -161,12 +161,13 @@ def inverter_cases(cells):
     return found
 
 
-def input_cases(cells, buffered=False):
-    """Per instance: a primary input as the mapper builds it, the port straight on one pin of a pair
-    and the inverter from that pin to the other, or with the library's buffer between the port and
-    the pin; the port driven by a ramp of each of the input slews or by the kit's buffer."""
+def input_cases(cells, buffered=True):
+    """Per instance: a primary input as the mapper builds it, the port through the library's buffer
+    on one pin of a pair and the inverter from that pin to the other, or without the buffer, the
+    port straight on the pin; the port driven by a ramp of each of the input slews or by the kit's
+    buffer."""
     found = {}
-    part, first = "input", ""
+    part, first = ("input", "") if buffered else ("direct", "d")
     for cell in cells:
         for group, (pin, complement) in enumerate(cell.groups):
             if complement is None:
@@ -650,7 +651,7 @@ def run(extracted=None, corner="tt", run_dir=None, liberty_path=None, ngspice="n
     header, ports, vdd, corner, run_dir = setting(extracted, corner, run_dir)
     liberty_path = liberty_path or spice.library_path(spice.corner(corner))
     makers = {"inverter": inverter_cases, "skew": lambda found: skew_cases(found, spice.pair_skew()),
-              "input": input_cases, "chain": chain_cases}
+              "input": input_cases, "direct": lambda found: input_cases(found, buffered=False), "chain": chain_cases}
     parts = {part: makers[part](cells) for part in PARTS if part in only}
     instances = {tag: cases for found in parts.values() for tag, cases in found.items()}
 
@@ -691,8 +692,9 @@ def run(extracted=None, corner="tt", run_dir=None, liberty_path=None, ngspice="n
 def main(argv=None):
     parser = argparse.ArgumentParser(
         description="Each input pair of the library's dual-rail cells fed as the mapper feeds a primary input "
-                    "(the library's buffer on one pin and an inverter from it to the other, or the kit's buffer or "
-                    "ramps of 50 to 250 ps straight on the pin), as two ramps the rule file's pair skew apart "
+                    "(the library's buffer on one pin and an inverter from it to the other: from a ramp at the pin, and "
+                    "from the kit's buffer or ramps of 50 to 250 ps at the port before the buffer), the same without the "
+                    "buffer, as two ramps the rule file's pair skew apart "
                     "either way, and in chains of one cell on one pair, in "
                     "ngspice and in OpenSTA on the committed Liberty; prints the worst ratio of simulated to OpenSTA "
                     "delay of each part and the worst move of an output that must hold.")

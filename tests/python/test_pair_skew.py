@@ -77,8 +77,11 @@ def test_the_input_and_chain_parts_cover_every_source_orientation_and_carrying_s
     # both edges of every slew, in the two states of the other pairs that move an output (all of the xor's)
     assert all(len(found[tag]) == len(pair_skew.INPUT_SLEWS) * 4 for tag in ramps)
     assert all(case.switching()[0] for cases in found.values() for case in cases)
-    assert all(not case.buffered and case.driver == pair_skew.KIT_DRIVER for tag in found if tag.startswith("k_") for case in found[tag])
+    assert all(case.buffered and case.driver == pair_skew.KIT_DRIVER for tag in found if tag.startswith("k_") for case in found[tag])
     assert sorted({case.slew for tag in ramps for case in found[tag]}) == list(pair_skew.INPUT_SLEWS)
+    direct = pair_skew.input_cases(cells, buffered=False)
+    assert sorted(direct) == sorted(f"d{tag}" for tag in found)
+    assert all(case.part == "direct" and not case.buffered for cases in direct.values() for case in cases)
     chains = pair_skew.chain_cases(cells)
     # every pair of either cell, in the side states that carry the edge: the xor in both, the mux's data
     # pairs only while the select pair chooses them and its select pair only while the data differ

@@ -275,7 +275,8 @@ fn the_shifter_probe_has_the_gate_counts_of_the_plan() {
             *cells.entry(cell).or_insert(0) += 1;
         }
     }
-    assert_eq!(cells, BTreeMap::from([("ox_buf_8", 4), ("ox_dcvsmux2_2", 9), ("ox_dcvsxor2_2", 1), ("ox_inv_4", 7)]));
+    // an ox_buf_8 on each of the four outputs, and on each of the seven inputs whose complement an ox_inv_4 makes
+    assert_eq!(cells, BTreeMap::from([("ox_buf_8", 11), ("ox_dcvsmux2_2", 9), ("ox_dcvsxor2_2", 1), ("ox_inv_4", 7)]));
 }
 
 // the command line

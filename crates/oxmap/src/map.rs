@@ -434,12 +434,18 @@ fn map_module(module: &Module, top: &str, options: &Options) -> Result<Netlist, 
                 rails.insert(source, (expression, String::new()));
                 continue;
             }
+            // The buffer makes the true rail and the inverter its complement from it, so that both pins of a pair
+            // see the library's own sharp edges, one inverter apart, whatever the port's slew.
             let label = port_label(name, port, position);
+            let positive = names.fresh(&format!("{label}_p"));
             let complement = names.fresh(&format!("{label}_n"));
+            wires.push(positive.clone());
             wires.push(complement.clone());
+            let buffer = names.fresh(&format!("buf_in_{label}"));
+            instances.push(Instance { cell: BUFFER, name: buffer, pins: vec![("A", expression.clone()), ("X", positive.clone())] });
             let instance = names.fresh(&format!("inv_{label}"));
-            instances.push(Instance { cell: INVERTER, name: instance, pins: vec![("A", expression.clone()), ("Y", complement.clone())] });
-            rails.insert(source, (expression, complement));
+            instances.push(Instance { cell: INVERTER, name: instance, pins: vec![("A", positive.clone()), ("Y", complement.clone())] });
+            rails.insert(source, (positive, complement));
         }
     }
     let mut gate_names = Vec::new();

@@ -107,9 +107,10 @@ fn an_inverter_costs_no_cell_and_swaps_the_rails() {
             "x": gate("$_XOR_", &[("A", json!(4)), ("B", json!(3)), ("Y", json!(5))]),
         }),
     ));
-    assert_eq!(counts(&netlist), BTreeMap::from([(BUFFER, 1), (INVERTER, 2), (XOR, 1)]));
+    // one buffer for the output, and a buffer and an inverter for each input
+    assert_eq!(counts(&netlist), BTreeMap::from([(BUFFER, 3), (INVERTER, 2), (XOR, 1)]));
     let xor = netlist.instances.iter().find(|instance| instance.cell == XOR).unwrap();
-    assert_eq!((xor.pin("A"), xor.pin("AN")), (Some("a_n"), Some("a")));
+    assert_eq!((xor.pin("A"), xor.pin("AN")), (Some("a_n"), Some("a_p")));
     for inputs in combinations(&["a", "b"]) {
         let values = evaluate(&netlist, &inputs);
         assert_eq!(output(&values, "y"), !inputs[0].1 ^ inputs[1].1, "{inputs:?}");
@@ -140,10 +141,11 @@ fn an_output_driven_by_an_inverted_input_reads_its_inverter() {
         json!({ "not": gate("$_NOT_", &[("A", json!(3)), ("Y", json!(4))]) }),
     ));
     assert_eq!(netlist.instance("buf_w").unwrap().pin("A"), Some("b_n"));
-    assert_eq!(netlist.instance("inv_b").unwrap().pins, vec![("A", "b".to_string()), ("Y", "b_n".to_string())]);
+    assert_eq!(netlist.instance("buf_in_b").unwrap().pins, vec![("A", "b".to_string()), ("X", "b_p".to_string())]);
+    assert_eq!(netlist.instance("inv_b").unwrap().pins, vec![("A", "b_p".to_string()), ("Y", "b_n".to_string())]);
     assert_eq!(netlist.instance("buf_v").unwrap().pin("A"), Some("a"));
-    // a's complement is read by nothing, so a has no inverter
-    assert_eq!(counts(&netlist), BTreeMap::from([(BUFFER, 2), (INVERTER, 1)]));
+    // a's complement is read by nothing, so a has neither an input buffer nor an inverter
+    assert_eq!(counts(&netlist), BTreeMap::from([(BUFFER, 3), (INVERTER, 1)]));
     for inputs in combinations(&["a", "b"]) {
         let values = evaluate(&netlist, &inputs);
         assert_eq!((output(&values, "w"), output(&values, "v")), (!inputs[1].1, inputs[0].1));
@@ -164,7 +166,7 @@ fn a_gate_with_fanout_drives_every_reader_from_one_rail_pair() {
             "not": gate("$_NOT_", &[("A", json!(5)), ("Y", json!(8))]),
         }),
     ));
-    assert_eq!(counts(&netlist), BTreeMap::from([(BUFFER, 4), (INVERTER, 3), (MUX, 1), (XOR, 2)]));
+    assert_eq!(counts(&netlist), BTreeMap::from([(BUFFER, 7), (INVERTER, 3), (MUX, 1), (XOR, 2)]));
     let first = &netlist.instances.iter().find(|instance| instance.cell == XOR).unwrap();
     let (q, qn) = (first.pin("Q").unwrap(), first.pin("QN").unwrap());
     let readers: Vec<(&str, &str)> = netlist
@@ -221,13 +223,19 @@ fn the_and_passes_b_when_a_is_high_and_the_or_swaps_rails() {
     let cell = and.instance("and_n4").unwrap();
     assert_eq!(cell.cell, MUX);
     let pins: Vec<(&str, &str)> = cell.pins.iter().map(|(pin, net)| (*pin, net.as_str())).collect();
-    assert_eq!(pins, [("A0", "a"), ("A0N", "a_n"), ("A1", "b"), ("A1N", "b_n"), ("S", "a"), ("SN", "a_n"), ("Q", "n4"), ("QN", "n4_n")]);
+    assert_eq!(
+        pins,
+        [("A0", "a_p"), ("A0N", "a_n"), ("A1", "b_p"), ("A1N", "b_n"), ("S", "a_p"), ("SN", "a_n"), ("Q", "n4"), ("QN", "n4_n")]
+    );
     assert_eq!(and.instance("buf_y").unwrap().pin("A"), Some("n4"));
 
     let or = mapped(&two_input("$_OR_"));
     let cell = or.instance("or_n4").unwrap();
     let pins: Vec<(&str, &str)> = cell.pins.iter().map(|(pin, net)| (*pin, net.as_str())).collect();
-    assert_eq!(pins, [("A0", "a_n"), ("A0N", "a"), ("A1", "b_n"), ("A1N", "b"), ("S", "a_n"), ("SN", "a"), ("Q", "n4_n"), ("QN", "n4")]);
+    assert_eq!(
+        pins,
+        [("A0", "a_n"), ("A0N", "a_p"), ("A1", "b_n"), ("A1N", "b_p"), ("S", "a_n"), ("SN", "a_p"), ("Q", "n4_n"), ("QN", "n4")]
+    );
     assert_eq!(or.instance("buf_y").unwrap().pin("A"), Some("n4"));
 }
 

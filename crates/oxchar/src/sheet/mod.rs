@@ -230,6 +230,25 @@ pub struct CellFiles {
     pub tap_rails: PathBuf,
 }
 
+/// How early OpenSTA on the committed Liberty is, in percent, where a pair's two pins arrive with unlike
+/// slews: a port straight on one pin, from ramps of 50 to 250 ps or from the kit's buffer, and an ox_inv_4
+/// from it making the other. Row pair_direct, from `signoff sim signoff/oxcade.toml pair_skew` on the
+/// commit named in the README's section Pairs that switch apart.
+const UNLIKE_SLEWS_EARLY_PCT: [(&str, &str, f64); 4] =
+    [("ox_dcvsxor2_2", "tt", 12.0), ("ox_dcvsxor2_2", "ss", 14.0), ("ox_dcvsmux2_2", "tt", 5.5), ("ox_dcvsmux2_2", "ss", 6.1)];
+
+/// "12 percent at tt and 14 percent at ss": how early OpenSTA is on a pair of unlike slews, at each corner.
+fn unlike_slews_early(cell: &str, corners: &[&str]) -> Result<String, String> {
+    let mut early = Vec::new();
+    for name in corners {
+        let found = UNLIKE_SLEWS_EARLY_PCT.iter().find(|(c, corner, _)| *c == cell && corner == name);
+        let (_, _, percent) =
+            found.ok_or_else(|| format!("cell {cell}: no figure for OpenSTA on a pair of unlike slews at {name} (row pair_direct)"))?;
+        early.push(format!("{percent:.0} percent at {name}"));
+    }
+    Ok(early.join(" and "))
+}
+
 /// The sentences that say at which corners the kit's Liberty is absent, so there is no ratio.
 pub(crate) fn missing_kit(context: &Context) -> String {
     context
@@ -448,12 +467,18 @@ fn logic_sheet(page: &mut Page, cell: &str, source: &Source, lef: &CellAbstract,
     if !source.pairs.is_empty() {
         let pairs: Vec<String> =
             source.pairs.iter().map(|(pin, complement)| format!("{} with {}", literal(pin), literal(complement))).collect();
+        let names: Vec<&str> = context.corners.iter().map(|c| c.corner.name.as_str()).collect();
+        let early = unlike_slews_early(cell, &names)?;
         opening.push_str(&format!(
             " Its inputs come in complementary pairs ({}). The Liberty times each output from whichever pin of a pair \
-             crosses VDD/2 later, and it holds while the two pins of a pair cross VDD/2 at most {:.0} ps apart, either \
-             one first.",
+             crosses VDD/2 later. It holds while the two pins of a pair cross VDD/2 at most {:.0} ps apart, either one \
+             first, with like slews, and for the pairs that the library makes: the Q and QN of another DCVSL cell, and \
+             an ox_buf_8 with an ox_inv_4 after it, as `oxcade map` feeds a primary input. Where the two pins' slews \
+             differ, as with a slow edge straight on one pin and an inverter from it making the other, OpenSTA on this \
+             Liberty is early, by up to {} (row pair_direct).",
             pairs.join(", "),
-            context.pair_skew * 1e12
+            context.pair_skew * 1e12,
+            early
         ));
     }
     let corners: Vec<String> =
@@ -744,6 +769,15 @@ mod tests {
         assert_eq!(runs[2][2], format!("``oxcade char ox_inv_4 --corner tt``, then ``oxcade lib {} --corner tt``", cells.join(" ")));
         assert!(runs.iter().skip(1).take(3).all(|row| row[3] == "abc1234 with local changes"));
         assert!(!sheet.contains("TODO"));
+    }
+
+    #[test]
+    fn a_pair_cell_names_how_early_opensta_is_on_unlike_slews_and_one_without_a_figure_fails() {
+        assert_eq!(unlike_slews_early("ox_dcvsxor2_2", &["tt", "ss"]).unwrap(), "12 percent at tt and 14 percent at ss");
+        assert_eq!(unlike_slews_early("ox_dcvsmux2_2", &["ss"]).unwrap(), "6 percent at ss");
+        let error = unlike_slews_early("nokit_pair", &["tt"]).unwrap_err();
+        assert_eq!(error, "cell nokit_pair: no figure for OpenSTA on a pair of unlike slews at tt (row pair_direct)");
+        assert!(unlike_slews_early("ox_dcvsxor2_2", &["ff"]).is_err());
     }
 
     #[test]
