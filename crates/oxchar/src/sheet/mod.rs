@@ -473,7 +473,7 @@ fn logic_sheet(page: &mut Page, cell: &str, source: &Source, lef: &CellAbstract,
             " Its inputs come in complementary pairs ({}). The Liberty times each output from whichever pin of a pair \
              crosses VDD/2 later. It holds while the two pins of a pair cross VDD/2 at most {:.0} ps apart, either one \
              first, with like slews, and for the pairs that the library makes: the Q and QN of another DCVSL cell, and \
-             an ox_buf_8 with an ox_inv_4 after it, as `oxcade map` feeds a primary input. Where the two pins' slews \
+             an ox_buf_8 with an ox_inv_4 after it, as ``oxcade map`` feeds a primary input. Where the two pins' slews \
              differ, as with a slow edge straight on one pin and an inverter from it making the other, OpenSTA on this \
              Liberty is early, by up to {} (row pair_direct).",
             pairs.join(", "),
