@@ -212,11 +212,12 @@ the part is still on ``signoff/pending``, and the steps are those of the plan's 
        shapes. The generator cases ``dcvs_tall_least``, ``dcvs_tall_widest``,
        ``xor_half_tree`` and ``xor_half_tree_fingers`` pass drc, lvs, abutment and lef.
    * - G7
-     - Where ox_inv_4 makes a pair's complement, OpenSTA timed DCVSL outputs from one pin, up to
-       25 percent early.
+     - OpenSTA timed DCVSL outputs early: from one pin (25 percent), and on pairs of unlike slews
+       (15 percent).
      - major
-     - Each arc is also timed from the pair's other pin, on two-rail functions.
-     - Rows ``pair_inverter`` and ``pair_skew``.
+     - Arcs from both pins on two-rail functions; wider output pfets and buffered inputs keep pair
+       slews alike.
+     - ``pair_inverter``, ``pair_skew``, ``pair_input``, ``pair_chain``
    * - T3.1
      - The allowance pulls every extracted delay back onto its target, so the target row cannot
        see a drawing that loses speed. ox_buf_8 was 1.22 times slower drawn than on its sizing

@@ -41,8 +41,13 @@ and so have the fill cells, whose wells join those of the row.
 The cells still to come are listed under `plan:` in `signoff/pending`. ox_dcvsxor2_2 takes the
 dual-rail pairs A, AN and B, BN, which must be complementary (`legal = "(A ^ AN) & (B ^ BN)"` in
 its configuration). Its Liberty times each output from whichever pin of a pair crosses VDD/2
-later, and it holds while the two pins of a pair cross VDD/2 at most 50 ps apart, either one
-first (`stated.pair_skew_ps` in the rule file, checked by the rows pair_skew and pair_inverter).
+later. It holds while the two pins of a pair cross VDD/2 at most 50 ps apart, either one first,
+with like slews (`stated.pair_skew_ps` in the rule file), and for the pairs that the library
+makes: the Q and QN of another DCVSL cell, and an ox_buf_8 with an ox_inv_4 after it, as
+`oxcade map` feeds a primary input (rows pair_skew, pair_chain, pair_inverter and pair_input).
+Where the two pins' slews differ, as with a slow edge straight on one pin and an inverter from it
+making the other, OpenSTA on it is early, by up to 12 percent at tt and 14 percent at ss
+(stretch row pair_direct, section Pairs that switch apart).
 ox_dcvsmux2_2 takes S, SN, A0, A0N and A1, A1N in the same way. As in the shifter cell of section 2.3.1 of "CMORGEN: A CMOS Regular
 Structures Generator", its select pair sits at the foot of both trees, next to VGND, and the data
 pairs sit on top, next to the rails, so its datasheet shows the select arcs apart from the data
@@ -464,31 +469,67 @@ target records.
 ### Pairs that switch apart
 
 `benches/pair_skew.py` (bench pair_skew) checks the views where the two pins of a pair do not
-switch together. In its first part each pair of ox_dcvsxor2_2 and ox_dcvsmux2_2 is fed as
-`oxcade map` feeds a primary input. An ox_buf_8 driven by a 50 ps ramp drives one pin, and an
-ox_inv_4 from that net drives the other. The port is put on either pin and switched both ways,
-with the other pairs held in every state and 10 fF on Q and QN. In its second part the two pins
-are straight 50 ps ramps, either one `stated.pair_skew_ps` (50 ps) after the other. Each output
-edge is timed in ngspice on the extracted netlists from the 50 percent point of the port (or of
-the first pin) at the cell, and by OpenSTA on the same netlist with the corner's committed
-Liberty, the held pairs set by case analysis and the input slew set to the simulated one. For the
-second part OpenSTA gets the late pin's lag as an input delay and takes the later of its paths
-from the two pins.
+switch together or arrive with unlike slews. Each output edge is timed in ngspice on the
+extracted netlists, and by OpenSTA on the same netlist with the corner's committed Liberty, the
+held pairs set by case analysis at the stated 50 ps slew and the input slew set to the simulated
+one. 10 fF is on the last Q and QN, and OpenSTA takes the later of its paths from the two pins.
+The bench has five parts, for ox_dcvsxor2_2 and ox_dcvsmux2_2:
+
+- inverter: each pair fed as `oxcade map` feeds a primary input, timed from the pin. An ox_buf_8
+  driven by a 50 ps ramp drives one pin, and an ox_inv_4 from that net drives the other. The port
+  is put on either pin and switched both ways, with the other pairs in every state.
+- input: the same structure timed from the port before the ox_buf_8, which is driven by straight
+  ramps of 50, 100, 150 and 250 ps or by sky130_fd_sc_hd__buf_2 from a 50 ps ramp, in the states
+  of the other pairs that move an output.
+- direct: as input, but with the port straight on the pin and no ox_buf_8, as a netlist built by
+  hand may feed a pair.
+- skew: two straight 50 ps ramps, either one `stated.pair_skew_ps` (50 ps) after the other. OpenSTA
+  gets the late pin's lag as an input delay.
+- chain: four cells of one kind, each reading the Q and QN of the one before on one pair (A and B
+  of the xor, A0, A1 and S of the mux). The first pair comes from two 50 ps ramps together, and
+  the other pairs of every stage are held alike, in each state that carries the edge.
 
 | row | figure | limit | tt | ss |
 |---|---|---|---|---|
-| pair_inverter | largest ratio of ngspice to OpenSTA delay, first part | 1.05 | 1.036 | 1.036 |
-| pair_skew | the same, second part | 1.05 | 1.032 | 1.015 |
-| pair_held | furthest move of an output that the function holds, as a share of VDD | 0.1 | 0.011 | 0.007 |
+| pair_inverter | largest ratio of ngspice to OpenSTA delay, inverter part | 1.05 | 1.037 | 1.045 |
+| pair_input | the same, input part | 1.05 | 1.030 | 1.025 |
+| pair_direct | the same, direct part (stretch: printed, gates nothing) | 1.05 | 1.120 | 1.140 |
+| pair_skew | the same, skew part | 1.05 | 1.031 | 1.016 |
+| pair_chain | the same, chain part | 1.05 | 0.935 | 0.954 |
+| pair_held | furthest move of an output that the function holds, inverter and skew parts, as a share of VDD | 0.1 | 0.014 | 0.009 |
 
-The figures are from `signoff sim signoff/oxcade.toml pair_skew` on the commit "Each DCVSL arc
-timed from both pins of its pair, on functions written on both rails". The worst edge at tt is
-ox_dcvsxor2_2 with the port on A rising and B low, where QN falls 146.6 ps after A in ngspice and
-141.5 ps in OpenSTA. Every edge of the xor moves both outputs, so the outputs that hold are the
-mux's, where the select pair switches between equal data or where a data pair switches that the
-select pair shuts off. The two tree devices of such a data pair join R1 to R2 while both of its
-pins are high. The figure is a plain ratio, so the bench refuses an OpenSTA delay under 40 ps, where the
-rule's 2 ps would be the looser bound.
+The figures are from the spec check of `signoff run signoff/oxcade.toml` at 82a5cf2, whose
+bench, netlists and Liberty are those of the commit "DCVSL outputs that rise about as sharply as
+they fall, and an ox_buf_8 on every primary input that feeds a pair"; figures of one edge or one
+cell come from the `pair_skew.csv` of that run. Every table of a DCVSL arc is measured with both pins of its pair ramping together at one
+slew, while the cell's delay depends on how the two edges overlap. Where one pin rises slowly and
+the other falls sharply a little later, the falling pin's tree holds the other rail until it lets
+go, and the cell is slower than the table of either pin. The direct part shows this. Its worst
+edge is ox_dcvsxor2_2 with the port on A from the kit's buffer (about 100 ps at A), A rising and
+B low, where QN falls 176.7 ps after the port in ngspice and 157.7 ps in OpenSTA; the mux's worst
+is 1.055 at tt and 1.061 at ss, the figures of its datasheet. The library
+therefore keeps its own pairs' slews alike, in two ways:
+
+- The output inverters' pfets are 1.205 um in the xor and 1.185 um in the mux (ratio 1.24 and
+  0.62 of their generator sources), so that Q and QN rise nearly as sharply as they fall: 59 to
+  70 ps against 31 ps at the stated point in the tt Liberty. With the earlier 0.815 and 0.800 um
+  pfets the rising rail took about 90 ps and the chain part gave 1.067 at tt, on the commit
+  "Pair-skew bench: primary inputs from slow ports, and chains of dual-rail cells". The wider pfets
+  load the internal rails and cost the xor's worst arc 2.8 percent and the mux's 3.0 percent
+  (rows xor2_delay_target and mux2_delay_target).
+- `oxcade map` puts an ox_buf_8 on every primary input that feeds a pair, and the ox_inv_4 for
+  the complement on the buffer's output (section Dual-rail mapper). On that commit the mapper
+  drove the pin straight from the port, and the input part, which was then what the direct part
+  is now, gave 1.125 at tt.
+
+On chains OpenSTA is late rather than early: the chain part's least ratio is 0.576 at tt and
+0.563 at ss, on four muxes on A0, because a stage fed by the Q and QN of another DCVSL cell is
+faster than the tables of ramps that move together: OpenSTA gives that chain 1.78 times its
+simulated delay at ss (1029.4 against 579.7 ps). Every edge of the xor moves both outputs, so the
+outputs that hold are the mux's, where the select pair switches between equal data or where a
+data pair switches that the select pair shuts off. The two tree devices of such a data pair join
+R1 to R2 while both of its pins are high. The figure is a plain ratio, so the bench refuses an
+OpenSTA delay under 40 ps, where the rule's 2 ps would be the looser bound.
 
 ## Delay
 
@@ -798,9 +839,12 @@ The and is written as A ? B : A, so that it needs no constant. `$_NAND_`, `$_NOR
 swapped, in case a netlist was made with another gate set. Any other cell type is an error that
 names the cell and its type.
 
-Each primary input whose complement is read gets an ox_inv_4 for it, and an input that feeds only
-outputs of its own sense gets none. The complement therefore crosses VDD/2 an inverter delay after
-the input, which the Liberty covers (row pair_inverter, section Characterisation). Each bit of a primary output is driven by an ox_buf_8 from
+Each primary input whose complement is read gets an ox_buf_8, whose output is the true rail, and
+an ox_inv_4 on that rail for the complement; an input that feeds only outputs of its own sense gets
+neither. Both pins of a pair thus see the library's own sharp edges, the complement an inverter
+delay after the true rail, whatever the port's slew, which the Liberty covers (rows pair_inverter
+and pair_input, section Pairs that switch apart). Without the buffer a slow port would reach one
+pin slowly and the other sharply through the inverter, where OpenSTA is early (row pair_direct). Each bit of a primary output is driven by an ox_buf_8 from
 the rail of the right sense, which is the QN rail where the net is inverted. A gate's wires are
 named after the RTL net where Yosys kept a public name (an output's with `_int`, because the port
 itself is the buffer's), and `n<net>` otherwise, with `_n` for the complement. The supply pins
@@ -913,17 +957,18 @@ router can land an mcon and turn its pad or stack a via1 on it. `tests/python/te
 runs OpenROAD's `pin_access` on every row cell in its four orientations and reaches every pin,
 and `crates/oxcade/tests/gen.rs` checks the clear window over each pin of every library cell.
 
-The figures below are from `make block BLOCK_CORES=4` on the commit "Power reports set activity
-on every net, and the pending rows give the figures of the drawing that keeps pins reachable".
+The figures below are from `make block` (two cores) on the tree of the commit "DCVSL outputs
+that rise about as sharply as they fall, and an ox_buf_8 on every primary input that feeds a
+pair".
 
 | figure | value |
 |---|---|
-| die | 69.30 by 69.30 um |
-| rows | 11 mirrored rows of 141 sites |
-| cells | 36 ox_dcvsmux2_2, 1 ox_dcvsxor2_2, 8 ox_dnand3pc_2, 23 ox_inv_4, 10 ox_buf_8, 48 ox_tap, and 95 ox_fill_1 and 139 ox_fill_4 in the gaps |
-| density | 2252 um^2 of cells, 58 percent of the core |
-| wire length | 2400 um, 793 vias |
-| flow wall time | 39 s on 4 cores |
+| die | 74.18 by 74.18 um |
+| rows | 12 mirrored rows of 151 sites |
+| cells | 36 ox_dcvsmux2_2, 1 ox_dcvsxor2_2, 8 ox_dnand3pc_2, 23 ox_inv_4, 22 ox_buf_8 (12 of them on primary inputs), 52 ox_tap, and 136 ox_fill_1 and 160 ox_fill_4 in the gaps |
+| density | 2592 um^2 of cells, 57 percent of the core |
+| wire length | 2416 um, 767 vias |
+| flow wall time | 60 s on 2 cores |
 
 `python3 scripts/block_sim.py build/block/results/ox130/ox_qual/base/6_final.v` simulates the
 routed netlist in Icarus with the cells' Verilog models and their specify delays. The PLA passes
@@ -1007,21 +1052,21 @@ timing waits: OpenSTA times the PLA and the shifter, but starts every decoder pa
 the output of their latch-form Liberty, and finds no path from CLK to a word line through the
 clear arc, so `scripts/block_timing.py ours` stops on the decoder and the comparison bench with it
 (`plan:bench:block_compare`). The mapped block also draws much more cell area than the kit's: its
-PLA and shifter are 45 two-input DCVSL cells and their inverters and buffers, where the kit's
+PLA and shifter are 37 two-input DCVSL cells and their inverters and buffers, where the kit's
 synthesis uses compound gates.
 
 | figure | ox_qual_kit | ox_qual |
 |---|---|---|
-| die (um) | 31.09 x 31.09 | 69.30 x 69.30 |
-| core (um) | 28.52 x 27.20, 10 rows of 62 sites | 11 rows of 141 sites |
-| utilisation | 55 percent asked, 59 percent placed (460.4 um^2 with the 12 taps) | 58 percent placed (2252 um^2 with the 48 taps) |
-| logic cells | 63 | 78 |
-| logic cell area (um^2) | 445.4 | 2132.0 (4.8 times) |
+| die (um) | 31.09 x 31.09 | 74.18 x 74.18 |
+| core (um) | 28.52 x 27.20, 10 rows of 62 sites | 12 rows of 151 sites |
+| utilisation | 55 percent asked, 59 percent placed (460.4 um^2 with the 12 taps) | 57 percent placed (2592 um^2 with the 52 taps) |
+| logic cells | 63 | 90 |
+| logic cell area (um^2) | 445.4 | 2462.4 (5.5 times) |
 | PLA worst path at tt (ps) | 650.2 (YE2 falling to YS1 rising, 3 cells) | not timed yet (`plan:bench:block_compare`) |
 | shifter worst path at tt (ps) | 609.0 (SH[1] falling to SO[0] rising, 3 cells) | not timed yet |
 | decoder worst path at tt (ps) | 378.0 (CLK rising to WL[1] rising, 5 cells) | not timed: OpenSTA starts the paths at the NANDs' latch output |
 | block worst path at tt (ps) | 650.2 | not timed yet |
-| flow wall time (s) | 52.1 and 63.3 on 2 cores | 39 on 4 cores |
+| flow wall time (s) | 52.1 and 63.3 on 2 cores | 60 on 2 cores |
 
 | ox_qual_kit cell | count | ox_qual_kit cell | count |
 |---|---|---|---|
@@ -1067,7 +1112,7 @@ added to `signoff/oxcade.toml` once the block routes, because a bench that fails
 | `cargo test` | rule file, CDL and source readers, the template against the kit rule values, chaining (a stack, a parallel pair, a cross-coupled pair, 16 devices, and a row at and one past the bound), the wire estimate's union of rectangles in both orders and against a hand calculation, a supply link widened on its clear side only and joined to the rail by an mcon, and kept narrow with no room, the router (with a grid at and one past its bound of 1024 columns and 64 tracks, and `oxcade route` on every router case, none of which may panic), and the generator on the cases in `tests/cases/gen`: cells that must generate, inputs that must fail with a message that names the device, pin, net or rule key and leave no views, and the listed misses of `tests/cases/gen/misses.txt`, which must still fail (the list is empty now; `make test` prints it after sign-off, because cargo hides what a passing test prints). It also runs the datasheet's Liberty reader on truncated and garbled files and on a missing cell or table, checks its bilinear interpolation against a hand calculation, and writes ox_inv_4's sheet from the committed Liberty, whose stated-point figures must equal the Liberty's |
 | `signoff run signoff/gen_cases.toml --only drc,lvs,abutment,lef` | the generator cases with ox_tap and the fill cells through the drawn checks |
 | `crates/oxcade/tests/gen.rs`, `crates/oxcade/tests/sheet.rs` | the fill cells' LEF (size, CORE SPACER, and VGND and VPWR as the only pins), a fill whose name and `columns` disagree, fill sources with a device, a well port, no `columns` or `columns = 0`, which must fail and leave no views, and the fill sheets against the committed ones, with a LEF of another size or with a signal pin, which must fail |
-| `cargo test -p oxmap` | the mapper on small netlists, evaluated with the cells' functions on every input and every rail pair checked to be complementary: an inverter as a swap of rails, an inverted gate output from QN, an output driven by an inverted input, a gate with fanout, every gate type against its Yosys function, the and and or identities, the decoder's word lines in precharge and evaluate, a wire name preferred to a port name in either order, and clashing names; and the inputs that must fail with a message naming the net, pin or cell: a constant (directly and through an inverter), an undriven output, an unknown gate type, garbled, truncated or repeated JSON, a missing file or module, an inout port, two drivers, an inverter loop, a bus on a gate pin, a missing pin and a port that clashes with the decoder |
+| `cargo test -p oxmap` | the mapper on small netlists, evaluated with the cells' functions on every input and every rail pair checked to be complementary: an inverter as a swap of rails, an inverted gate output from QN, an output driven by an inverted input (the input's ox_buf_8 on the true rail and its ox_inv_4 on the buffer's output, and none on an input whose complement nothing reads), a gate with fanout, every gate type against its Yosys function, the and and or identities, the decoder's word lines in precharge and evaluate, a wire name preferred to a port name in either order, and clashing names; and the inputs that must fail with a message naming the net, pin or cell: a constant (directly and through an inverter), an undriven output, an unknown gate type, garbled, truncated or repeated JSON, a missing file or module, an inout port, two drivers, an inverter loop, a bus on a gate pin, a missing pin and a port that clashes with the decoder |
 | `crates/oxcade/tests/map.rs` | each fixture in `tests/cases/map` through Yosys and `oxcade map`, then Icarus Verilog with the cells' models in `cells/`, against its RTL on every input (xor3, mixed3, shifter_probe), and the decoder's word lines for all eight addresses in precharge and evaluate; the shifter probe's gate and cell counts; and garbled JSON, a constant output, a missing file and missing or unknown arguments, which must fail and write nothing. The tests that need a model not yet in `cells/` fail with a message that names it |
 | `tests/python/test_lef_openroad.py` | OpenROAD reads every committed LEF over the kit's technology LEF with no warning or error from its LEF parser, and finds the site and every macro |
 | `tests/python/test_router.py` | every router case in `tests/cases/router` against a networkx breadth-first search on the same blocked grid, and every case that must fail on its message and a clean exit |
@@ -1075,14 +1120,14 @@ added to `signoff/oxcade.toml` once the block routes, because a bench that fails
 | `tests/python/test_size_inv_4.py` | the ox_inv_4 comparison bench against a hand calculation on an ideal-switch stand-in, its ports placed by name on the sizing netlist, and a kit cell with other ports, a missing netlist, a missing or garbled measure, an unsettled output and a failed simulator, which must fail |
 | `tests/python/test_delay.py` | the delay bench against the tt Liberty within 2 percent and its kit side against the kit's tt Liberty within 10 percent (for the precharged ox_dnand3pc_2, its slowest cell_fall and the kit's slowest fall), an ideal-switch precharged NAND against its RC delay on every evaluate arc, and one that does not precharge or does not evaluate, which must fail, the covered arcs and the kit's falling arcs, an address rising only after CLK, a garbled or unknown covered arc, which must fail, an ideal-switch inverter against its RC delays, dual-rail pairs ramping together, the input walk over 1 to 3 groups, the worst-arc and worst-table picks in both orders, each kit cell's function from the kit's Liberty, and a missing or garbled measure, a kit cell missing from the kit's Liberty or with a pin our cell lacks, an unsettled or stuck output, a missing netlist or subcircuit and a missing simulator, which must fail; the wire report on a stand-in netlist (each capacitor on both its nets), a garbled capacitor line and a missing cell or file, which must fail, and net A of ox_inv_4 against a hand calculation from its drawn shapes |
 | `tests/python/test_size_inv_4.py` | the sizing bench against a hand calculation on an ideal-switch stand-in |
-| `cargo test -p oxchar`, `crates/oxcade/tests/char.rs` | the characteriser's arcs from a function, its deck, the slowest-state pick in both orders, an index that does not grow, a log cut, garbled or missing a measure, an unsettled output, a missing netlist or simulator and a broken deck; the sizing loop's pick with a target met exactly and missed by one step, its log, and a target past the widest fingers, which must fail and leave the CDL alone; the decode NAND as a latch (its clear and preset arcs, a precharge or function that makes no latch, which must fail), each transient's inputs (an address rising only once CLK is high, falling only before the precharge), the bisection's two bounds and set count of halvings, a result without its value or with a raised flag, which must fail, the latch Liberty read back whole and with a table, key or value missing or garbled, which must fail, the Verilog model's latch and `specify` values, the NAND's sheet against the committed Liberty, and the sizing loop on covered arcs alone, with a covered arc that is no evaluate arc or no arc at all, which must fail; the xor's arcs each naming the other pin of its pair, its Liberty timing each arc from both pins with the same tables and its power once, a partner with a table or a sense of its own, which must fail, the functions on both rails against the one-rail functions on every complementary state, and its Verilog paths from both pins at the slower delays, with a sense where a pin has arcs of one sense; the rule file's pair skew at 500 ps and just past it, garbled or missing (`cargo test -p oxrules`) |
+| `cargo test -p oxchar`, `crates/oxcade/tests/char.rs` | the characteriser's arcs from a function, its deck, the slowest-state pick in both orders, an index that does not grow, a log cut, garbled or missing a measure, an unsettled output, a missing netlist or simulator and a broken deck; the sizing loop's pick with a target met exactly and missed by one step, its log, and a target past the widest fingers, which must fail and leave the CDL alone; the decode NAND as a latch (its clear and preset arcs, a precharge or function that makes no latch, which must fail), each transient's inputs (an address rising only once CLK is high, falling only before the precharge), the bisection's two bounds and set count of halvings, a result without its value or with a raised flag, which must fail, the latch Liberty read back whole and with a table, key or value missing or garbled, which must fail, the Verilog model's latch and `specify` values, the NAND's sheet against the committed Liberty, and the sizing loop on covered arcs alone, with a covered arc that is no evaluate arc or no arc at all, which must fail; the xor's arcs each naming the other pin of its pair, its Liberty timing each arc from both pins with the same tables and its power once, a partner with a table or a sense of its own, which must fail, the functions on both rails against the one-rail functions on every complementary state, and its Verilog paths from both pins at the slower delays, with a sense where a pin has arcs of one sense; the rule file's pair skew at 500 ps and just past it, garbled or missing (`cargo test -p oxrules`); the sentence of a DCVSL datasheet on pairs of unlike slews at each corner, and a cell or corner without its figure, which must fail |
 | `tests/python/test_liberty.py` | the Liberty reader on the whole of our libraries and the kit's tt library (every table, output function and condition), on `tests/cases/liberty/plane.lib` with points just inside and just outside each index, Liberty's operators and their order, and short or long rows, an index that does not grow, a word among the numbers, a missing index or values, an unclosed group and a missing or repeated cell, attribute or group, which must fail |
 | `tests/python/test_spice.py` | the corners against the locked file, a supply just above zero, and a garbled, repeated or missing corner; a subcircuit found in any case with continuations joined, and one missing or without `.ends`; log measures just inside the float range, and missing, garbled (`d_ox_y_0 = garbage`), infinite or repeated ones, which must fail naming the log and the measure; a failed or missing simulator; the sizing netlist and that of a missing cell |
 | `tests/python/test_configuration.py` | the kit benches' kit cells and the `legal` and `precharge` keys of `signoff/oxcade.toml` against the generator sources, and copies of the configuration or sources with one of them changed, missing or garbled, which must fail the comparison |
 | `crates/oxcade/tests/gather.rs` | `oxcade lib` on the committed cells, which must give the committed tt library byte for byte, and on an inverter file without its `cell_rise`, cut in half (within a string and at a line end), with a value row short by one, with a garbled number and missing, each of which must fail naming the file and leave the earlier library as it was; a missing or garbled limits file fails before anything is written |
 | `crates/oxchar/tests/rest.rs` | the xor's A to Q falling arc at ss, 50 ps and 10 fF, from the characterisation deck on the extracted netlist, within 0.2 ps of the same edge after a 10 us rest and at least 5 ps faster than after one window; a missing netlist or one without the cell must fail, so `make extract` must run first |
 | `tests/python/test_mux2_second_simulation.py` | ox_dcvsmux2_2's tt Liberty against hand-written decks on its extracted netlist, each from its DC operating point: the select arc S rising to Q falling and the data arc A0 rising to Q rising (slower side state) within 0.5 percent, where the other edge's table lies more than 1 percent off; the pin capacitance of S, the largest charge over the four data states, within 5 percent; and the swing bench's worst high and low levels against the operating points of all 8 states within 0.002 VDD |
-| `tests/python/test_pair_skew.py` | `benches/pair_skew.py`: the worst ratio picked in both orders and the first of equals, an OpenSTA delay 0.1 ps over and under the 40 ps floor, every edge, orientation and side state of both cells, the port's edge on the complement pin and the late pin of a skewed case, OpenSTA's reports with a query without a path, and cut, garbled, doubled or stray lines, an edge that no query times, a missing Liberty or OpenSTA and a missing, garbled or unsettled ngspice measure, which must fail, the held output that moves most in both orders, and the rule file's pair skew at 500 ps and just past it, garbled or missing; the xor with A falling from ox_buf_8 and AN from ox_inv_4 with B high against a deck written apart (QN's delay within 0.5 percent, the slew at A within 1 percent) and OpenSTA's delay against the latest of the Liberty's routes to QN, each summed in the test from its tables, within 1 percent |
+| `tests/python/test_pair_skew.py` | `benches/pair_skew.py`: the worst ratio picked in both orders and the first of equals, an OpenSTA delay 0.1 ps over and under the 40 ps floor, every edge, orientation and side state of both cells, the input part's slews, drivers and moving states and the direct part's instances, the chain part's carrying states, a chain's sense through three and four inverting stages and its wiring (each stage on the Q and QN of the one before, the load on the last alone), a buffered port's netlist and Verilog, unknown parts, which must fail, the port's edge on the complement pin and the late pin of a skewed case, OpenSTA's reports with a query without a path, and cut, garbled, doubled or stray lines, an edge that no query times, edges given in another order than the instances (each with its own arrival) and one of no instance, which must fail, a missing Liberty or OpenSTA and a missing, garbled or unsettled ngspice measure, which must fail, the held output that moves most in both orders, and the rule file's pair skew at 500 ps and just past it, garbled or missing; the xor with A falling from ox_buf_8 and AN from ox_inv_4 with B high against a deck written apart (QN's delay within 0.5 percent, the slew at A within 1 percent) and OpenSTA's delay against the latest of the Liberty's routes to QN, each summed in the test from its tables, within 1 percent; in the same way four xors in a chain with B low (the last QN within 0.5 percent of a deck written apart, and OpenSTA within 1 percent of the Liberty summed stage by stage, with the latest arrival and the largest slew of every arc at each stage, as OpenSTA takes them), and a port falling over 150 ps through ox_buf_8 to A with B high (QN within 0.5 percent, OpenSTA within 1 percent of the buffer's arc and the latest route on) |
 | `tests/python/test_sta_power.py` | OpenSTA reads both libraries and reports internal and switching power for one instance of every cell, with no warning or error, and a copy whose power template takes the delay tables' slew axis is refused. All three cases fail since the libraries hold the decode NAND, whose latch has no enable and makes `report_power` end in a segmentation fault: a listed miss (section Decode NAND) |
 | `tests/python/test_char_views.py` | every `specify` path against the slowest tt table of its pin and output at the stated point, with the sense that all of them share or none where they differ, and for the precharged ox_dnand3pc_2 each clear and preset delay, `$setuphold` and `$width` against its tables, growing indexes, and ox_inv_4's delays (within 1 ps), capacitance, leakage and energy against `benches/size_inv_4.py --extracted` |
 | `tests/python/test_dnand_benches.py` | the four decode NAND decks on behavioural stand-ins of the cell: a droop to 0.9, 0.965 and 0.975 VDD gives that level, a leak that crosses at 500, 999, 1001 and 1990 ns gives that hold time and one past 2000 ns gives exactly 2000, a late-address discharge left at 0.12 and 0.08 VDD gives that level and a static NAND in its place gives 1, a wrong address gives one mismatch, and the worst high and low levels are picked in both orders; a stack that never discharges, a missing address fall, a run cut short and a garbled or missing figure must fail, and the logic deck's addresses must change only while CLK is low and visit all eight |
@@ -1119,7 +1164,11 @@ and 124.3 s with the two-edge deck (476d3bd) and 133.3 and 129.2 s with one tran
 In the run of a3d3ef3 the Python tests took the largest share, 432 s. Characterisation took 215 s,
 and the checks of `signoff run` added up to 227 s on 8 cores, of which the benches of its `spec`
 check took 98 s and the faults 37 s. `signoff sim signoff/oxcade.toml pair_skew` alone took 68 s
-on the same machine, with its two corners side by side.
+on the same machine, with its two corners side by side. With the input, direct and chain parts
+the bench took 233 s at tt and 240 s at ss, side by side on 8 cores and about 750 s of processor
+time each, on the tree of the commit "DCVSL outputs that rise about as sharply as they fall, and an
+ox_buf_8 on every primary input that feeds a pair", and the spec check of `signoff run` took 190 s
+at 82a5cf2.
 
 `make` runs the block's flow and `make signoff` waits for it. In a fresh clone of the commit
 "Platform ox130 and the block ox_qual in the build ..." under `taskset -c 0,1`, the flow took 16 s
