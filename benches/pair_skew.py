@@ -9,6 +9,7 @@ import os
 import subprocess
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -18,8 +19,6 @@ from spice import BenchError
 
 REPO = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(REPO / "scripts"))
-from concurrent.futures import ThreadPoolExecutor  # noqa: E402
-
 from block_timing import STARTPOINT, TimedPath, TimingError, finish, parse_path_line  # noqa: E402
 from routed_cells import RoutedCellsError, library_cells  # noqa: E402
 

@@ -1160,6 +1160,8 @@ and 124.3 s with the two-edge deck (476d3bd) and 133.3 and 129.2 s with one tran
 | `.ci/run` on a fresh clone with an empty HOME, commit "The datasheets name the commit that built them" (82425cf), with each measured edge in its own transient from the DC operating point and the two fill cells added; another `make -j8` ran on the machine for part of it | 8 | 354 s | 107 s |
 | `.ci/run` on a fresh clone with an empty HOME, commit "Power reports set activity on every net, and the pending rows give the figures of the drawing that keeps pins reachable" (c78d9ed), with the mux, the decode NAND, the routed block (38 s) and the kit block; a second `.ci/run` ran on the machine for the last part of it | 8 | 804 s | 175 s |
 | `.ci/run` on a fresh clone with an empty HOME, commit "The benches read signoff's setting, the extracted setting and the rule file's stated numbers through one helper each in benches/spice.py" (a3d3ef3), with the pair-skew bench and a Python test run of 432 s | 8 | 1103 s | 215 s |
+| `.ci/run` on a fresh clone with an empty HOME under `taskset -c 0,1`, commit "README and design review: pairs of unlike slews, the mapper's input buffer and the block it builds" (e57edce), with the pair-skew bench's input, direct and chain parts; its spec check took 750 s and the Python tests 589 s | 2 | 2271 s | 439 s |
+| the same under `taskset -c 2-7`, beside that run | 6 | 1344 s | 206 s |
 
 In the run of a3d3ef3 the Python tests took the largest share, 432 s. Characterisation took 215 s,
 and the checks of `signoff run` added up to 227 s on 8 cores, of which the benches of its `spec`
