@@ -204,8 +204,8 @@ the part is still on ``signoff/pending``, and the steps are those of the plan's 
      - The generator widens every supply link to its contacts' li1 where li.3 allows and adds an
        mcon onto the rail, draws a tree device as one tall finger where the row holds it, and
        keeps, of the first 32 layouts that route, the one with the least estimated wire on its
-       internal nets. The xor is now 6.90 um wide and 1.41 times slower drawn than its sizing
-       netlist (206.7 against 146.9 ps), with 2.1 and 1.7 fF on R1 and R2.
+       internal nets. The xor is now 6.90 um wide and 1.39 times slower drawn than its sizing
+       netlist (210.1 against 151.7 ps), with 1.6 and 2.35 fF on R1 and R2.
      - The row ``xor2_drawing`` (at most 1.15 at tt), which stands on ``signoff/pending`` with
        its figure, and the wire report of ``benches/delay.py``, whose figure for net A of
        ox_inv_4 ``tests/python/test_delay.py`` holds to a hand calculation from the drawn
@@ -228,7 +228,7 @@ the part is still on ``signoff/pending``, and the steps are those of the plan's 
        sizing netlist at the CDL's widths, and the delay bench times it and the extracted cell
        in one deck.
      - The rows ``inv_4_drawing``, ``buf_8_drawing`` and ``xor2_drawing`` in
-       ``signoff/oxcade.toml``. ox_buf_8 (1.22) and ox_dcvsxor2_2 (1.41) miss theirs and stand
+       ``signoff/oxcade.toml``. ox_buf_8 (1.22) and ox_dcvsxor2_2 (1.39) miss theirs and stand
        on ``signoff/pending``.
    * - T3.4
      - "No fact written in two places" cannot hold as stated, because ``signoff`` reads only its

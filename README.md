@@ -75,23 +75,27 @@ schematic is sized to the target over it.
 |---|---|---|---|---|---|
 | ox_inv_4 | 66 | 1.15 (67.1 over 58.4) | 2 x 1.53 / 2 x 1.95 | 57.3 | 65.8 |
 | ox_buf_8 | 127 | 1.21 (121.3 over 100.6) | first stage 2 x 0.755 / 2 x 1.13, output 4 x 1.3 / 4 x 2.0 (fixed) | 104.9 | 128.2 |
-| ox_dcvsxor2_2 | 150 | 1.41 (206.7 over 146.9), not met | trees 1 x 1.94, loads 1.455, inverters 1.26 / 0.815 | 146.9 | 206.7 |
-| ox_dcvsmux2_2 | 150 | 1.38 (205.0 over 148.1), not met | trees 1 x 1.905, loads 1.43, inverters 1.24 / 0.80 | 148.1 | 205.0 |
+| ox_dcvsxor2_2 | 150 | 1.39 (210.1 over 151.7), not met | trees 1 x 1.94, loads 1.455, inverters 1.26 / 1.205 | 151.7 | 210.1 |
+| ox_dcvsmux2_2 | 150 | 1.38 (210.5 over 152.2), not met | trees 1 x 1.905, loads 1.43, inverters 1.24 / 1.185 | 152.2 | 210.5 |
 | ox_dnand3pc_2 | 65, evaluate arcs | 1.12 (72.7 over 64.9), not met | stack 1 x 1.885, precharge 0.84 (fixed) | 64.9 | 72.7 |
 
 The widths of ox_inv_4 and ox_buf_8 come from `oxcade size <cell> --write`, and the delays from
 the drawing bench of `signoff run` (whose extracted figures equal those of its delay bench), on
 the commit "Compact DCVSL drawing: tall tree fingers, placement by internal
-wire, wide supply links, and a drawing row per logic cell". ox_buf_8's output stage keeps the
+wire, wide supply links, and a drawing row per logic cell"; those of the xor and the mux are from
+the same bench in `signoff run` at 82a5cf2, after their output inverters' pfets were widened from
+0.815 and 0.80 um so that Q and QN rise nearly as sharply as they fall (section Pairs that switch
+apart). ox_buf_8's output stage keeps the
 device widths of sky130_fd_sc_hd__buf_8 and only its first stage is sized, because a `_8` cell
 must drive as hard as the kit's. The xor's trees are now single 1.94 um fingers, the same total
 width as the two 0.97 um fingers that the sizing loop gave at an allowance of 1. Sizing it to
-150 ps over its measured allowance would ask 106 ps of the sizing netlist, which no widths within
+150 ps over its measured allowance would ask 108 ps of the sizing netlist, which no widths within
 the template give, so its widths stay and its target row stays on `signoff/pending`. The mux is in the same place:
 `oxcade size ox_dcvsmux2_2 --write` at an allowance of 1 gave its widths (149.9 ps on the sizing
 netlist, with the A1 pair at 3.36 fF of its 3.41 fF bound), and at its measured allowance of 1.38
-the widest fingers that fit give 146.1 ps against the 108.7 ps it would need. Its figures are
-from the drawing bench of `signoff run` on the commit that adds the mux.
+the widest fingers that fit gave 146.1 ps, with the earlier output pfets, against the 108.7 ps it
+would need. In both cells the output inverters' pfets were then widened by hand, beyond what
+sizing gave.
 
 A target may cover only some of a cell's arcs, named in `covers` as "A rising to Y falling" and
 read with the pins they name. The decode NAND's target covers its evaluate arcs, CLK and each
@@ -580,22 +584,23 @@ loses speed, so the row `<cell>_drawing` bounds the extracted worst arc over the
 at the committed widths at 1.15, at tt. The row `<cell>_kit_ratio` is a stretch row that prints
 the kit ratio at tt and ss and gates nothing. The figures below are from `signoff run
 signoff/oxcade.toml` on the commit "Compact DCVSL drawing: tall tree fingers, placement by
-internal wire, wide supply links, and a drawing row per logic cell".
+internal wire, wide supply links, and a drawing row per logic cell", and those of the xor and the
+mux from `signoff run` at 82a5cf2, with their wider output pfets.
 
 | cell | target (ps) | worst arc at tt (ps) | target ratio | drawing ratio | rows |
 |---|---|---|---|---|---|
 | ox_inv_4 | 66 | 65.8 (A falling, Y rising) | 0.997 | 1.148 | both met |
 | ox_buf_8 | 127 | 128.2 (A falling, X falling) | 1.009 | 1.222 | drawing missed, on `signoff/pending` |
-| ox_dcvsxor2_2 | 150 | 206.7 (B rising, QN falling) | 1.378 | 1.407 | both missed, on `signoff/pending` |
-| ox_dcvsmux2_2 | 150 | 205.1 (S falling, QN falling) | 1.367 | 1.385 | both missed, on `signoff/pending` |
+| ox_dcvsxor2_2 | 150 | 210.2 (B rising, Q falling) | 1.401 | 1.385 | both missed, on `signoff/pending` |
+| ox_dcvsmux2_2 | 150 | 210.5 (S falling, Q falling) | 1.404 | 1.382 | both missed, on `signoff/pending` |
 | ox_dnand3pc_2 | 65 | 72.7 (CLK rising, Y falling) | 1.118 | 1.119 | both met |
 
 | cell | kit cell | ratio at tt | ratio at ss |
 |---|---|---|---|
 | ox_inv_4 | sky130_fd_sc_hd__inv_4 | 0.888 | 0.812 |
 | ox_buf_8 | sky130_fd_sc_hd__buf_8 | 0.963 | 0.893 |
-| ox_dcvsxor2_2 | sky130_fd_sc_hd__xor2_2 | 1.157 | 1.190 |
-| ox_dcvsmux2_2 | sky130_fd_sc_hd__mux2_2 | 0.590 | 0.549 |
+| ox_dcvsxor2_2 | sky130_fd_sc_hd__xor2_2 | 1.177 | 1.204 |
+| ox_dcvsmux2_2 | sky130_fd_sc_hd__mux2_2 | 0.605 | 0.563 |
 | ox_dnand3pc_2 | sky130_fd_sc_hd__nand3_2 | 0.801 | 0.764 |
 
 The decode NAND's figures are from the run of the commit "Views characterised again with ox_dnand3pc_2 as a latch". Its
