@@ -367,31 +367,19 @@ class Edge:
     port_slew: float = 0.0
 
 
-def measure_names(case, number):
-    """The names of every measure of a case, as measures() writes them."""
-    moved, held = case.switching()
-    names = [f"p_{case.tag}_{number}", f"sp_{case.tag}_{number}"] if case.orientation else []
-    for output, _ in moved:
-        names += [f"o_{case.tag}_{number}_{output.lower()}", f"l_{case.tag}_{number}_{output.lower()}"]
-    for output, _ in held:
-        names += [f"hi_{case.tag}_{number}_{output.lower()}", f"lo_{case.tag}_{number}_{output.lower()}"]
-    return names
-
-
 def simulated(text, instances, vdd, log):
     """The measured output edges, and the worst move of an output that must hold, as a share of VDD."""
-    # the log is read once for the whole deck
-    found = spice.measures(text, [name for cases in instances.values()
-                                  for number, case in enumerate(cases) for name in measure_names(case, number)], log)
     edges, disturbance = [], 0.0
     for tag, cases in instances.items():
         for number, case in enumerate(cases):
             moved, held = case.switching()
             reference, port_slew = FIRST_EDGE + ramp(case.slew) / 2, 0.0
             if case.orientation:
+                found = spice.measures(text, [f"p_{tag}_{number}", f"sp_{tag}_{number}"], log)
                 reference, port_slew = found[f"p_{tag}_{number}"], abs(found[f"sp_{tag}_{number}"])
             for output, rises in moved:
                 key = f"{tag}_{number}_{output.lower()}"
+                found = spice.measures(text, [f"o_{key}", f"l_{key}"], log)
                 if abs(found[f"l_{key}"] - rises * vdd) > SETTLED * vdd:
                     raise BenchError(f"{case.describe()}: {output} settles at {found[f'l_{key}']:.3f} V in {log}")
                 delay = found[f"o_{key}"] - reference
@@ -400,6 +388,7 @@ def simulated(text, instances, vdd, log):
                 edges.append(Edge(case, output, rises, delay, port_slew))
             for output, level in held:
                 key = f"{tag}_{number}_{output.lower()}"
+                found = spice.measures(text, [f"hi_{key}", f"lo_{key}"], log)
                 away = vdd - found[f"lo_{key}"] if level else found[f"hi_{key}"]
                 disturbance = max(disturbance, away / vdd)
     return edges, disturbance

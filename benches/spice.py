@@ -1,5 +1,6 @@
 """Netlists, ngspice runs and logs, corners and kit files, as the benches read them."""
 
+import functools
 import math
 import os
 import re
@@ -136,9 +137,16 @@ def printed(text):
     return found
 
 
+@functools.lru_cache(maxsize=4)
+def printed_once(text):
+    """printed(text), kept for the last few logs, since a bench reads one log case by case; the
+    result is shared and only read."""
+    return printed(text)
+
+
 def measures(text, names, log):
     """{name: value} of the `name = value` lines that ngspice prints, for every name asked for."""
-    lines = printed(text)
+    lines = printed_once(text)
     values = {}
     for name in names:
         found = lines.get(name.lower(), [])

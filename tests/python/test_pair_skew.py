@@ -319,9 +319,10 @@ def needs():
             pytest.fail(f"no extracted netlist of {name}; run make first")
 
 
-def second_deck(tmp_path):
-    """The xor with A falling from an ox_buf_8, AN from an ox_inv_4 and B high, written apart
-    from the bench: QN's fall after A's 50 percent point, and A's 20 to 80 percent slew."""
+def second_deck(tmp_path, ramp_ps=83.333, start="a"):
+    """The xor with B high, A falling from an ox_buf_8 driven by a ramp of ramp_ps at node in, and
+    AN from an ox_inv_4 on A, written apart from the bench: QN's fall after the 50 percent point of
+    node `start` (a, the pin, or in, the port before the buffer), and that node's 20 to 80 percent slew."""
     models = spice.pdk_file(spice.MODEL_LIB)
     deck = "\n".join([
         "* pair skew second simulation: A falling through ox_buf_8, AN from ox_inv_4, B high",
@@ -329,7 +330,7 @@ def second_deck(tmp_path):
         ".temp 25",
         *(f'.include "{EXTRACTED / name}.spice"' for name in ("ox_dcvsxor2_2", "ox_inv_4", "ox_buf_8")),
         "vpower vp 0 1.8",
-        "vin in 0 pwl(0 1.8 100p 1.8 183.333p 0)",
+        f"vin in 0 pwl(0 1.8 100p 1.8 {100 + ramp_ps}p 0)",
         "xdriver in 0 0 vp vp a ox_buf_8",
         "xinverter a 0 0 vp vp an ox_inv_4",
         "vb b 0 1.8",
@@ -339,10 +340,10 @@ def second_deck(tmp_path):
         "cqn qn 0 10f",
         ".control",
         "set num_threads=1",
-        "tran 0.5p 1.5n",
-        "meas tran ta when v(a)=0.9 fall=1",
+        "tran 0.5p 2n",
+        f"meas tran ta when v({start})=0.9 fall=1",
         "meas tran tqn when v(qn)=0.9 fall=1",
-        "meas tran slew trig v(a) val=1.44 fall=1 targ v(a) val=0.36 fall=1",
+        f"meas tran slew trig v({start}) val=1.44 fall=1 targ v({start}) val=0.36 fall=1",
         "let qn_delay = tqn - ta",
         "print qn_delay",
         ".endc",
@@ -351,6 +352,23 @@ def second_deck(tmp_path):
     text, log = spice.simulate(deck, tmp_path, "second", "ngspice")
     found = spice.measures(text, ["qn_delay", "slew"], log)
     return found["qn_delay"], found["slew"]
+
+
+def capacitance(cell_body, pin):
+    return float(liberty.attribute(liberty.top_level(liberty.group(cell_body, "pin", pin)), "capacitance"))
+
+
+def latest_route_to_qn(a_arrival, a_slew):
+    """OpenSTA's QN fall of the xor with B high, in ns, from A falling at a_arrival with a_slew: the
+    later of A straight to QN and A through the ox_inv_4 to AN and on to QN."""
+    xor = liberty.cell(TT_LIB, "ox_dcvsxor2_2")
+    inverter_timing = liberty.group(liberty.group(liberty.cell(TT_LIB, "ox_inv_4"), "pin", "Y"), "timing")
+    an_load = capacitance(xor, "AN")
+    an_arrival = a_arrival + liberty.interpolate(liberty.table(inverter_timing, "cell_rise"), a_slew, an_load)
+    an_slew = liberty.interpolate(liberty.table(inverter_timing, "rise_transition"), a_slew, an_load)
+    straight = liberty.table(timing(xor, "QN", "A", "positive_unate", "B"), "cell_fall")
+    partner = liberty.table(timing(xor, "QN", "AN", "negative_unate", "B"), "cell_fall")
+    return max(a_arrival + liberty.interpolate(straight, a_slew, 0.010), an_arrival + liberty.interpolate(partner, an_slew, 0.010))
 
 
 def test_the_bench_against_a_second_deck_and_a_sum_of_liberty_arcs(tmp_path):
@@ -371,26 +389,7 @@ def test_the_bench_against_a_second_deck_and_a_sum_of_liberty_arcs(tmp_path):
     # OpenSTA: its path from A falling to QN falling against the latest of the Liberty's two
     # routes, A straight to QN and A through the inverter to AN and on to QN
     sta = pair_skew.timed(TT_LIB, instances, [qn], tmp_path / "sta")[0]
-    xor = liberty.cell(TT_LIB, "ox_dcvsxor2_2")
-    inverter = liberty.cell(TT_LIB, "ox_inv_4")
-    an_load = float(liberty.attribute(liberty.top_level(liberty.group(xor, "pin", "AN")), "capacitance"))
-    inverter_timing = liberty.group(liberty.group(inverter, "pin", "Y"), "timing")
-    slew_ns = qn.port_slew * 1e9
-    inverter_rise = liberty.interpolate(liberty.table(inverter_timing, "cell_rise"), slew_ns, an_load)
-    an_slew = liberty.interpolate(liberty.table(inverter_timing, "rise_transition"), slew_ns, an_load)
-    routes = []
-    for timing in (inner for _, inner in liberty.groups(liberty.group(xor, "pin", "QN"), "timing")):
-        top = liberty.top_level(timing)
-        if liberty.attribute(top, "when") != "B":
-            continue
-        related, sense = liberty.attribute(top, "related_pin"), liberty.attribute(top, "timing_sense")
-        table = liberty.table(timing, "cell_fall")
-        if related == "A" and sense == "positive_unate":
-            routes.append(liberty.interpolate(table, slew_ns, 0.010))
-        if related == "AN" and sense == "negative_unate":
-            routes.append(inverter_rise + liberty.interpolate(table, an_slew, 0.010))
-    assert routes, "no arc from A or AN to QN when B"
-    assert sta * 1e9 == pytest.approx(max(routes), rel=0.01)
+    assert sta * 1e9 == pytest.approx(latest_route_to_qn(0.0, qn.port_slew * 1e9), rel=0.01)
 
 
 def timing(cell_body, output, related, sense, when):
@@ -417,7 +416,7 @@ def chain_by_hand(stages):
     from A and from AN, and the largest slew of every arc (B and BN held at 50 ps), into the next
     stage's pin or the 10 fF load."""
     xor = liberty.cell(TT_LIB, "ox_dcvsxor2_2")
-    pin_load = {pin: float(liberty.attribute(liberty.top_level(liberty.group(xor, "pin", pin)), "capacitance")) for pin in ("A", "AN")}
+    pin_load = {pin: capacitance(xor, pin) for pin in ("A", "AN")}
     # (arrival, slew) in ns on the rail into A (rising) and the rail into AN (falling)
     true, complement = (0.0, 0.05), (0.0, 0.05)
     for stage in range(stages):
@@ -476,39 +475,19 @@ def test_a_mapped_input_against_a_second_deck_and_a_sum_of_liberty_arcs(tmp_path
     edges, _ = pair_skew.simulated(text, instances, vdd, log)
     qn = next(found for found in edges if found.output == "QN")
 
-    # ngspice: the port falls over a 150 ps ramp into the buffer, whose output is A
-    models = spice.pdk_file(spice.MODEL_LIB)
-    deck = "\n".join([
-        "* pair skew second simulation: a port falling through ox_buf_8 to A, AN from ox_inv_4 on A, B high",
-        f'.lib "{models}" tt', ".temp 25",
-        *(f'.include "{EXTRACTED / name}.spice"' for name in ("ox_dcvsxor2_2", "ox_inv_4", "ox_buf_8")),
-        "vpower vp 0 1.8", "vin in 0 pwl(0 1.8 100p 1.8 350p 0)",
-        "xbuffer in 0 0 vp vp a ox_buf_8", "xinverter a 0 0 vp vp an ox_inv_4", "vb b 0 1.8", "vbn bn 0 0",
-        "xdut a an b bn q qn 0 0 vp vp ox_dcvsxor2_2", "cq q 0 10f", "cqn qn 0 10f",
-        ".control", "set num_threads=1", "tran 0.5p 2n", "meas tran tqn when v(qn)=0.9 fall=1",
-        "let qn_delay = tqn - 225p", "print qn_delay", ".endc", ".end"])
-    found, second_log = spice.simulate(deck, tmp_path / "second", "second_input", "ngspice")
-    assert qn.delay == pytest.approx(spice.measures(found, ["qn_delay"], second_log)["qn_delay"], rel=0.005)
-    assert qn.port_slew == pytest.approx(150e-12, rel=0.01)
+    # ngspice: the port falls over a 150 ps ramp (250 ps of swing) into the buffer, whose output is A
+    delay, slew = second_deck(tmp_path / "second", ramp_ps=250, start="in")
+    assert qn.delay == pytest.approx(delay, rel=0.005)
+    assert qn.port_slew == pytest.approx(slew, rel=0.01)
 
-    # OpenSTA: the buffer's fall into A, then the latest of A straight to QN and A through the
-    # inverter to AN and on to QN
+    # OpenSTA: the buffer's fall into A, then the latest route on to QN
     sta = pair_skew.timed(TT_LIB, instances, [qn], tmp_path / "sta")[0]
-    xor = liberty.cell(TT_LIB, "ox_dcvsxor2_2")
-    inverter = liberty.cell(TT_LIB, "ox_inv_4")
-    buffer = liberty.cell(TT_LIB, "ox_buf_8")
-    capacitance = lambda body, pin: float(liberty.attribute(liberty.top_level(liberty.group(body, "pin", pin)), "capacitance"))
+    xor, inverter = liberty.cell(TT_LIB, "ox_dcvsxor2_2"), liberty.cell(TT_LIB, "ox_inv_4")
+    buffer_timing = liberty.group(liberty.group(liberty.cell(TT_LIB, "ox_buf_8"), "pin", "X"), "timing")
     a_load = capacitance(xor, "A") + capacitance(inverter, "A")
-    buffer_timing = liberty.group(liberty.group(buffer, "pin", "X"), "timing")
     a_arrival = liberty.interpolate(liberty.table(buffer_timing, "cell_fall"), 0.150, a_load)
     a_slew = liberty.interpolate(liberty.table(buffer_timing, "fall_transition"), 0.150, a_load)
-    inverter_timing = liberty.group(liberty.group(inverter, "pin", "Y"), "timing")
-    an_load = capacitance(xor, "AN")
-    an_arrival = a_arrival + liberty.interpolate(liberty.table(inverter_timing, "cell_rise"), a_slew, an_load)
-    an_slew = liberty.interpolate(liberty.table(inverter_timing, "rise_transition"), a_slew, an_load)
-    routes = [a_arrival + liberty.interpolate(liberty.table(timing(xor, "QN", "A", "positive_unate", "B"), "cell_fall"), a_slew, 0.010),
-              an_arrival + liberty.interpolate(liberty.table(timing(xor, "QN", "AN", "negative_unate", "B"), "cell_fall"), an_slew, 0.010)]
-    assert sta * 1e9 == pytest.approx(max(routes), rel=0.01)
+    assert sta * 1e9 == pytest.approx(latest_route_to_qn(a_arrival, a_slew), rel=0.01)
 
 
 # the rule file's pair skew

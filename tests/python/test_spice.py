@@ -167,6 +167,15 @@ def test_every_printed_line_is_listed():
     assert spice.printed(LOG + "D_OX_Y_1 = 4\n") == {"d_ox_y_1": ["3.70000e-11", "4"], "l_ox_y_1": ["0.001"]}
 
 
+def test_a_log_read_again_gives_its_own_values_and_not_another_logs():
+    first, second = "d_ox_y_0 = 1e-11\n", "d_ox_y_0 = 2e-11\n"
+    for text, value in ((first, 1e-11), (second, 2e-11), (first, 1e-11)):
+        assert spice.measures(text, ["d_ox_y_0"], "deck.log") == {"d_ox_y_0": value}
+    # a later log with a name missing fails, though an earlier one held it
+    with pytest.raises(spice.BenchError, match="no result for d_ox_y_1"):
+        spice.measures(first, ["d_ox_y_1"], "deck.log")
+
+
 # ngspice runs and the sizing netlist
 
 def fake(tmp_path, script):

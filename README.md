@@ -94,8 +94,8 @@ the template give, so its widths stay and its target row stays on `signoff/pendi
 `oxcade size ox_dcvsmux2_2 --write` at an allowance of 1 gave its widths (149.9 ps on the sizing
 netlist, with the A1 pair at 3.36 fF of its 3.41 fF bound), and at its measured allowance of 1.38
 the widest fingers that fit gave 146.1 ps, with the earlier output pfets, against the 108.7 ps it
-would need. In both cells the output inverters' pfets were then widened by hand, beyond what
-sizing gave.
+would need. In both cells the output inverters' pfets were then set wider than sizing gave, in
+the CDL and in the generator source's group ratio.
 
 A target may cover only some of a cell's arcs, named in `covers` as "A rising to Y falling" and
 read with the pins they name. The decode NAND's target covers its evaluate arcs, CLK and each
@@ -502,7 +502,7 @@ The bench has five parts, for ox_dcvsxor2_2 and ox_dcvsmux2_2:
 | pair_chain | the same, chain part | 1.05 | 0.935 | 0.954 |
 | pair_held | furthest move of an output that the function holds, inverter and skew parts, as a share of VDD | 0.1 | 0.014 | 0.009 |
 
-The figures are from the spec check of `signoff run signoff/oxcade.toml` at 82a5cf2, whose
+The figures are from the benches that `signoff run signoff/oxcade.toml` ran at 82a5cf2, whose
 bench, netlists and Liberty are those of the commit "DCVSL outputs that rise about as sharply as
 they fall, and an ox_buf_8 on every primary input that feeds a pair"; figures of one edge or one
 cell come from the `pair_skew.csv` of that run. Every table of a DCVSL arc is measured with both pins of its pair ramping together at one
@@ -1127,7 +1127,7 @@ added to `signoff/oxcade.toml` once the block routes, because a bench that fails
 | `tests/python/test_size_inv_4.py` | the sizing bench against a hand calculation on an ideal-switch stand-in |
 | `cargo test -p oxchar`, `crates/oxcade/tests/char.rs` | the characteriser's arcs from a function, its deck, the slowest-state pick in both orders, an index that does not grow, a log cut, garbled or missing a measure, an unsettled output, a missing netlist or simulator and a broken deck; the sizing loop's pick with a target met exactly and missed by one step, its log, and a target past the widest fingers, which must fail and leave the CDL alone; the decode NAND as a latch (its clear and preset arcs, a precharge or function that makes no latch, which must fail), each transient's inputs (an address rising only once CLK is high, falling only before the precharge), the bisection's two bounds and set count of halvings, a result without its value or with a raised flag, which must fail, the latch Liberty read back whole and with a table, key or value missing or garbled, which must fail, the Verilog model's latch and `specify` values, the NAND's sheet against the committed Liberty, and the sizing loop on covered arcs alone, with a covered arc that is no evaluate arc or no arc at all, which must fail; the xor's arcs each naming the other pin of its pair, its Liberty timing each arc from both pins with the same tables and its power once, a partner with a table or a sense of its own, which must fail, the functions on both rails against the one-rail functions on every complementary state, and its Verilog paths from both pins at the slower delays, with a sense where a pin has arcs of one sense; the rule file's pair skew at 500 ps and just past it, garbled or missing (`cargo test -p oxrules`); the sentence of a DCVSL datasheet on pairs of unlike slews at each corner, and a cell or corner without its figure, which must fail |
 | `tests/python/test_liberty.py` | the Liberty reader on the whole of our libraries and the kit's tt library (every table, output function and condition), on `tests/cases/liberty/plane.lib` with points just inside and just outside each index, Liberty's operators and their order, and short or long rows, an index that does not grow, a word among the numbers, a missing index or values, an unclosed group and a missing or repeated cell, attribute or group, which must fail |
-| `tests/python/test_spice.py` | the corners against the locked file, a supply just above zero, and a garbled, repeated or missing corner; a subcircuit found in any case with continuations joined, and one missing or without `.ends`; log measures just inside the float range, and missing, garbled (`d_ox_y_0 = garbage`), infinite or repeated ones, which must fail naming the log and the measure; a failed or missing simulator; the sizing netlist and that of a missing cell |
+| `tests/python/test_spice.py` | the corners against the locked file, a supply just above zero, and a garbled, repeated or missing corner; a subcircuit found in any case with continuations joined, and one missing or without `.ends`; log measures just inside the float range, and missing, garbled (`d_ox_y_0 = garbage`), infinite or repeated ones, which must fail naming the log and the measure; a log read again after another, which gives its own values and fails on a name that only the other held; a failed or missing simulator; the sizing netlist and that of a missing cell |
 | `tests/python/test_configuration.py` | the kit benches' kit cells and the `legal` and `precharge` keys of `signoff/oxcade.toml` against the generator sources, and copies of the configuration or sources with one of them changed, missing or garbled, which must fail the comparison |
 | `crates/oxcade/tests/gather.rs` | `oxcade lib` on the committed cells, which must give the committed tt library byte for byte, and on an inverter file without its `cell_rise`, cut in half (within a string and at a line end), with a value row short by one, with a garbled number and missing, each of which must fail naming the file and leave the earlier library as it was; a missing or garbled limits file fails before anything is written |
 | `crates/oxchar/tests/rest.rs` | the xor's A to Q falling arc at ss, 50 ps and 10 fF, from the characterisation deck on the extracted netlist, within 0.2 ps of the same edge after a 10 us rest and at least 5 ps faster than after one window; a missing netlist or one without the cell must fail, so `make extract` must run first |
@@ -1174,7 +1174,7 @@ check took 98 s and the faults 37 s. `signoff sim signoff/oxcade.toml pair_skew`
 on the same machine, with its two corners side by side. With the input, direct and chain parts
 the bench took 233 s at tt and 240 s at ss, side by side on 8 cores and about 750 s of processor
 time each, on the tree of the commit "DCVSL outputs that rise about as sharply as they fall, and an
-ox_buf_8 on every primary input that feeds a pair", and the spec check of `signoff run` took 190 s
+ox_buf_8 on every primary input that feeds a pair", and the benches of `signoff run` took 190 s
 at 82a5cf2.
 
 `make` runs the block's flow and `make signoff` waits for it. In a fresh clone of the commit
